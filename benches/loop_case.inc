@@ -1,0 +1,14 @@
+* One case of the loop bench
+
+.control
+* operating point, checked before any figure is taken
+op
+let opgood = abs(v(xdut.vref) - 0.7) lt 0.05 and abs(v(vout) - 1.2) lt 0.05 and v(xdut.ready) gt 0.9*v(vin)
+echo "op{$label} vref=$&v(xdut.vref) vout=$&v(vout) vamp=$&v(xdut.vamp) vgate=$&v(xdut.vgate) junc=$&v(xdut.junc)"
+if opgood
+  ac dec 20 0.01 10meg
+  let gain = -v(vfbdiv)/v(vfbamp)
+  let opgood = 1
+end
+.endc
+.include measure/loop.inc

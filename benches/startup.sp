@@ -1,0 +1,20 @@
+* Start-up from a 10 us supply ramp with a 10 uA load
+
+.include ../ip/ldo.spice
+.include board.spice
+
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vin 0.5
+xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
+xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
+xcap vout 0 board_cap
+iload vout 0 pwl(0 0 10u 10u)
+
+.control
+tran 1u 3m 0 1u
+let out = v(vout)
+let ready = v(xdut.xloop.ready)
+let vsupply = v(vin)[length(time)-1]
+.endc
+.include measure/startup.inc
+.end

@@ -1,0 +1,27 @@
+* Compensation network
+
+.subckt ldo_comp vamp junc vin vss
+
+* series resistor, 10 sections
+xr1 vamp n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790  $ Rc 25 MOhm in all, so gm times Rc is about 20
+xr2 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr4 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr6 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr7 n6 n7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr8 n7 n8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr9 n8 n9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+xr10 n9 junc vss sky130_fd_pr__res_xhigh_po w=0.69 l=790
+
+* series capacitor to vin, 9 plates
+xc1 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ Cc 45 pF puts the zero near 200 Hz, below the 10 uA crossover
+xc2 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc3 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc4 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc5 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc6 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc7 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc8 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc9 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends ldo_comp

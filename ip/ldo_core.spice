@@ -1,0 +1,7 @@
+* Regulator core
+
+.subckt ldo_core vin vss vref vfb vbn vbp vamp vgate vout junc ready boost
+xamp vin vss vfb vref vamp junc vbn boost ready ldo_erramp
+xbuf vin vss vamp vgate vbn boost ready ldo_buffer
+xdet vin vss vout vbn vbp ready boost ldo_detector
+.ends ldo_core
