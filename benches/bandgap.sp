@@ -3,7 +3,7 @@
 .param tramp=10u vstart={vdd} vend={vdd} tstep=1
 
 * supply ramp through 10 ohms, then a line step when tstep is set
-vsup sup 0 PWL(0 0 {tramp} {vstart} {tstep} {vstart} {tstep+50u} {vend})
+vsup sup 0 PWL(0 0 {tramp} {vstart} {tstep} {vstart} {tstep+100u} {vend})
 rsup sup vin 10
 vmeas vin vin_bg 0
 
@@ -54,57 +54,171 @@ xpr load vbp vin punits9
 
 .control
 set num_threads=1
-save v(vin) v(vin_bg) v(vref) v(ready) v(vbn) v(vbp) i(vmeas) i(vunitn) i(vunitp)
-+ v(xdut.xcore.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.xamp.t)
+save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
++ v(xdut.xcore.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.xamp.t) v(vbn)
 + @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
 
-* run the 10 us ramp
-echo "bench: 10 us supply ramp"
-tran 1u 1.6m 0 2u
-let vfinal = v(xdut.xcore.o)[length(v(xdut.xcore.o))-1]
-let vinfinal = v(vin)[length(v(vin))-1]
-let vupper = 0.99*vfinal
+* Run the 10 us ramp. The core counts as up once node b stays within 5 % of its final
+* value, timed from the supply reaching 98 %. The ready delay runs from the core output
+* first reaching a fifth of its final value.
+echo "bench: 10 us supply ramp at the corner"
+tran 1u 1.5m 0 2u uic
+let last = length(v(vin)) - 1
+let vinfinal = v(vin)[last]
+let bfinal = v(xdut.b)[last]
+let band = abs(v(xdut.b) - bfinal) - 0.05*bfinal
 let vhalf = vinfinal/2
-meas tran m_core when v(xdut.xcore.o)=vupper rise=1
+let vnear = 0.98*vinfinal
+meas tran m_supply when v(vin)=vnear rise=1
+meas tran m_core when band=0 fall=last
+let ostart = 0.2*v(xdut.xcore.o)[last]
+meas tran m_start when v(xdut.xcore.o)=ostart rise=1
 meas tran m_ready when v(ready)=vhalf rise=1
-meas tran m_early max v(ready) from=0 to=m_core
-meas tran m_vref find v(vref) at=1.6m
-meas tran m_vo find v(xdut.xcore.o) at=1.6m
-meas tran m_iq avg i(vmeas) from=1.5m to=1.6m
-meas tran m_unitn avg i(vunitn) from=1.5m to=1.6m
-meas tran m_unitp avg i(vunitp) from=1.5m to=1.6m
-meas tran m_kick find @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id] at=1.6m
-meas tran m_tail find v(xdut.xamp.t) at=1.6m
-meas tran m_a find v(xdut.a) at=1.6m
-meas tran m_b find v(xdut.b) at=1.6m
-meas tran m_g find v(xdut.g) at=1.6m
-meas tran m_vth find @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth] at=1.6m
+meas tran m_early max v(ready) from=0 to=m_start
+meas tran m_vref find v(vref) at=1.5m
+meas tran m_iq avg i(vmeas) from=1.4m to=1.5m
+meas tran m_unitn avg i(vunitn) from=1.4m to=1.5m
+meas tran m_unitp avg i(vunitp) from=1.4m to=1.5m
+let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id])
+meas tran m_kick find startup_current at=1.49m
+let tail = v(xdut.xamp.t)[last]
+let va = v(xdut.a)[last]
+let vb = v(xdut.b)[last]
+let vo = v(xdut.xcore.o)[last]
+let vg = v(xdut.g)[last]
+let vth = abs(@m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth][last])
 let vref_mv = m_vref*1e3
-let core_mv = m_vo*1e3
-let core_up_us = m_core*1e6
+let core_up_us = (m_core - m_supply)*1e6
 let ready_us = m_ready*1e6
+let ready_delay_us = (m_ready - m_start)*1e6
 let ready_early_mv = m_early*1e3
 let iq_na = m_iq*1e9
-let vbn_unit_na = m_unitn*1e9
-let vbp_unit_na = m_unitp*1e9
+let vbn_unit_na = -m_unitn*1e9
+let vbp_unit_na = -m_unitp*1e9
 let startup_na = m_kick*1e9
-let tail_vsd_mv = (vinfinal - m_tail)*1e3
-let vhigh = (m_a + m_b + abs(m_a - m_b))/2
-let vhigh = (vhigh + m_vo + abs(vhigh - m_vo))/2
+let tail_vsd_mv = (vinfinal - tail)*1e3
+let vhigh = (va + vb + abs(va - vb))/2
+let vhigh = (vhigh + vo + abs(vhigh - vo))/2
 let mirror_vsd_mv = (vinfinal - vhigh)*1e3
-let mirror_vov_mv = (vinfinal - m_g - abs(m_vth))*1e3
+let mirror_vov_mv = (vinfinal - vg - vth)*1e3
+let mirror_margin_mv = mirror_vsd_mv - mirror_vov_mv - 100
 echo "vref_mv = $&vref_mv"
-echo "core_mv = $&core_mv"
+echo "iq_na = $&iq_na"
 echo "core_up_us = $&core_up_us"
 echo "ready_us = $&ready_us"
+echo "ready_delay_us = $&ready_delay_us"
 echo "ready_early_mv = $&ready_early_mv"
-echo "iq_na = $&iq_na"
 echo "vbn_unit_na = $&vbn_unit_na"
 echo "vbp_unit_na = $&vbp_unit_na"
 echo "startup_na = $&startup_na"
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "mirror_vsd_mv = $&mirror_vsd_mv"
 echo "mirror_vov_mv = $&mirror_vov_mv"
+echo "mirror_margin_mv = $&mirror_margin_mv"
+
+* run the 1 ms ramp
+echo "bench: 1 ms supply ramp at the corner"
+alterparam tramp=1m
+reset
+save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
++ v(xdut.xcore.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.xamp.t) v(vbn)
++ @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
+tran 1u 2.5m 0 2u uic
+let last = length(v(vin)) - 1
+let vinfinal = v(vin)[last]
+let bfinal = v(xdut.b)[last]
+let band = abs(v(xdut.b) - bfinal) - 0.05*bfinal
+let vhalf = vinfinal/2
+let vnear = 0.98*vinfinal
+meas tran m_ssupply when v(vin)=vnear rise=1
+meas tran m_score when band=0 fall=last
+let ostart = 0.2*v(xdut.xcore.o)[last]
+meas tran m_sstart when v(xdut.xcore.o)=ostart rise=1
+meas tran m_sready when v(ready)=vhalf rise=1
+meas tran m_searly max v(ready) from=0 to=m_sstart
+meas tran m_svref find v(vref) at=2.5m
+let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id])
+meas tran m_skick find startup_current at=2.49m
+* A slow ramp can bring the core up before the supply reaches 98 %, so count that as 0.
+let slow_core_up_us = (m_score - m_ssupply)*1e6
+if slow_core_up_us < 0
+let slow_core_up_us = 0
+end
+let slow_ready_us = m_sready*1e6
+let slow_ready_delay_us = (m_sready - m_sstart)*1e6
+let slow_ready_early_mv = m_searly*1e3
+let slow_vref_mv = m_svref*1e3
+let slow_startup_na = m_skick*1e9
+echo "slow_core_up_us = $&slow_core_up_us"
+echo "slow_ready_us = $&slow_ready_us"
+echo "slow_ready_delay_us = $&slow_ready_delay_us"
+echo "slow_ready_early_mv = $&slow_ready_early_mv"
+echo "slow_vref_mv = $&slow_vref_mv"
+echo "slow_startup_na = $&slow_startup_na"
+
+* step the supply from 1.62 V to 1.98 V once settled
+echo "bench: line step 1.62 V to 1.98 V"
+alterparam tramp=10u
+alterparam vstart=1.62
+alterparam vend=1.98
+alterparam tstep=1.5m
+reset
+tran 1u 2.6m 0 2u uic
+meas tran m_vlow find v(vref) at=1.5m
+meas tran m_vhigh find v(vref) at=2.6m
+let line_mv = (m_vhigh - m_vlow)*1e3
+echo "line_mv = $&line_mv"
+
+* Repeat at 0, 27 and 70 C, first as ngspice models the resistors and then with the
+* kit's tc1 and tc2 applied as a length scale.
+alterparam vstart={vdd}
+alterparam vend={vdd}
+alterparam tstep=1
+foreach tdeg 0 27 70
+alterparam rscale=1
+reset
+option temp=$tdeg
+echo "bench: drift run at $tdeg C, resistors as modelled"
+tran 1u 1.5m 0 2u uic
+meas tran m_plain find v(vref) at=1.5m
+let vref_t_mv = m_plain*1e3
+echo "vref_plain_{$tdeg}c_mv = $&vref_t_mv"
+set plain{$tdeg} = $&vref_t_mv
+let tdelta = $tdeg - 25
+let scale = 1 - 1.47e-3*tdelta + 2.7e-6*tdelta*tdelta
+alterparam rscale=$&scale
+reset
+option temp=$tdeg
+echo "bench: drift run at $tdeg C, kit coefficient applied"
+tran 1u 1.5m 0 2u uic
+meas tran m_coef find v(vref) at=1.5m
+let vref_t_mv = m_coef*1e3
+echo "vref_tc_{$tdeg}c_mv = $&vref_t_mv"
+set coef{$tdeg} = $&vref_t_mv
+end
+
+* report the spread over temperature
+let plain = vector(3)
+let plain[0] = $plain0
+let plain[1] = $plain27
+let plain[2] = $plain70
+let coef = vector(3)
+let coef[0] = $coef0
+let coef[1] = $coef27
+let coef[2] = $coef70
+let drift_mv = vecmax(plain) - vecmin(plain)
+let drift_tc_mv = vecmax(coef) - vecmin(coef)
+echo "drift_mv = $&drift_mv"
+echo "drift_tc_mv = $&drift_tc_mv"
 .endc
 .end

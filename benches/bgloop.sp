@@ -6,12 +6,17 @@ vsup vin 0 {vdd}
 * block helpers, loop broken between the amplifier output and the mirror gates
 * The amplifier output is high-ohmic through the Miller network, so a voltage test alone is
 * not exact above a few kHz. A second run with a current test gives the loop gain exactly.
-xamp vin 0 a b amp vbp ldo_bandgap_amp rscale={rscale}
+xamp vin 0 a b amp vbp hold ldo_bandgap_amp rscale={rscale}
 vbreak gate amp dc 0 ac 1
 iinject 0 amp dc 0 ac 0
 xcore vin 0 gate a b vref vbn vbp ldo_bandgap_core rscale={rscale}
-xstart vin 0 a ready amp ldo_bandgap_startup
-xtimer vin 0 vbp ready ldo_bandgap_timer
+xstart vin 0 a ramp_in amp p vbn ldo_bandgap_startup rscale={rscale}
+xtimer vin 0 gate p ready hold_out ramp_out ldo_bandgap_timer
+
+* Drive the hold inputs from sources at the settled timer levels, so that a second run
+* can set the start-up hold state.
+vhold hold 0 0
+vramp ramp_in 0 {vdd}
 
 * intact block beside it, to check that both settle to one operating point
 xblock vin 0 vref_block vbn_block vbp_block ready_block ldo_bandgap rscale={rscale}
@@ -92,5 +97,31 @@ echo "loop_gain_db = $&loop_gain_db"
 echo "amp_gain_db = $&amp_gain_db"
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
+
+* repeat with the start-up hold asserted
+echo "bench: loop gain with the hold asserted"
+let vsupply = op1.v(vin)
+alter vhold dc=$&vsupply
+alter vramp dc=0
+alter vbreak acmag=1
+alter iinject acmag=0
+ac dec 40 0.01 10meg
+alter vbreak acmag=0
+alter iinject acmag=1
+ac dec 40 0.01 10meg
+let tvh = -ac3.v(amp)/ac3.v(gate)
+let tih = (1 + ac4.i(vbreak))/(-ac4.i(vbreak))
+let hloop = (tvh*tih - 1)/(tvh + tih + 2)
+let hloop_db = db(hloop)
+let hloop_ph = 180*cph(hloop)/pi
+let hloop_ph = hloop_ph - 360*floor((hloop_ph[0] + 180)/360)
+meas ac m_hugf when hloop_db=0 fall=1
+meas ac m_hph find hloop_ph at=m_hugf
+let hold_gain_db = hloop_db[0]
+let hold_ugf_khz = m_hugf/1e3
+let hold_pm_deg = 180 + m_hph
+echo "hold_gain_db = $&hold_gain_db"
+echo "hold_ugf_khz = $&hold_ugf_khz"
+echo "hold_pm_deg = $&hold_pm_deg"
 .endc
 .end

@@ -2,21 +2,22 @@
 
 .param vhold = 1.2
 
-* supplies
+* ramp the supply, sensed apart from the bias stand-ins
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vsense vdd vin 0
 
-* bias stand-ins
+* stand in for the bias outputs
 ibn vdd vbn 10n
 xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibp vbp 0 10n
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up hold
+* release the start-up hold at 100 us
 vready ready_src 0 pwl(0 0 100u 0 101u {vdd})
 rready ready_src ready 10k
 
-* regulator output stand-in
+* drive the output: start-up, step at 400 us, recovery, slow fall at 700 us
+* The step falls at 1.25 mV/us after a 1 us start whose slope rises linearly.
 vreg reg 0 pwl(
 + 0 0 10u 0 80u {vhold}
 + 400u {vhold} 400.25u {vhold-0.039e-3} 400.5u {vhold-0.156e-3} 400.75u {vhold-0.352e-3}
@@ -28,40 +29,40 @@ rreg reg vout 10
 xdut vin 0 vout vbn vbp ready boost ldo_detector
 cboost boost 0 40f
 
-.save v(vin) v(vout) v(boost) v(ready) i(vsense) v(vbn) v(vbp) v(xdut.b) v(xdut.c) v(xdut.d) v(xdut.e)
+.save v(vin) v(vout) v(boost) i(vsense) v(xdut.b) v(xdut.c) v(xdut.d) v(xdut.e)
 .tran 0.1u 950u 0 0.1u
 
 .control
 run
-let half = v(vin)[length(v(vin))-1] / 2
-echo "vbn_mv = $&v(vbn)[100]"
-meas tran vbn_v find v(vbn) at=390u
-meas tran vbp_v find v(vbp) at=390u
-meas tran b_v find v(xdut.b) at=390u
-meas tran c_v find v(xdut.c) at=390u
-meas tran d_v find v(xdut.d) at=390u
-meas tran e_v find v(xdut.e) at=390u
+let half = v(vin)[length(v(vin)) - 1] / 2
+
+* check the rest state
+meas tran boost_hold find v(boost) at=90u
+meas tran vb_rest find v(xdut.b) at=390u
+meas tran vc_rest find v(xdut.c) at=390u
+meas tran vd_rest find v(xdut.d) at=390u
 meas tran boost_rest find v(boost) at=390u
 meas tran iq avg i(vsense) from=350u to=390u
+
+* time the step and the release
 meas tran tdet when v(boost)=$&half rise=1 td=400u
 meas tran vpre find v(vout) at=399u
 meas tran vdet find v(vout) at=$&tdet
-meas tran trel when v(boost)=$&half fall=1 td=420u
 meas tran tend when v(xdut.e)=$&half rise=1 td=$&tdet
+meas tran trel when v(boost)=$&half fall=1 td=420u
+
+let hold_ratio = boost_hold / (2 * half)
+let b_rest_mv = vb_rest * 1e3
+let c_rest_mv = vc_rest * 1e3
+let d_rest_mv = vd_rest * 1e3
+let boost_rest_mv = boost_rest * 1e3
+let iq_na = iq * 1e9
 let detect_us = (tdet - 400u) * 1e6
 let drop_mv = (vpre - vdet) * 1e3
-let release_us = (trel - 420u) * 1e6
 let trip_end_us = (tend - 420u) * 1e6
-let iq_na = iq * 1e9
-let boost_rest_mv = boost_rest * 1e3
-echo "detect_us = $&detect_us"
-echo "drop_mv = $&drop_mv"
-echo "trip_end_us = $&trip_end_us"
-echo "release_us = $&release_us"
-echo "iq_na = $&iq_na"
-echo "boost_rest_mv = $&boost_rest_mv"
+let release_us = (trel - 420u) * 1e6
 
-* count boost pulses after the hold and trips in the slow fall
+* count boost pulses after the hold, and detector trips from the slow fall on
 let vb = v(boost)
 let ve = v(xdut.e)
 let n = length(time)
@@ -72,13 +73,23 @@ while k < n
   if (vb[k] > half) & (vb[k-1] <= half) & (time[k] > 101u)
     let pulses = pulses + 1
   end
-  if (ve[k] < half) & (ve[k-1] >= half) & (time[k] > 700u) & (time[k] < 860u)
+  if (ve[k] < half) & (ve[k-1] >= half) & (time[k] > 700u)
     let false_trips = false_trips + 1
   end
   let k = k + 1
 end
+
+echo "hold_ratio = $&hold_ratio"
+echo "b_rest_mv = $&b_rest_mv"
+echo "c_rest_mv = $&c_rest_mv"
+echo "d_rest_mv = $&d_rest_mv"
+echo "boost_rest_mv = $&boost_rest_mv"
+echo "iq_na = $&iq_na"
+echo "detect_us = $&detect_us"
+echo "drop_mv = $&drop_mv"
+echo "trip_end_us = $&trip_end_us"
+echo "release_us = $&release_us"
 echo "pulses = $&pulses"
 echo "false_trips = $&false_trips"
-write det.raw
 .endc
 .end

@@ -1,35 +1,36 @@
 * Load transient detector
 
-.subckt ldo_detector vin vss vout vbn vbp ready boost
+.subckt ldo_detector vin vss vout vbn vbp boost
 
-* FVF filter
-xccap vout b sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xmn1 c vbn b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn2 b c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp11 s1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* couple the output slope into the FVF
+xccap vout b sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF, trips near Ib / 2Ccap = 0.65 mV/us
+xmn1 c vbn b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt holds b near 0.14 V, so mn2 stays saturated
+xmn2 b c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of mn3, small load on c
+xmp11 s1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four units in series give 3.2 nA, about Ccap times 1.25 mV/us
 xmp12 s2 vbp s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp13 s3 vbp s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp14 s4 vbp s3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp15 c vbp s4 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd c c b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmp14 c vbp s3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* threshold stage
-xmn3 d c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmp31 t1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* damp the FVF loop
+* Damp the loop with a weak diode from c to b, because Ccap against the small node c
+* leaves it ringing and the ring after a rising output would trip the detector.
+xmd c c b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries 2 % of the FVF current
+
+* compare c with its rest level
+xmn3 d c vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ twice mn2 against one load, trips at half the rest current
+xmp31 t1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same stack as the FVF load, so the ratio holds over corners
 xmp32 t2 vbp t1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp33 t3 vbp t2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp34 t4 vbp t3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp35 d vbp t4 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp34 d vbp t3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* inverter
-xmp4 e vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn4 e d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* invert
+xmp4 e vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit pull-up, idle while d is low
+xmn4 e d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt switches with d near 0.35 V, small load on d
 
-* boost driver and release
-xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp6 boost ready vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xmn5 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drive boost and shape its release
+xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges 0.34 pF well inside 1 us
+xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, with Idis boost takes about 90 us to fall to vin/2, long enough for the junction to move
+xmn5 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, Idis = 10 nA
 
 * wire load estimate, removed once drawn
 cwc c vss 1f

@@ -57,5 +57,5 @@ xsw15 tap15 sel15 vfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * feed-forward capacitor
 * Cff is larger than the 0.5 pF estimate because the string's own capacitance to substrate (about 0.26 pF, spread along it) loads the taps as well as the gate.
 * The m3 plate (c1) is on vout, so its capacitance to substrate loads the driven node.
-xcff tap8 vout sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5  $ 0.63 pF, flattest over taps and cap corners with the 0.3 pF gate
+xcff tap8 vout sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF holds vfb against the charge that the boost pair injects when tail B switches
 .ends ldo_divider

@@ -1,0 +1,34 @@
+# Retention LDO
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test measure signoff pending plots clean
+
+# whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
+sim:
+	signoff sim signoff/ldo.toml step --corner tt
+	tclsh scripts/plot_step.tcl build/signoff/ldo.sim.step/spec/step/tt build/step.png
+	@echo "plot written to build/step.png"
+
+# measurement tests, then every sign-off configuration, then the open items
+test: measure signoff pending
+
+measure:
+	tclsh tests/run_tests.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# committed plots, remade from a fresh step run
+plots: sim
+	cp build/step.png doc/step.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. A second reading of the plan found
+four more cases (C1 to C4). The table gives each failing case, its severity, the fix in the circuit and the run
+that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a corner) or minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - R1
+     - pfet_01v8 pass driven by a PMOS follower has only 0.77 V of Vsg at 1.62 V, so 1 mA needs tens of mm
+     - blocking
+     - NMOS follower (lvt, body tied to source in an isolated p-well) drives a 200 um pass to 0.38 V at 1 mA
+       at ss 0 C 1.62 V
+     - regulation bench, vgate_heavy_v and vamp_heavy_v at ss_cold
+   * - R2
+     - vref on the non-inverting input gives positive feedback
+     - blocking
+     - vfb on the diode-side gate, vref on the output-side gate
+     - loop bench (positive DC loop gain, dc_gain_db), center bench settles at 1.2 V
+   * - R3
+     - a pfet_01v8 pair on Vbe leaves 0.06 V for the bandgap amplifier tail at 1.62 V
+     - blocking
+     - lvt PMOS pair of at least 800 um2 each
+     - bandgap bench, tail headroom at ss_cold
+   * - R4
+     - bandgap amplifier gain sets PSRR and line regulation
+     - risk
+     - bandgap amplifier of at least 66 dB with a vin-referenced output
+     - psrr bench at every corner, regulation bench line_mv
+   * - R5
+     - the vfb pole and the follower pole close to a 50 kHz crossover cost 36 degrees
+     - risk
+     - Cff of 0.63 pF across the upper string, crossover near 13 kHz at 1 mA
+     - loop bench, crossover_khz and pm_deg at every corner
+   * - R6
+     - Cc returned to vss pulls vamp to 0 V at power-up and the output overshoots
+     - blocking
+     - Cc returned to vin; during the start-up hold a unity-gain follower drives the junction to the amplifier
+       output, so the output rises from below under the loop's control
+     - startup bench, peak_pct (project row, at most 1 %)
+   * - R7
+     - boost cannot move Cc through Rc, the output sags for about 1 ms after release and fires the detector again
+     - blocking
+     - while boost is on, the junction follower drives the junction, so it is at its new level when boost ends
+     - step bench, boost_pulses (project row, exactly 1), junc_100us_v, vout 0.1, 0.5 and 1 ms after the step
+   * - R8
+     - boosted gm moves the crossover past the follower and Rc poles
+     - risk
+     - with boost, Cc is bootstrapped by the junction follower and the boost pair raises gm, so the loop is a
+       single dominant-pole loop with the amplifier pole far above the crossover
+     - loop bench, pm_boost_deg (project row) at 10 uA and 1 mA
+   * - R9
+     - a model without the Rc-Cc junction predicts 1.4 mV of sag against 18 to 28 mV
+     - blocking
+     - not built yet; the model's states include the junction
+     - model bench (pending)
+   * - R10
+     - a late or dead detector cannot fail the undershoot row
+     - blocking
+     - the planted detector fault leaves out the output inverter, which holds boost on and fails the quiescent row
+     - fault run of the quiescent row
+   * - R11
+     - at ss_cold the junction must still move 0.45 V through Rc after the soft-start
+     - risk
+     - the junction follower runs through the start-up hold
+     - startup bench at ss_cold, settle_us
+   * - R12
+     - at no load the loop crosses below the zero with 16 to 34 degrees and rings
+     - risk
+     - the amplifier's moderate DC gain keeps the lag region short, so the no-load margin stays near 65 degrees
+     - loop bench pm_noload_deg (project row), iq bench slope_mv_per_ms
+   * - R13
+     - a late trim_valid lowering the target is followed only at 12.6 mV/ms
+     - minor
+     - the datasheet states the rate; the crossing run with trim_valid at 0.2 ms and 2 ms is outside CI
+     - not run yet (pending)
+   * - R14
+     - ngspice drops the resistor coefficient and hides drift
+     - risk
+     - the reference takes a length scale parameter, and the trim and drift benches run both models
+     - trim and drift benches, error_plain_pct and error_tc_pct
+   * - R15
+     - transients without a maximum step take too long
+     - risk
+     - every transient sets its maximum step
+     - CI wall time
+   * - C1
+     - a detector that never fires passes every locked row
+     - blocking
+     - a project row holds the step bench's boost pulse count to exactly one at every corner
+     - step bench, boost_pulses
+   * - C2
+     - boost and the start-up preset have no path to the Rc-Cc junction
+     - blocking
+     - ldo_comp, ldo_erramp and ldo_core have a junc port; the bandgap generates ready, which ends the start-up
+       hold, and ready reaches the error amplifier
+     - startup bench, ready_us
+   * - C3
+     - the trimmed-error row can pass with the resistor coefficient left out
+     - blocking
+     - error_pct is the worse of the runs with and without the coefficient at every corner and condition
+     - trim bench
+   * - C4
+     - at no load and 70 C, pass leakage above the divider current drives the output towards vin
+     - risk
+     - the body-tied follower lets vgate reach vin - 0.45 V, where the 200 um pass leaks about 2 nA at ff 70 C
+     - iq bench at ff_hot (project row on the no-load output)
