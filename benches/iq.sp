@@ -10,7 +10,7 @@ xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
 xcap vout 0 board_cap
 
 .control
-tran 1u 4m 0 2u
+tran 2u 10m 0 4u
 let isup = -i(vsup)
 let out = v(vout)
 .endc

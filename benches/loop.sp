@@ -13,11 +13,6 @@ iload vout 0 dc {iload*loaded}
 * the series source closes the loop for DC and injects the test signal at a gate
 vinj vfbamp vfbdiv dc 0 ac 1
 
-* starting guesses, because the poly resistors' voltage coefficient can run the operating point away
-.nodeset v(vout)=1.2 v(vfbdiv)=0.7 v(vfbamp)=0.7 v(xdut.vref)=0.7 v(xdut.vamp)=1.1 v(xdut.junc)=1.1 v(xdut.vgate)=0.75
-.nodeset v(xdut.xcomp.n1)=1.1 v(xdut.xcomp.n2)=1.1 v(xdut.xcomp.n3)=1.1 v(xdut.xcomp.n4)=1.1 v(xdut.xcomp.n5)=1.1
-.nodeset v(xdut.xcomp.n6)=1.1 v(xdut.xcomp.n7)=1.1 v(xdut.xcomp.n8)=1.1 v(xdut.xcomp.n9)=1.1
-
 * boost is held low, the detector's idle state, or high for the boosted case
 vboost boost 0 dc {boosted*vdd}
 

@@ -1,6 +1,10 @@
 * One case of the loop bench
 
 .control
+* Find the operating point by a 3 ms transient from power-up. Newton and gmin stepping on this circuit can run the
+* poly resistors' voltage coefficient away, or settle the self-biased reference in its off state.
+optran 0 0 0 1u 3m 0
+
 * operating point, checked before any figure is taken
 op
 let opgood = abs(v(xdut.vref) - 0.7) lt 0.05 and abs(v(vout) - 1.2) lt 0.05 and v(xdut.ready) gt 0.9*v(vin)

@@ -10,10 +10,11 @@ xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
 xcap vout 0 board_cap
 iload vout 0 dc 1m
 
-* starting guesses, because the poly resistors' voltage coefficient can run the operating point away
-.nodeset v(vout)=1.2 v(xdut.vfb)=0.7 v(xdut.xloop.vref)=0.7 v(xdut.xloop.vamp)=1.0 v(xdut.xloop.junc)=1.0 v(xdut.xloop.vgate)=0.65
-
 .control
+* Find the operating point by a 3 ms transient from power-up. Newton and gmin stepping on this circuit can run the
+* poly resistors' voltage coefficient away, or settle the self-biased reference in its off state.
+optran 0 0 0 1u 3m 0
+
 * operating point, checked before any figure is taken
 op
 let opgood = abs(v(xdut.xloop.vref) - 0.7) lt 0.05 and abs(v(vout) - 1.2) lt 0.05

@@ -130,7 +130,7 @@ reset
 option temp = 27
 tran 1u 2.2m 0 2u
 let last = length(time) - 1
-let vfb = v(xdut.xloop.vfbdiv)\[last\]
+let vfb = v(xdut.vfb)\[last\]
 let vout = v(vout)\[last\]
 echo \"vfb = \$&vfb\"
 echo \"vout = \$&vout\"

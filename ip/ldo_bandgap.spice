@@ -154,7 +154,7 @@ xch13 ch13 g ch12 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2
 xch14 ch14 g ch13 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch15 r g ch14 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclr r p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restarts the count while the kick is on
-xct r vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, 300 us to the inverter threshold with the gates on r
+xct r vss sky130_fd_pr__cap_mim_m3_1 w=94 l=94 $ 18 pF, about 950 us to the inverter threshold, so the hold lasts until the soft-start charging current is under 2 uA at every corner
 
 * square up the ramp
 xi1p rb r vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits crowbar on the slow ramp

@@ -3,7 +3,7 @@
 .subckt ldo_buffer vin vss in out vbn
 
 * follower, body tied to its source in an isolated p-well
-xm1 vin in out out sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ no body effect, so vgate reaches vin - 0.45 V and the pass leaks little at ff 70 C
+xm1 vin in out out sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ body tied and wide for a low Vgs, so vgate reaches vin - 0.5 V at no load and the pass leaks little at ff 70 C
 
 * pull-down
 * It is not raised with boost. A boosted pull-down slewed faster, but the follower's Vgs fell at release and the

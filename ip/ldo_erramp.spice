@@ -7,8 +7,8 @@ xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 nf=2 ad=2.9 as=2.9 pd=
 xm2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * mirror load
-xm3 d1 d1 vin vin sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long regular Vt: low gds, so the output level moves the offset little; W/L 1/4 keeps its gm below the pair's
-xm4 out d1 vin vin sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 d1 d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long regular Vt for low gds; W/L 1 keeps Vdsat near 0.1 V, so out reaches vin - 0.15 V at no load at ss 1.62 V
+xm4 out d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail A, always on
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 60 nA, 0.8 uS per side
@@ -23,7 +23,8 @@ xm7 junc inn tailx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9
 xm8 d6 d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt, because an idle lvt load leaks 2 nA into junc at ff 70 C
 xm9 junc d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm10 d6 boost vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the idle load off
-xm11 tailx boost tailb vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ a few uA at full boost, fading with the boost level so the zero comes down smoothly
+xm11 tailx boost tails vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, a few uA at full boost, fading with the boost level so the zero comes down smoothly; w=0.42 at this L has no valid model at ss
+xm22 tails boost tailb vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm12 tailb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold
 
 * junction follower for the start-up hold

@@ -36,7 +36,7 @@ puts "plot: writing $out"
 set script "set terminal pngcairo size 800,500 font ',10'
 set output '$out'
 set multiplot layout 2,1
-set xrange \[1.4:3.2\]
+set xrange \[1.9:3.7\]
 set grid
 set ylabel 'vout (V)'
 unset xlabel
