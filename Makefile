@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots clean
+.PHONY: sim test measure signoff pending plots blocks clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim:
@@ -32,3 +32,7 @@ plots: sim
 
 clean:
 	rm -rf build
+
+# block benches with the blocks' own budgets, outside CI
+blocks:
+	signoff run benches/blocks.toml

@@ -1,9 +1,9 @@
 * Bandgap reference testbench
 .param rscale=1
-.param tramp=10u vstart={vdd} vend={vdd} tstep=1
+.param tramp=10u vstart={vdd} vend={vdd} tstep=1 tback=2
 
-* supply ramp through 10 ohms, then a line step when tstep is set
-vsup sup 0 PWL(0 0 {tramp} {vstart} {tstep} {vstart} {tstep+100u} {vend})
+* supply ramp through 10 ohms, then a line step in 50 us when tstep is set and back when tback is
+vsup sup 0 PWL(0 0 {tramp} {vstart} {tstep} {vstart} {tstep+50u} {vend} {tback} {vend} {tback+50u} {vstart})
 rsup sup vin 10
 vmeas vin vin_bg 0
 
@@ -55,10 +55,10 @@ xpr load vbp vin punits9
 .control
 set num_threads=1
 save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
-+ v(xdut.xcore.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.xamp.t) v(vbn)
++ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn)
 + @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
 
 * Run the 10 us ramp. The core counts as up once node b stays within 5 % of its final
@@ -74,8 +74,8 @@ let vhalf = vinfinal/2
 let vnear = 0.98*vinfinal
 meas tran m_supply when v(vin)=vnear rise=1
 meas tran m_core when band=0 fall=last
-let ostart = 0.2*v(xdut.xcore.o)[last]
-meas tran m_start when v(xdut.xcore.o)=ostart rise=1
+let ostart = 0.2*v(xdut.o)[last]
+meas tran m_start when v(xdut.o)=ostart rise=1
 meas tran m_ready when v(ready)=vhalf rise=1
 meas tran m_early max v(ready) from=0 to=m_start
 meas tran m_vref find v(vref) at=1.5m
@@ -83,13 +83,13 @@ meas tran m_iq avg i(vmeas) from=1.4m to=1.5m
 meas tran m_unitn avg i(vunitn) from=1.4m to=1.5m
 meas tran m_unitp avg i(vunitp) from=1.4m to=1.5m
 let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id])
 meas tran m_kick find startup_current at=1.49m
-let tail = v(xdut.xamp.t)[last]
+let tail = v(xdut.t)[last]
 let va = v(xdut.a)[last]
 let vb = v(xdut.b)[last]
-let vo = v(xdut.xcore.o)[last]
+let vo = v(xdut.o)[last]
 let vg = v(xdut.g)[last]
 let vth = abs(@m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth][last])
 let vref_mv = m_vref*1e3
@@ -126,10 +126,10 @@ echo "bench: 1 ms supply ramp at the corner"
 alterparam tramp=1m
 reset
 save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
-+ v(xdut.xcore.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.xamp.t) v(vbn)
++ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn)
 + @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
 tran 1u 2.5m 0 2u uic
 let last = length(v(vin)) - 1
@@ -140,14 +140,14 @@ let vhalf = vinfinal/2
 let vnear = 0.98*vinfinal
 meas tran m_ssupply when v(vin)=vnear rise=1
 meas tran m_score when band=0 fall=last
-let ostart = 0.2*v(xdut.xcore.o)[last]
-meas tran m_sstart when v(xdut.xcore.o)=ostart rise=1
+let ostart = 0.2*v(xdut.o)[last]
+meas tran m_sstart when v(xdut.o)=ostart rise=1
 meas tran m_sready when v(ready)=vhalf rise=1
 meas tran m_searly max v(ready) from=0 to=m_sstart
 meas tran m_svref find v(vref) at=2.5m
 let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xstart.xbo12.msky130_fd_pr__pfet_01v8[id])
 meas tran m_skick find startup_current at=2.49m
 * A slow ramp can bring the core up before the supply reaches 98 %, so count that as 0.
 let slow_core_up_us = (m_score - m_ssupply)*1e6
@@ -179,11 +179,27 @@ meas tran m_vhigh find v(vref) at=2.6m
 let line_mv = (m_vhigh - m_vlow)*1e3
 echo "line_mv = $&line_mv"
 
+* step up and back 0.6 ms later, and take the largest excursion of the reference
+echo "bench: line step 1.62 V to 1.98 V and back"
+alterparam tback=2.1m
+reset
+tran 1u 2.7m 0 2u uic
+meas tran m_vbase find v(vref) at=1.5m
+meas tran m_vpeak max v(vref) from=1.5m to=2.7m
+meas tran m_vdip min v(vref) from=1.5m to=2.7m
+let rise_mv = (m_vpeak - m_vbase)*1e3
+let fall_mv = (m_vbase - m_vdip)*1e3
+let line_step_mv = (rise_mv + fall_mv + abs(rise_mv - fall_mv))/2
+echo "line_step_rise_mv = $&rise_mv"
+echo "line_step_fall_mv = $&fall_mv"
+echo "line_step_mv = $&line_step_mv"
+
 * Repeat at 0, 27 and 70 C, first as ngspice models the resistors and then with the
 * kit's tc1 and tc2 applied as a length scale.
 alterparam vstart={vdd}
 alterparam vend={vdd}
 alterparam tstep=1
+alterparam tback=2
 foreach tdeg 0 27 70
 alterparam rscale=1
 reset

@@ -12,10 +12,6 @@ xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibp vbp 0 10n
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release the start-up hold at 100 us
-vready ready_src 0 pwl(0 0 100u 0 101u {vdd})
-rready ready_src ready 10k
-
 * drive the output: start-up, step at 400 us, recovery, slow fall at 700 us
 * The step falls at 1.25 mV/us after a 1 us start whose slope rises linearly.
 vreg reg 0 pwl(
@@ -26,7 +22,7 @@ vreg reg 0 pwl(
 + 700u {vhold} 800u {vhold-20e-3} 850u {vhold-20e-3} 870u {vhold} )
 rreg reg vout 10
 
-xdut vin 0 vout vbn vbp ready boost ldo_detector
+xdut vin 0 vout vbn vbp boost ldo_detector
 cboost boost 0 40f
 
 .save v(vin) v(vout) v(boost) i(vsense) v(xdut.b) v(xdut.c) v(xdut.d) v(xdut.e)
@@ -37,7 +33,6 @@ run
 let half = v(vin)[length(v(vin)) - 1] / 2
 
 * check the rest state
-meas tran boost_hold find v(boost) at=90u
 meas tran vb_rest find v(xdut.b) at=390u
 meas tran vc_rest find v(xdut.c) at=390u
 meas tran vd_rest find v(xdut.d) at=390u
@@ -51,7 +46,6 @@ meas tran vdet find v(vout) at=$&tdet
 meas tran tend when v(xdut.e)=$&half rise=1 td=$&tdet
 meas tran trel when v(boost)=$&half fall=1 td=420u
 
-let hold_ratio = boost_hold / (2 * half)
 let b_rest_mv = vb_rest * 1e3
 let c_rest_mv = vc_rest * 1e3
 let d_rest_mv = vd_rest * 1e3
@@ -79,7 +73,6 @@ while k < n
   let k = k + 1
 end
 
-echo "hold_ratio = $&hold_ratio"
 echo "b_rest_mv = $&b_rest_mv"
 echo "c_rest_mv = $&c_rest_mv"
 echo "d_rest_mv = $&d_rest_mv"

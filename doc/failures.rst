@@ -34,6 +34,40 @@ Tail B on the main pair kicked vfb
   pass fully on and the output rose by 30 mV. Tail B now runs a small second pair with a mirror of its own.
 
 Boost chattering after release
-  The step bench counted 13 to 52 boost pulses for one step. Each release moved the regulation point from the
-  boosted pair's offset to the main pair's, the output moved by a few mV at the idle loop's speed, and the
-  detector read that as a new step. Still open; see signoff/pending.
+  With a small boost pair driving the amplifier output and the junction follower holding the junction to it,
+  the step bench counted 13 to 52 boost pulses for one step. Each release moved the regulation point from the
+  boost pair's offset to the main pair's at the idle loop's speed, and the charge that tail B injected through
+  the boost pair's gates kicked vfb by 7 mV at each edge. The detector read both as a new step. The boost pair
+  now drives the junction instead, so the main pair keeps the mid-band gain and the DC level at every moment,
+  and tail B fades with the boost level. Cff was raised from 0.63 to 5 pF, which holds vfb against the gate
+  charge. The step bench now counts one pulse.
+
+Start-up hold shorter than the soft-start
+  With ready at 350 us, the soft-start still drew about 80 uA of charging current when the hold ended, so the
+  junction was left at the level for 90 uA and crept for milliseconds afterwards (startup bench, settle 1.4 ms
+  at tt, 1.6 ms at ff_hot). The timer capacitor was raised to 12 pF, so the hold ends at 0.7 to 1.1 ms, after
+  the charging current has fallen under 2 uA.
+
+Operating point lost on the loop and psrr benches
+  Newton iteration with gmin stepping ran the poly resistors' voltage coefficient away (values of 1e200) or
+  settled the reference in a wrong state at ss_cold and ff_hot, so the operating point checks refused the run.
+  Both benches now find the operating point by a 3 ms transient from power-up (ngspice's optran), and still
+  check vref, vout and ready before taking a figure.
+
+No-load output pinned at ss 1.62 V
+  At no load the amplifier output must sit 0.2 V under vin at ss 0 C 1.62 V, where the W/L 1/4 mirror left
+  its saturation and the loop lost its gain, so the output rose by 1.1 mV/ms (iq bench). The mirror is now
+  W/L 1 at the same length, and the follower twice as wide, so the output settles (slope under 0.15 mV/ms).
+
+Reference supply rejection
+  The bandgap's mirror gates followed ground rather than vin above a few Hz, so vref over vin was -27 dB at
+  100 Hz and -9 dB at 1 kHz (psrr bench), and a supply step from 1.62 to 1.98 V in 50 us kicked vref up by
+  120 mV. The amplifier was rebuilt: its tail is a stack on the mirror line, the input pair's
+  wells sit on the tail so that vin cannot reach the gates, and a cascode shields the output sink from the
+  supply. The same step moves vref by 0.81 mV up and 0.78 mV back (bandgap block
+  bench, ff_hot).
+
+Limiter on the no-load margin
+  With Rc at 25 MOhm the loop bench gave 43.5 to 47.4 degrees at no load (limit 45, 2 of 3 corners missed):
+  the zero sat above the 40 to 50 Hz no-load crossover. Rc is now 32 MOhm, which gives 48.1 degrees at tt and
+  49.2 at ff_hot (loop bench), with the 1 mA margin at 63 to 74 degrees.

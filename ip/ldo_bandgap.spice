@@ -1,15 +1,18 @@
 * Bandgap reference
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
-xamp vin vss a b g vbp hold ldo_bandgap_amp rscale={rscale}
-xcore vin vss g a b vref vbn vbp ldo_bandgap_core rscale={rscale}
-xstart vin vss a ramp g p vbn ldo_bandgap_startup rscale={rscale}
-xtimer vin vss g p ready hold ramp ldo_bandgap_timer
+xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
+xcore vin vss g a b vref vbn vbp gt o ldo_bandgap_core rscale={rscale}
+xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
+xtimer vin vss gt p ready hold ramp ldo_bandgap_timer
 .ends
 
 * Helpers
 
 * Banba core, soft-start and bias outputs
-.subckt ldo_bandgap_core vin vss g a b vref vbn vbp rscale=1
+.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o rscale=1
+
+* take the amplifier current in the master
+xmg g g vin vin ldo_bandgap_pstack
 
 * copy the gate line into each branch
 xma a g vin vin ldo_bandgap_pstack
@@ -48,6 +51,16 @@ xns1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 xns2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd1 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
 xpd2 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Give the timer its own gate line. The timer channel sits at the ramp node, which its
+* capacitor holds to vss, so on g it would tie the mirror line to vss above 1 kHz.
+xnt1 gt vbn tn1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 pairs of units in series, 14 nA
+xnt2 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt3 gt vbn tn2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt4 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt5 gt vbn tn3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt6 tn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd gt gt vin ldo_bandgap_pstack15 $ replica of the timer charge stack
 .ends
 
 * Mirror device, 7 in series
@@ -62,47 +75,59 @@ x7 d g n6 b sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends
 
 * NMOS device, 4 in series
-.subckt ldo_bandgap_nstack d g s
-x1 n1 g s s sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 um2 a stack, Vgs 0.56 V at 20 nA ff 70 C
-x2 n2 g n1 s sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-x3 n3 g n2 s sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-x4 d g n3 s sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt ldo_bandgap_nstack d g s b
+x1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 um2 a stack, lvt keeps 0.2 V under the pair at ff 70 C
+x2 n2 g n1 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+x3 n3 g n2 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+x4 d g n3 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
-* Core amplifier, two stages
-.subckt ldo_bandgap_amp vin vss inm inp out vbp hold rscale=1
+* PMOS device, 15 in series
+.subckt ldo_bandgap_pstack15 d g s
+x1 n1 g s s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the timer charge stack
+x2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x4 n4 g n3 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x5 n5 g n4 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x6 n6 g n5 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x7 n7 g n6 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x8 n8 g n7 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x9 n9 g n8 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x10 n10 g n9 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x11 n11 g n10 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x12 n12 g n11 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x13 n13 g n12 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x14 n14 g n13 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x15 d g n14 s sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* Core amplifier
+.subckt ldo_bandgap_amp vin vss inm inp out mirror x vbn t rscale=1
 
 * sense the core nodes
-xtail1 t vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 40 nA
-xtail2 t vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail3 t vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail4 t vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1 d inm t vin sky130_fd_pr__pfet_01v8_lvt w=80 l=10 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 800 um2 for 0.55 mV offset, well at vin keeps the tail node light
-xin2 x inp t vin sky130_fd_pr__pfet_01v8_lvt w=80 l=10 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 800 um2
+xtail t mirror vin vin ldo_bandgap_pstack $ 48 nA off the mirror line
+xin1 d inm t t sky130_fd_pr__pfet_01v8_lvt w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 1600 um2 for 0.4 mV offset, well on the tail so vin cannot reach the gates
+xin2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 1600 um2
 
 * mirror the first-stage load
-xld d d vss ldo_bandgap_nstack $ 160 um2, moderate inversion for gm below the pair
-xlx x d vss ldo_bandgap_nstack
+xld d d sd vss ldo_bandgap_nstack $ 320 um2
+xlx x d sx vss ldo_bandgap_nstack
+xrld sd vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={635*rscale} $ 2 MOhm, halves the load share of the offset
+xrlx sx vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={635*rscale} $ 2 MOhm
 
-* Hold x near d until ready, so the Miller node cannot wind up while the core starts.
-xsw x hold k vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsw k d vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm, bounds x while the core starts
-
-* drive the mirror gates
-xn2a out x vss ldo_bandgap_nstack $ twice the load, 40 nA at equal density
-xn2b out x vss ldo_bandgap_nstack
-xp21 out vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 40 nA
-xp22 out vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp23 out vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp24 out vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sink the master current through a cascode on vbn, which comes up with the kick. Its
+* source sits near 0.12 V at every corner, which leaves the cascode 0.11 V at ss 0 C,
+* where g is only 0.24 V up.
+xn2a cs x vss vss ldo_bandgap_nstack $ twice the load, 48 nA at equal density so x sits at d
+xn2b cs x vss vss ldo_bandgap_nstack
+xcas out vbn cs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low Vgs, shields the sink from the supply
 
 * compensate
-xcc x z sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-xrz z out vss sky130_fd_pr__res_xhigh_po w=0.69 l={1000*rscale} $ 3.2 MOhm, zero near crossover
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF, dominant pole for a 2.3 kHz crossover
 .ends
 
-* Start-up kick and hold bias
-.subckt ldo_bandgap_startup vin vss a ramp kick p boost rscale=1
+* Start-up kick
+.subckt ldo_bandgap_startup vin vss o ramp mirror kick tail p rscale=1
 
 * sense the core while the timer ramp is low
 xpu1 pu1 ramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 in series, about 130 nA while the ramp is low
@@ -113,25 +138,20 @@ xpu5 pu5 ramp pu4 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2
 xpu6 pu6 ramp pu5 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu7 pu7 ramp pu6 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu8 p ramp pu7 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense p a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips well below the normal Vbe
-xkick k p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small gate on p
-xrk kick k vss sky130_fd_pr__res_xhigh_po w=0.69 l={950*rscale} $ 3 MOhm, the kick cannot overdrive the mirror
+xsense p o vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips once the core carries about half its current
 
-* Add a core-independent current to the bias diode while the timer ramp is low, so the
-* amplifier keeps its speed while the core current is still low. The current fades with
-* the ramp, so ready releases no step.
-xbo1 bo1 ramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 in series, about 90 nA while the ramp is low
-xbo2 bo2 ramp bo1 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo3 bo3 ramp bo2 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo4 bo4 ramp bo3 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo5 bo5 ramp bo4 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo6 bo6 ramp bo5 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo7 bo7 ramp bo6 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo8 bo8 ramp bo7 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo9 bo9 ramp bo8 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo10 bo10 ramp bo9 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo11 bo11 ramp bo10 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo12 boost ramp bo11 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull the mirror line down
+xkick mirror p k vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small gate on p
+xrk k vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={950*rscale} $ 3 MOhm under the switch, so its body capacitance stays off the mirror line
+
+* Charge the compensation node while the kick is on and clamp it with a replica of the sink,
+* so that x is near its final level when the kick ends and the amplifier need not slew it.
+xrpt vin pt vss sky130_fd_pr__res_xhigh_po w=0.69 l={317*rscale} $ 1 MOhm
+xpt pt p tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, charges the pair wells and gates in 15 us
+xrpv vin pv vss sky130_fd_pr__res_xhigh_po w=0.69 l={317*rscale} $ 1 MOhm, 1.1 to 1.6 uA over the corners, x reaches its level in 20 us
+xpre pv p kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xclamp kick p rp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the sink density at 1.3 uA, clamps x a few mV under its final level
 .ends
 
 * Start-up hold timer
@@ -154,7 +174,7 @@ xch13 ch13 g ch12 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2
 xch14 ch14 g ch13 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch15 r g ch14 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclr r p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restarts the count while the kick is on
-xct r vss sky130_fd_pr__cap_mim_m3_1 w=94 l=94 $ 18 pF, about 950 us to the inverter threshold, so the hold lasts until the soft-start charging current is under 2 uA at every corner
+xct r vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, about 870 us to the inverter threshold, so the hold lasts until the soft-start charging current is under 2 uA
 
 * square up the ramp
 xi1p rb r vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits crowbar on the slow ramp
