@@ -1,4 +1,4 @@
-* Untrimmed output at 100 uA
+* Untrimmed output at 100 uA, with the reference, the amplifier offset and the divider ratio behind it
 
 .include ../ip/ldo.spice
 .include board.spice
@@ -13,6 +13,9 @@ iload vout 0 pwl(0 0 10u 100u)
 .control
 tran 1u 2m 0 2u
 let out = v(vout)
+let ref = v(xdut.xloop.vref)
+let fb = v(xdut.vfb)
 .endc
 .include measure/settled.inc
+.include measure/split.inc
 .end

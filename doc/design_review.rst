@@ -38,7 +38,8 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
    * - R5
      - the vfb pole and the follower pole close to a 50 kHz crossover cost 36 degrees
      - risk
-     - Cff of 0.63 pF across the upper string, crossover near 13 kHz at 1 mA
+     - Cff across the upper string, now 5 pF (it also holds vfb against the boost pair's gate charge), so
+       the vfb pole is far above the crossover near 18 kHz at 1 mA
      - loop bench, crossover_khz and pm_deg at every corner
    * - R6
      - Cc returned to vss pulls vamp to 0 V at power-up and the output overshoots
@@ -49,13 +50,14 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
    * - R7
      - boost cannot move Cc through Rc, the output sags for about 1 ms after release and fires the detector again
      - blocking
-     - while boost is on, the junction follower drives the junction, so it is at its new level when boost ends
+     - tail B runs a second input pair whose output drives the junction, so Cc moves at the boosted current
+       and the junction is at its new level when boost ends
      - step bench, boost_pulses (project row, exactly 1), junc_100us_v, vout 0.1, 0.5 and 1 ms after the step
    * - R8
      - boosted gm moves the crossover past the follower and Rc poles
      - risk
-     - with boost, Cc is bootstrapped by the junction follower and the boost pair raises gm, so the loop is a
-       single dominant-pole loop with the amplifier pole far above the crossover
+     - the boost pair drives only the junction, so the main pair's gm times Rc still sets the mid-band gain and
+       the crossover does not move; only the Rc-Cc zero rises, to about 2 kHz
      - loop bench, pm_boost_deg (project row) at 10 uA and 1 mA
    * - R9
      - a model without the Rc-Cc junction predicts 1.4 mV of sag against 18 to 28 mV
@@ -65,8 +67,9 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
    * - R10
      - a late or dead detector cannot fail the undershoot row
      - blocking
-     - the planted detector fault leaves out the output inverter, which holds boost on and fails the quiescent row
-     - fault run of the quiescent row
+     - two planted detector faults: the output inverter left out (boost idles on, quiescent row) and the
+       coupling capacitor tied to ground (boost never fires, boost_pulses row)
+     - fault runs detector_inverter_missing and detector_coupling_to_ground
    * - R11
      - at ss_cold the junction must still move 0.45 V through Rc after the soft-start
      - risk
@@ -75,7 +78,8 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
    * - R12
      - at no load the loop crosses below the zero with 16 to 34 degrees and rings
      - risk
-     - the amplifier's moderate DC gain keeps the lag region short, so the no-load margin stays near 65 degrees
+     - the amplifier's moderate DC gain keeps the lag region short, and Rc of 32 MOhm puts the zero near the
+       40 to 50 Hz no-load crossover; the no-load margin is 48 to 49 degrees, above its 45 degree row
      - loop bench pm_noload_deg (project row), iq bench slope_mv_per_ms
    * - R13
      - a late trim_valid lowering the target is followed only at 12.6 mV/ms

@@ -19,31 +19,34 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - Run that gave it
    * - bandgap amplifier offset, times R2 over R0 and 1.71
      - 8 mV
-     - 8.1 mV
-     - bandgap block mismatch run, 10 samples at tt, split by simulated sensitivity (outside CI)
+     - 9.5 mV for the three bandgap lines together (5.56 mV sigma of vref, times 1.714); not split by line
+     - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt
    * - bandgap mirror mismatch
      - 6 mV
-     - 4.7 mV
+     - in the line above
      - as above
    * - pnp and resistor mismatch in the bandgap
      - 3 mV
-     - about 1.5 mV
+     - in the line above
      - as above
    * - divider mismatch
      - 1 mV
-     - 0.89 mV
-     - divider block operating point, 200 samples at tt (outside CI)
+     - 0.92 mV (ratio sigma 0.00132 on 1.714, times 1.2 V)
+     - project row divider_ratio_spread, same samples
    * - error amplifier offset, times 1.71
      - 3 mV
-     - not separated
-     - included in the spread row below
+     - 1.6 mV (0.93 mV sigma of vfb minus vref, times 1.714)
+     - project row amplifier_offset_spread, same samples
    * - total, root sum of squares
      - 10.9 mV
-     - SPREAD
-     - spread row, 30 fixed-seed samples at tt, ``signoff run signoff/ldo.toml``
+     - 9.58 mV
+     - locked row spread_untrimmed, same samples, ``signoff run signoff/ldo.toml``
 
-The reference alone shows 5.98 mV sigma in the bandgap block run, 10.2 mV at the output, so the bandgap carries
-most of the spread, as planned.
+The reference carries most of the spread, as planned: 9.5 of the 9.58 mV. The loop also holds vfb 1.7 to 5.2 mV
+above vref (mean about 3.4 mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
+out; it is not in the sigma. An earlier amplifier revision (800 um2 input pairs) gave 8.1, 4.7 and about 1.5 mV
+for the three bandgap lines in a 10-sample block run split by simulated sensitivity; that run was not repeated on
+the current bandgap amplifier, so the split by line is not known for it.
 
 After trim
 ----------
@@ -60,25 +63,30 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - Run that gave it
    * - trim step, half of the largest step
      - 5 mV
-     - 4.0 mV (steps of 7.995 to 7.998 mV)
-     - divider block bench taps at tt, ss_cold and ff_hot (outside CI)
+     - 4.0 mV (steps of 7.87 to 7.98 mV)
+     - taps bench of ``make blocks`` at tt, ss_cold and ff_hot (outside CI)
    * - reference drift over 0 to 70 C, each process corner
      - 6 mV
-     - 1.8 to 2.4 mV as ngspice models the resistors, 0.5 to 0.8 mV with their coefficient
-     - bandgap block bench, vref at 0, 27 and 70 C, times 1.71 (outside CI)
+     - 0.4 to 2.3 mV as ngspice models the resistors, 0.4 to 2.8 mV with their coefficient
+     - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - LOAD
-     - regulation row, load_mv
+     - 6.0 to 8.2 mV over the whole 10 uA to 1 mA span, over the 4 mV budget; the share about the 100 uA
+       trim point is not measured separately
+     - regulation bench, load_mv, at tt, ss_cold and ff_hot
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - LINE
-     - regulation row, line_mv
+     - 0.06 to 1.46 mV
+     - regulation bench, line_mv, at tt, ss_cold and ff_hot
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated
      - included in the trimmed error row
    * - total
      - 21 mV
-     - TRIMMED
-     - error_trimmed row, the worse of the plain and the resistor-coefficient runs
+     - 0.87 % (10.4 mV) at ss_cold, 0 C, 1.62 V, against 2 % (24 mV)
+     - locked row error_trimmed, trim bench, the worse of the plain and the resistor-coefficient runs
+
+The load line is over its budget: the amplifier's gain is about 42 dB rather than the planned 50 dB (see
+doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error still meets its row with 13.6 mV
+to spare. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the schematic.

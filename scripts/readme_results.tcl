@@ -1,0 +1,48 @@
+# Copy the results table of a sign-off run into README.md, between the results markers.
+#   tclsh scripts/readme_results.tcl build/signoff/ldo/spec/table.md "run named in the note"
+# The table is signoff's spec/table.md as it stands; the lines around it say which run made it.
+# A missing table, a table without rows or a README without both markers is an error.
+
+proc fail {msg} {
+    puts stderr "readme_results: $msg"
+    exit 1
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: tclsh scripts/readme_results.tcl TABLE RUN"
+}
+lassign $argv table run
+
+if {![file readable $table]} {
+    fail "no table at $table"
+}
+set fh [open $table]
+set rows [split [string trim [read $fh]] "\n"]
+close $fh
+if {[llength $rows] < 3 || ![string match "| Row |*" [lindex $rows 0]]} {
+    fail "$table is not a results table"
+}
+
+set fh [open README.md]
+set text [read $fh]
+close $fh
+set begin "<!-- results begin: written by scripts/readme_results.tcl -->"
+set end "<!-- results end -->"
+set i [string first $begin $text]
+set j [string first $end $text]
+if {$i < 0 || $j < $i} {
+    fail "README.md lacks the results markers"
+}
+
+set body "$begin\n"
+append body "Figures from `$run`. \"on the schematic\" means the transistor netlists of ip/, with estimated wire loads\n"
+append body "and no extracted layout. Rows judged by the real-number model, the logic or the flow are not built yet and\n"
+append body "stand in signoff/pending.\n\n"
+append body [join $rows "\n"]
+append body "\n"
+set text "[string range $text 0 [expr {$i - 1}]]$body[string range $text $j end]"
+
+set fh [open README.md w]
+puts -nonewline $fh $text
+close $fh
+puts "README.md: [expr {[llength $rows] - 2}] rows from $table"

@@ -24,7 +24,12 @@ switches extra tail current into the error amplifier while a load step lasts.
 
 ## Results
 
-RESULTS
+<!-- results begin: written by scripts/readme_results.tcl -->
+<!-- results end -->
+
+![vout and boost through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, schematic](doc/step.png)
+
+The plot comes from `make plots` (the step bench at tt, on the schematic).
 
 ## Tools you need
 
@@ -38,6 +43,22 @@ under `$PDK_ROOT`.
 | `make sim` | the whole regulator at tt: start-up, a 10 uA to 1 mA step and its release, figures printed, build/step.png of vout and boost |
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
+| `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
+
+## Changes from the architecture
+
+The block ports follow the architecture's table except where listed here; doc/failures.rst gives the cause of each.
+
+| Block | Change | Why |
+|---|---|---|
+| ldo_comp | ports `vamp junc vin vss` | the Rc-Cc junction is a port, so the boost pair and the start-up hold follower can drive it; vss is the resistors' body |
+| ldo_erramp | ports `vin vss inp inn out junc vbn boost ready` | the boost path is a second input pair on tail B whose output drives junc; a unity-gain follower presets junc while ready is low |
+| ldo_core | ports `vin vss vref vfb vbn vbp vamp vgate vout junc ready boost` | carries junc and ready to the amplifier, and brings boost out for the benches |
+| ldo_bandgap | ports `vin vss vref vbn vbp ready`, parameter `rscale` | the bandgap's timer generates ready, the end of the start-up hold; rscale applies the kit's resistor coefficient as a length scale (1 by default) |
+| ldo_buffer | ports `vin vss in out vbn`, no boost | a boosted pull-down shifted the follower's Vgs at release and fired the detector again; the follower runs at a fixed 80 nA |
+| ldo_divider | Cff 5 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches |
+| ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there |
+| ldo (top) | `ldo` is `ldo_loop` with its two vfb ports joined | `ldo_loop` splits vfb and brings boost out, so the loop bench can break the loop at vfb and hold boost on |
 
 ## Ports
 
