@@ -99,8 +99,9 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
    * - C1
      - a detector that never fires passes every locked row
      - blocking
-     - a project row holds the step bench's boost pulse count to exactly one at every corner
-     - step bench, boost_pulses
+     - a project row holds the step bench's boost pulse count to exactly one at every corner, and a planted
+       never-firing detector (coupling capacitor tied to ground) fails it
+     - step bench, boost_pulses; fault run detector_coupling_to_ground
    * - C2
      - boost and the start-up preset have no path to the Rc-Cc junction
      - blocking

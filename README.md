@@ -25,11 +25,46 @@ switches extra tail current into the error amplifier while a load step lasts.
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone. "on the schematic" means the transistor netlists of ip/, with estimated wire loads
+and no extracted layout. Rows judged by the real-number model, the logic or the flow are not built yet and
+stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.4714 | uA | tt | 0.4714 | 0.4714 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.5767 | mV | tt, sigma of 30 samples | 9.5767 | 9.5767 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.87 | % | ss_cold temp=0 vdd=1.62 | 0.3758 | 0.87 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 28.228 | mV | ff_hot | 24.449 | 28.228 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 56.469 | deg | ss_cold iload=0.001 | 56.469 | 80.484 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 66.865 | dB | ff_hot vdd=1.8 | 66.865 | 82.427 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 794.48 | us | ss_cold | 474.79 | 794.48 | met on the schematic |
+| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1210 | mV | tt | 1210 | 1210 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 8.53 | mV | tt | 7.464 | 8.53 | met on the schematic |
+| Phase margin of the reference's own amplifier loop | at least 45 | 55.851 | deg | ff_hot | 55.851 | 57.283 | met on the schematic |
+| Real-number model undershoot against the transistors at the same corner | at most 20 |  | % |  |  |  | not measured |
+| Self-checking bench of the trim logic around the model | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, failing on any unknown output | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 45.6 | ppm/C | ss_cold | 34.4 | 45.6 | met on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 28.03 | mV | ff_hot | 13.29 | 28.03 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 52.596 | deg | ss_cold iload=0.001 | 52.596 | 62.522 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 48.088 | deg | tt | 48.088 | 52.985 | met on the schematic |
+| Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Start-up peak above the final output | at most 1 | 0.25342 | % | ff_hot | 0.095454 | 0.25342 | met on the schematic |
+| Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1224.9 | mV | ss_cold | 1218.8 | 1224.9 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.14378 | mV/ms | ff_hot | -0.14378 | -0.10718 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.5578 | mV | tt, sigma of 30 samples | 5.5578 | 5.5578 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 0.93448 | mV | tt, sigma of 30 samples | 0.93448 | 0.93448 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.0013208 |  | tt, sigma of 30 samples | 0.0013208 | 0.0013208 | met on the schematic |
 <!-- results end -->
 
 ![vout and boost through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, schematic](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, on the schematic).
+
+The whole of `.ci/run` took 612 s on 8 cores in a clean clone with an empty HOME, of which `signoff run` took about 10 minutes (spec 503 s, faults 108 s). The three planted faults (detector output inverter left out, detector coupling capacitor tied to ground, bandgap start-up device that never releases) are each caught by their row.
 
 ## Tools you need
 
