@@ -1,5 +1,5 @@
 # Copy the results table of a sign-off run into README.md, between the results markers.
-#   tclsh scripts/readme_results.tcl build/signoff/ldo/spec/table.md "run named in the note"
+#   tclsh scripts/readme_results.tcl build/signoff/ldo/spec/table.md "where the run was made"
 # The table is signoff's spec/table.md as it stands; the lines around it say which run made it.
 # A missing table, a table without rows or a README without both markers is an error.
 
@@ -9,9 +9,9 @@ proc fail {msg} {
 }
 
 if {[llength $argv] != 2} {
-    fail "usage: tclsh scripts/readme_results.tcl TABLE RUN"
+    fail "usage: tclsh scripts/readme_results.tcl TABLE WHERE"
 }
-lassign $argv table run
+lassign $argv table where
 
 if {![file readable $table]} {
     fail "no table at $table"
@@ -35,7 +35,7 @@ if {$i < 0 || $j < $i} {
 }
 
 set body "$begin\n"
-append body "Figures from `$run`. \"on the schematic\" means the transistor netlists of ip/, with estimated wire loads\n"
+append body "Figures from `signoff run signoff/ldo.toml` $where. \"on the schematic\" means the transistor netlists of ip/, with estimated wire loads\n"
 append body "and no extracted layout. Rows judged by the real-number model, the logic or the flow are not built yet and\n"
 append body "stand in signoff/pending.\n\n"
 append body [join $rows "\n"]
