@@ -8,5 +8,6 @@ tran 1u 2m 0 1u
 let out = v(o)
 let ref = v(r)
 .endc
+.include ../../benches/measure/settled.inc
 .include ../../benches/measure/split.inc
 .end

@@ -12,5 +12,6 @@ let out = v(o)
 let ref = v(r)
 let fb = v(f)
 .endc
+.include ../../benches/measure/settled.inc
 .include ../../benches/measure/split.inc
 .end
