@@ -55,7 +55,8 @@ xsw14 tap14 sel14 vfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xsw15 tap15 sel15 vfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feed-forward capacitor
-* Cff is larger than the 0.5 pF estimate because the string's own capacitance to substrate (about 0.26 pF, spread along it) loads the taps as well as the gate.
+* Cff is ten times the 0.5 pF estimate, so the boost pair's gate charge moves vfb little when tail B switches.
+* It makes the divider a lead network above a few kHz, which the loop margins include.
 * The m3 plate (c1) is on vout, so its capacitance to substrate loads the driven node.
 xcff tap8 vout sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF holds vfb against the charge that the boost pair injects when tail B switches
 .ends ldo_divider
