@@ -64,7 +64,7 @@ stand in signoff/pending.
 
 The plot comes from `make plots` (the step bench at tt, on the schematic).
 
-The whole of `.ci/run` took 612 s on 8 cores in a clean clone with an empty HOME, of which `signoff run` took about 10 minutes (spec 503 s, faults 108 s). The three planted faults (detector output inverter left out, detector coupling capacitor tied to ground, bandgap start-up device that never releases) are each caught by their row.
+The whole of `.ci/run` took 633 s on 8 cores in a clean clone with an empty HOME, of which `signoff run` took about 10.5 minutes (spec 509 s, faults 123 s). The three planted faults (detector output inverter left out, detector coupling capacitor tied to ground, bandgap start-up device that never releases) are each caught by their row.
 
 ## Tools you need
 
