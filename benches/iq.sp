@@ -3,16 +3,23 @@
 .include ../ip/ldo.spice
 .include board.spice
 
+* start at 10 uA so the output settles from below, then take the load away slowly
+* A release faster than the light-load loop leaves the output above its no-load level with the pass off, and
+* it then coasts down at the divider's 100 nA for tens of ms.
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
 xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
-xcap vout 0 board_cap
+vcap vout capnode 0
+xcap capnode 0 board_cap
+iload vout 0 pwl(0 0 10u 10u 3m 10u 6m 0)
 
 .control
 tran 2u 10m 0 4u
 let isup = -i(vsup)
 let out = v(vout)
+let icap = i(vcap)
+let boost = v(xdut.boost)
 .endc
 .include measure/iq.inc
 .end

@@ -7,7 +7,9 @@ optran 0 0 0 1u 3m 0
 
 * operating point, checked before any figure is taken
 op
-let opgood = abs(v(xdut.vref) - 0.7) lt 0.05 and abs(v(vout) - 1.2) lt 0.05 and v(xdut.ready) gt 0.9*v(vin)
+* An output coasting down after a start-up overshoot leaves the amplifier pinned near vin with the pass off, which
+* no margin describes, so the amplifier output must sit at least 0.15 V under vin.
+let opgood = abs(v(xdut.vref) - 0.7) lt 0.05 and abs(v(vout) - 1.2) lt 0.05 and v(xdut.ready) gt 0.9*v(vin) and v(xdut.vamp) lt v(vin) - 0.15
 echo "op{$label} vref=$&v(xdut.vref) vout=$&v(vout) vamp=$&v(xdut.vamp) vgate=$&v(xdut.vgate) junc=$&v(xdut.junc)"
 if opgood
   ac dec 20 0.01 10meg

@@ -147,7 +147,7 @@ end
         # hold the code and run each point from a supply ramp
         set lines {}
         set index 0
-        foreach point [linsert $points 0 {27 1.8 100e-6}] {
+        foreach point $points {
             lassign $point temp vdd load
             lappend lines "alterparam vsupply = $vdd" "alterparam iout = $load" "alterparam tdelta = [expr {$temp - $tnom}]" \
                 "reset" "option temp = $temp" "tran 1u 2.2m 0 2u" "meas tran vpoint avg v(vout) from=2m to=2.2m" \
@@ -164,9 +164,8 @@ alterparam usetc = $usetc
 [join $lines \n]
 .endc
 .end"]
-        puts "trimmed_${model}_mv = [format %.2f [expr {[value $held point0] * 1e3}]]"
         set outputs {}
-        for {set index 1} {$index <= [llength $points]} {incr index} {
+        for {set index 0} {$index < [llength $points]} {incr index} {
             lappend outputs [value $held point$index]
         }
         set result [figure $mode $outputs $target]

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the plan found
-four more cases (C1 to C4). The table gives each failing case, its severity, the fix in the circuit and the run
-that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a corner) or minor.
+four more cases (C1 to C4). A review of the first landed circuit, by single runs at tt and a reading of the
+netlists and benches, found nine more (D1 to D9). The table gives each failing case, its severity, the fix in the
+circuit and the run that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a
+corner) or minor.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +120,54 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
      - risk
      - the body-tied follower lets vgate reach vin - 0.45 V, where the 200 um pass leaks about 2 nA at ff 70 C
      - iq bench at ff_hot (project row on the no-load output)
+   * - D1
+     - the no-load current was read at 10 ms while the output coasted 6 mV above its no-load level with the pass
+       off, so the figure (0.471 uA) left out the pass current and the slope row passed a coasting output
+     - measurement
+     - the iq bench starts at 10 uA and takes the load away over 3 ms, so the output settles from below; it
+       prints the capacitor's discharge in the read window, and project row noload_regulating fails a discharge
+       above 25 nA (a coasting output gives about 100 nA, measurement test iq_coasting)
+     - iq bench at every corner, rows quiescent and noload_regulating
+   * - D4
+     - the detector cut the undershoot only from 30.8 to 26.0 mV, because the main pair's gm times Rc sets the
+       dip and the boost pair moves only the junction
+     - risk
+     - the boost level now also switches 120 nA more into the main pair's tail and 80 nA more into the
+       follower's pull-down; three attempts are recorded in doc/failures.rst, and the best design gives a ratio
+       of 0.47 to 0.51 against the 0.5 of the stretch row
+     - step bench, undershoot_plain_mv, overshoot_plain_mv and detector_ratio (stretch row detector_share) at
+       every corner
+   * - D5
+     - a clean-clone CI took 1528 s, with the trim search repeated in every ``at`` point and the loop bench run
+       again for a row without ``at``
+     - risk
+     - the no-load margin row shares the phase margin's points, and the trim bench no longer runs the trim point
+       again after the search; the search itself must run in each point, because benches share no results
+     - CI wall time, stated in the README
+   * - D6
+     - ``make sim`` ran the step deck a second time to plot it
+     - minor
+     - the step bench writes its waveforms in its own run, and the plot reads them
+     - make sim
+   * - D7
+     - a boost already high before the step counted as one pulse, so a detector resting asserted passed the
+       one-pulse row
+     - risk
+     - edges are counted on the whole boost waveform after the window start, so a resting boost reads 0, and
+       project row boost_rest fails a boost above 50 mV in the 50 us before the step; the planted inverter fault
+       now also has an entry against the one-pulse row
+     - measurement tests step_boost_stuck_high and step_boost_high_before, fault detector_inverter_missing_pulses
+   * - D8
+     - with 1.2 uF the step slews the output at most 0.83 mV/us, against a trip point near 0.64 mV/us
+     - risk
+     - the coupling capacitor is 5 pF, so the detector trips near 0.32 mV/us
+     - project rows detector_mismatch_pulses and detector_mismatch_undershoot (10 mismatch samples at tt, 1.2 uF
+       and 100 mOhm) and detector_margin_pulses (a 0.5 mA step into 1.2 uF at every corner)
+   * - D9
+     - with ready high, the hold follower's gates sat at vin and its lvt devices leaked around the header into
+       the junction (junc 25 mV above vamp at ff_hot and 1 mA)
+     - minor
+     - the idle gate pull-up ties the gates to the header's drain, so every idle path leaks through the
+       regular-Vt header
+     - loop bench operating points at ff_hot (junc within 0.4 mV of vamp at 1 mA), and an 8 ms settling run at
+       10 uA (0.3 mV)

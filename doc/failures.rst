@@ -14,8 +14,13 @@ Error amplifier gain lower than planned
 Compensation junction pulled by leakage at ff 70 C
   With an lvt load in the junction follower, the idle load leaked about 2 nA into the junction at ff, 70 C,
   which held the junction 35 to 47 mV away from the amplifier output and shifted the output by about 4 mV.
-  The follower load now sits behind a regular-Vt header that is off when the follower is idle, and its gate is
-  pulled to vin, so the leakage is a few pA.
+  The follower load was put behind a regular-Vt header that is off when the follower is idle, but its gates
+  were still pulled to vin, so vin reached the junction through the lvt devices around the header (junc 25 mV
+  above vamp at ff_hot and 1 mA, loop bench). The gate pull-up now ties the gates to the header's drain, so
+  every idle path of the follower leaks through the regular-Vt header. Each device on junc then carries a few
+  pA (ff_hot, 10 uA, read from the device currents), and junc lies within 0.4 mV of vamp at 1 mA and within
+  0.3 mV at 10 uA once the loop has settled (an 8 ms settling run in place of the loop bench's 3 ms, which
+  leaves the junction still moving by 14 mV at 10 uA).
 
 Boosted mirror too small for the boosted tail
   With a pfet_01v8 mirror of W/L 1/4, the mirror could not carry the boosted tail, the mirror node fell to
@@ -71,3 +76,39 @@ Limiter on the no-load margin
   With Rc at 25 MOhm the loop bench gave 43.5 to 47.4 degrees at no load (limit 45, 2 of 3 corners missed):
   the zero sat above the 40 to 50 Hz no-load crossover. Rc is now 32 MOhm, which gives 48.1 degrees at tt and
   49.2 at ff_hot (loop bench), with the 1 mA margin at 63 to 74 degrees.
+
+No-load current read while the output coasted
+  The iq bench read the supply current at 10 ms of a run that started at no load. The start-up left the output
+  about 6 mV above its no-load level with the pass off, so the output coasted down at the divider's rate
+  (-0.11 to -0.14 mV/ms) and the figure, 0.471 uA at tt, left out the pass current. The bench now starts at
+  10 uA, so the output settles from below, and takes the load away over 3 ms. The capacitor current in the read
+  window is printed, and a project row fails a discharge above 25 nA (a coasting output reads about 100 nA).
+  The quiescent current is now 0.581 uA at tt, with 10.7 nA of charge into the capacitor (iq bench).
+
+Detector margin with the largest capacitor
+  A 1 mA step into 1.2 uF slews the output at most 0.83 mV/us, and a 2.5 pF coupling capacitor tripped the
+  detector only above about 0.64 mV/us, so a threshold 30 % high left boost low. The coupling capacitor is now
+  5 pF, which trips near 0.32 mV/us, a factor 2.6 below the slope of the full step. Ten mismatch samples with
+  1.2 uF and 100 mOhm each gave one boost pulse, 5.6 to 7.0 us after the step, with 22.1 to 24.8 mV of
+  undershoot (step_mismatch bench at tt), and a project row runs a 0.5 mA step, half the slope, at every corner.
+  The detector bench's slow fall (0.2 mV/us) still does not trip it.
+
+
+Detector share of the undershoot above half
+  With the detector, the undershoot was 26.0 mV against 30.8 mV for the plain loop with boost held low (ratio
+  0.84, step bench at tt), because the main pair's gm times Rc sets the dip and the boost pair moved only the
+  junction. The stretch row detector_share asks for at most 0.5. Three attempts were made, each checked for one
+  boost pulse a step and for the boosted margin.
+
+  1. A boosted tail of 120 nA on the main pair (three times its idle gm). Ratio 0.543 at tt (16.7 against
+     30.8 mV), 0.567 at ss_cold, 0.503 at ff_hot; boosted margin 55.0 degrees at tt, 52.9 at ss_cold and 60.3 at
+     ff_hot.
+  2. A boosted tail of 240 nA. Ratio 0.525 at tt (16.1 mV): the main pair no longer limits, because the
+     follower's 80 nA pull-down slews the pass gate at about 0.1 V/us.
+  3. Attempt 1 with the follower's pull-down doubled while boost lasts. Ratio 0.511 at tt (15.7 mV), 0.534 at
+     ss_cold (14.0 against 26.2 mV) and 0.470 at ff_hot (17.6 against 37.5 mV), one pulse at each, boosted
+     margin 54.1 degrees at ss_cold and 61.5 at ff_hot.
+
+  Attempt 3 is kept, as the best that meets every row. The stretch row stays missed at tt and ss_cold. What
+  remains is set by the detection delay (5.0 to 5.5 us, with 5.6 to 6.2 mV of the dip already gone) and by the
+  pull-down's slew, which cannot rise further without the release sag that once fired the detector again.

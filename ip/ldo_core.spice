@@ -2,6 +2,6 @@
 
 .subckt ldo_core vin vss vref vfb vbn vbp vamp vgate vout junc ready boost
 xamp vin vss vfb vref vamp junc vbn boost ready ldo_erramp
-xbuf vin vss vamp vgate vbn ldo_buffer
+xbuf vin vss vamp vgate vbn boost ldo_buffer
 xdet vin vss vout vbn vbp boost ldo_detector
 .ends ldo_core

@@ -13,6 +13,12 @@ xm4 out d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58
 * tail A, always on
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 60 nA, 0.8 uS per side
 
+* main pair's boosted tail
+* The boost level switches 120 nA more into the main pair, so its gm and the mid-band gain gm times Rc rise about
+* threefold while a step lasts. Cff holds vfb against the pair's gate charge when this tail switches.
+xm23 tail boost tailm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xm24 tailm vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ twice tail A, 120 nA
+
 * boost pair on tail B, into the compensation junction
 * Tail B runs a second pair whose output drives junc, so Cc moves at the boosted current and the junction reaches
 * its new level while boost lasts. The main pair's gm times Rc still sets the mid-band gain, so the crossover does
@@ -36,7 +42,7 @@ xm15 d13 d13 head vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 p
 xm16 junc d13 head vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm17 tail2 readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 1 uA
 xm18 head ready vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ header, so the idle lvt load leaks pA into junc
-xm19 d13 readyb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the idle load off
+xm19 d13 readyb head vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ties the idle load's gates to head, so every idle path leaks through the header
 xm20 readyb ready vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm21 readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

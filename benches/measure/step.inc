@@ -1,5 +1,5 @@
 * Step measurements
-* Reads the vectors out, boost, supply and junc and the times tstep and trelease.
+* Reads the vectors out and junc, the times tstep and trelease, and the variable label, which names the case.
 
 .control
 * settled value before the step, extremes after the step and after the release
@@ -11,25 +11,8 @@ meas tran vlow min out from=$&tstep to=$&trelease
 meas tran vhigh max out from=$&trelease to=$&tend
 let undershoot_mv = (vpre - vlow)*1e3
 let overshoot_mv = (vhigh - vpre)*1e3
-echo "undershoot_mv = $&undershoot_mv"
-echo "overshoot_mv = $&overshoot_mv"
-
-* count boost pulses from just before the step to the end
-let high = (boost gt supply/2)*(time ge tpre)
-let rising = high[1,count-1] gt high[0,count-2]
-let boost_pulses = mean(rising)*(count-1)
-echo "boost_pulses = $&boost_pulses"
-
-* detection delay and the output drop at that moment
-if boost_pulses > 0
-  let half = supply[count-1]/2
-  meas tran tdetect when boost=$&half rise=1 from=$&tpre
-  meas tran vdetect find out when boost=$&half rise=1 from=$&tpre
-  let detect_us = (tdetect - tstep)*1e6
-  let detect_drop_mv = (vpre - vdetect)*1e3
-  echo "detect_us = $&detect_us"
-  echo "detect_drop_mv = $&detect_drop_mv"
-end
+echo "undershoot{$label}_mv = $&undershoot_mv"
+echo "overshoot{$label}_mv = $&overshoot_mv"
 
 * junction and output after the step
 let t100 = tstep + 100e-6
@@ -43,8 +26,8 @@ let junc_100us_v = junc_100
 let vout_100us_mv = vout_100*1e3
 let vout_500us_mv = vout_500*1e3
 let vout_1ms_mv = vout_1000*1e3
-echo "junc_100us_v = $&junc_100us_v"
-echo "vout_100us_mv = $&vout_100us_mv"
-echo "vout_500us_mv = $&vout_500us_mv"
-echo "vout_1ms_mv = $&vout_1ms_mv"
+echo "junc_100us{$label}_v = $&junc_100us_v"
+echo "vout_100us{$label}_mv = $&vout_100us_mv"
+echo "vout_500us{$label}_mv = $&vout_500us_mv"
+echo "vout_1ms{$label}_mv = $&vout_1ms_mv"
 .endc

@@ -21,6 +21,8 @@ let supply = v(sup)
 let junc = v(jn)
 let tstep = 1.5e-3
 let trelease = 2.5e-3
+set label = ""
 .endc
 .include ../../benches/measure/step.inc
+.include ../../benches/measure/boost.inc
 .end
