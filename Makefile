@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks clean
+.PHONY: sim test measure signoff pending plots blocks mismatch clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim:
@@ -36,3 +36,7 @@ clean:
 # block benches with the blocks' own budgets, outside CI
 blocks:
 	signoff run benches/blocks.toml
+
+# mismatch samples of the trimmed error and the step, outside CI
+mismatch:
+	signoff run benches/mismatch.toml
