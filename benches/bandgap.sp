@@ -55,17 +55,17 @@ xpr load vbp vin punits9
 .control
 set num_threads=1
 save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
-+ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn)
++ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn) v(xdut.nogood) v(xdut.xtimer.rising)
 + @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
 
 * Run the 10 us ramp. The core counts as up once node b stays within 5 % of its final
-* value, timed from the supply reaching 98 %. The ready delay runs from the core output
-* first reaching a fifth of its final value.
+* value, timed from the supply reaching 98 %. The ready delay is the timer's own count,
+* from the later of the soft-start release and the end of the supply's rise.
 echo "bench: 10 us supply ramp at the corner"
-tran 1u 1.5m 0 2u uic
+tran 1u 2.5m 0 2u uic
 let last = length(v(vin)) - 1
 let vinfinal = v(vin)[last]
 let bfinal = v(xdut.b)[last]
@@ -78,14 +78,16 @@ let ostart = 0.2*v(xdut.o)[last]
 meas tran m_start when v(xdut.o)=ostart rise=1
 meas tran m_ready when v(ready)=vhalf rise=1
 meas tran m_early max v(ready) from=0 to=m_start
-meas tran m_vref find v(vref) at=1.5m
-meas tran m_iq avg i(vmeas) from=1.4m to=1.5m
-meas tran m_unitn avg i(vunitn) from=1.4m to=1.5m
-meas tran m_unitp avg i(vunitp) from=1.4m to=1.5m
+meas tran m_release when v(xdut.nogood)=vhalf fall=last
+meas tran m_flat when v(xdut.xtimer.rising)=vhalf fall=last
+meas tran m_vref find v(vref) at=2.5m
+meas tran m_iq avg i(vmeas) from=2.4m to=2.5m
+meas tran m_unitn avg i(vunitn) from=2.4m to=2.5m
+meas tran m_unitp avg i(vunitp) from=2.4m to=2.5m
 let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
-meas tran m_kick find startup_current at=1.49m
+meas tran m_kick find startup_current at=2.49m
 let tail = v(xdut.t)[last]
 let va = v(xdut.a)[last]
 let vb = v(xdut.b)[last]
@@ -95,7 +97,10 @@ let vth = abs(@m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth][last])
 let vref_mv = m_vref*1e3
 let core_up_us = (m_core - m_supply)*1e6
 let ready_us = m_ready*1e6
-let ready_delay_us = (m_ready - m_start)*1e6
+let count_start = (m_release + m_flat + abs(m_release - m_flat))/2
+let ready_delay_us = (m_ready - count_start)*1e6
+let release_us = m_release*1e6
+let flat_us = m_flat*1e6
 let ready_early_mv = m_early*1e3
 let iq_na = m_iq*1e9
 let vbn_unit_na = -m_unitn*1e9
@@ -112,6 +117,8 @@ echo "iq_na = $&iq_na"
 echo "core_up_us = $&core_up_us"
 echo "ready_us = $&ready_us"
 echo "ready_delay_us = $&ready_delay_us"
+echo "release_us = $&release_us"
+echo "flat_us = $&flat_us"
 echo "ready_early_mv = $&ready_early_mv"
 echo "vbn_unit_na = $&vbn_unit_na"
 echo "vbp_unit_na = $&vbp_unit_na"
@@ -126,12 +133,12 @@ echo "bench: 1 ms supply ramp at the corner"
 alterparam tramp=1m
 reset
 save v(vin) v(vref) v(ready) i(vmeas) i(vunitn) i(vunitp)
-+ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn)
++ v(xdut.o) v(xdut.a) v(xdut.b) v(xdut.g) v(xdut.t) v(vbn) v(xdut.nogood) v(xdut.xtimer.rising)
 + @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xma.x1.msky130_fd_pr__pfet_01v8[vth]
-tran 1u 2.5m 0 2u uic
+tran 1u 3.5m 0 2u uic
 let last = length(v(vin)) - 1
 let vinfinal = v(vin)[last]
 let bfinal = v(xdut.b)[last]
@@ -144,18 +151,21 @@ let ostart = 0.2*v(xdut.o)[last]
 meas tran m_sstart when v(xdut.o)=ostart rise=1
 meas tran m_sready when v(ready)=vhalf rise=1
 meas tran m_searly max v(ready) from=0 to=m_sstart
-meas tran m_svref find v(vref) at=2.5m
+meas tran m_srelease when v(xdut.nogood)=vhalf fall=last
+meas tran m_sflat when v(xdut.xtimer.rising)=vhalf fall=last
+meas tran m_svref find v(vref) at=3.5m
 let startup_current = @m.xdut.xstart.xkick.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xstart.xpre.msky130_fd_pr__nfet_01v8[id]
 + + abs(@m.xdut.xstart.xpu8.msky130_fd_pr__pfet_01v8[id])
-meas tran m_skick find startup_current at=2.49m
+meas tran m_skick find startup_current at=3.49m
 * A slow ramp can bring the core up before the supply reaches 98 %, so count that as 0.
 let slow_core_up_us = (m_score - m_ssupply)*1e6
 if slow_core_up_us < 0
 let slow_core_up_us = 0
 end
 let slow_ready_us = m_sready*1e6
-let slow_ready_delay_us = (m_sready - m_sstart)*1e6
+let scount_start = (m_srelease + m_sflat + abs(m_srelease - m_sflat))/2
+let slow_ready_delay_us = (m_sready - scount_start)*1e6
 let slow_ready_early_mv = m_searly*1e3
 let slow_vref_mv = m_svref*1e3
 let slow_startup_na = m_skick*1e9
@@ -166,27 +176,28 @@ echo "slow_ready_early_mv = $&slow_ready_early_mv"
 echo "slow_vref_mv = $&slow_vref_mv"
 echo "slow_startup_na = $&slow_startup_na"
 
-* step the supply from 1.62 V to 1.98 V once settled
+* Step the supply from 1.62 V to 1.98 V once settled. The step waits 2.5 ms, because the
+* end of the hold at up to 1.5 ms still moves vref by about 0.1 mV through the soft-start.
 echo "bench: line step 1.62 V to 1.98 V"
 alterparam tramp=10u
 alterparam vstart=1.62
 alterparam vend=1.98
-alterparam tstep=1.5m
+alterparam tstep=2.5m
 reset
-tran 1u 2.6m 0 2u uic
-meas tran m_vlow find v(vref) at=1.5m
-meas tran m_vhigh find v(vref) at=2.6m
+tran 1u 3.6m 0 2u uic
+meas tran m_vlow find v(vref) at=2.5m
+meas tran m_vhigh find v(vref) at=3.6m
 let line_mv = (m_vhigh - m_vlow)*1e3
 echo "line_mv = $&line_mv"
 
 * step up and back 0.6 ms later, and take the largest excursion of the reference
 echo "bench: line step 1.62 V to 1.98 V and back"
-alterparam tback=2.1m
+alterparam tback=3.1m
 reset
-tran 1u 2.7m 0 2u uic
-meas tran m_vbase find v(vref) at=1.5m
-meas tran m_vpeak max v(vref) from=1.5m to=2.7m
-meas tran m_vdip min v(vref) from=1.5m to=2.7m
+tran 1u 3.7m 0 2u uic
+meas tran m_vbase find v(vref) at=2.5m
+meas tran m_vpeak max v(vref) from=2.5m to=3.7m
+meas tran m_vdip min v(vref) from=2.5m to=3.7m
 let rise_mv = (m_vpeak - m_vbase)*1e3
 let fall_mv = (m_vbase - m_vdip)*1e3
 let line_step_mv = (rise_mv + fall_mv + abs(rise_mv - fall_mv))/2

@@ -9,9 +9,12 @@ vsup vin 0 {vdd}
 xamp vin 0 a b amp gate x vbn t ldo_bandgap_amp rscale={rscale}
 vbreak gate amp dc 0 ac 1
 iinject 0 amp dc 0 ac 0
-xcore vin 0 gate a b vref vbn vbp gt o ldo_bandgap_core rscale={rscale}
+xcore vin 0 gate a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
 xstart vin 0 o ramp_in amp x t p ldo_bandgap_startup rscale={rscale}
-xtimer vin 0 gt p ready hold_out ramp_out ldo_bandgap_timer
+xtimer vin 0 gt vbp p nogood ready hold_out ramp_out ldo_bandgap_timer
+
+* hold the soft-start switch closed, as once the supply check has passed
+vgood nogood 0 0
 
 * Drive the start-up ramp input from a source at the settled timer level, so that a second
 * run can switch the start-up pull-up on.
@@ -71,6 +74,8 @@ xpb1 load vbp_block vin punits10
 .nodeset v(ramp_out)={vdd} v(hold_out)=0 v(ready)={vdd} v(p)=0
 .nodeset v(xblock.ramp)={vdd} v(xblock.hold)=0 v(ready_block)={vdd} v(xblock.p)=0
 .nodeset v(x)=0.47 v(xamp.d)=0.47 v(xblock.x)=0.47 v(xblock.xamp.d)=0.47
+.nodeset v(xblock.nogood)=0 v(xblock.xgood.h)={vdd} v(xblock.xtimer.rising)=0 v(xblock.xtimer.f)={vdd}
+.nodeset v(xtimer.rising)=0 v(xtimer.f)={vdd}
 
 .options reltol=1e-5
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the plan found
-four more cases (C1 to C4). The table gives each failing case, its severity, the fix in the circuit and the run
+four more cases (C1 to C4). A review of the first landed circuit found D1 to D9, of which D2 and D3 are
+listed here. The table gives each failing case, its severity, the fix in the circuit and the run
 that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a corner) or minor.
 
 .. list-table::
@@ -118,3 +119,20 @@ that covers it. Severity is blocking (a row cannot pass), risk (a row is likely 
      - risk
      - the body-tied follower lets vgate reach vin - 0.45 V, where the 200 um pass leaks about 2 nA at ff 70 C
      - iq bench at ff_hot (project row on the no-load output)
+   * - D2
+     - the reference stalled and then overshot on slow supply ramps (0.80 V on a 100 ms ramp at tt), and ready
+       ended on a timer alone while the supply still rose, so the output peaked 1.4 to 13.8 % above final
+     - blocking
+     - vref is held at ground until the mirror line leaves its floor, then the soft-start begins; the hold
+       timer restarts while the supply rises faster than about 0.1 V/ms, so ready follows a settled
+       reference on a flat supply
+     - ramp bench, ramp_settle and ramp_peak (project rows, 1 ms and 10 ms ramps, every corner); 100 ms
+       ramp at tt outside CI; startup bench
+   * - D3
+     - a dip of vin to 1.2 V for 100 us at 1 mA pulls vref to about 0.4 V, and the supply's return kicks
+       the junction to vin through Cc, so the pass stays off after the supply is back
+     - risk
+     - none yet, because the bandgap mirror needs about 1.45 V of supply; the datasheet states the measured
+       behaviour: at 1 mA the output falls to 921 mV (tt), 897 mV (ss_cold) and 972 mV (ff_hot) and is back
+       within 2 % 344, 496 and 203 us after the supply returns; at 10 uA it stays within 0.7 %
+     - dip bench at 10 uA and 1 mA at tt, ss_cold and ff_hot, outside CI

@@ -71,3 +71,35 @@ Limiter on the no-load margin
   With Rc at 25 MOhm the loop bench gave 43.5 to 47.4 degrees at no load (limit 45, 2 of 3 corners missed):
   the zero sat above the 40 to 50 Hz no-load crossover. Rc is now 32 MOhm, which gives 48.1 degrees at tt and
   49.2 at ff_hot (loop bench), with the 1 mA margin at 63 to 74 degrees.
+
+Reference overshoot after a slow supply ramp
+  Below about 1.5 V the bandgap mirror cannot reach its Vsg of 1.37 V, so the amplifier holds the mirror
+  line on its floor and its compensation node winds up. When the supply catches up, the core current
+  overshoots until that node has slewed back, and the output followed it (o at 0.78 V near vin 1.40 V on a
+  100 ms ramp at tt, 0.712 V at ff_hot on a 10 ms ramp, bandgap alone). vref is now held at ground by a
+  switch after rss until the mirror line has risen 0.15 V above its floor, and the soft-start begins
+  only then, so the output follows the settled core from below.
+
+Output above its final value once the hold ended during a ramp
+  With the hold ending on the supply check and the timer alone, ready came while the supply still rose,
+  and Cc to vin turned the rise into an amplifier offset. The ramp bench at ff_hot with a 10 ms ramp
+  gave a peak of 1.07 % (0.62 % at tt). The timer count now restarts while the supply rises faster than
+  about 0.1 V/ms, so the junction follower stays on until the supply is flat.
+
+Late ready after a fast ramp
+  The first rise detector subtracted a mirrored rise current from the timer charge. The diode's slow
+  tail after a 10 us ramp took charge from the timer for another 1 to 1.5 ms, and the 40 times mirror
+  built of wide fingers ran far above its ratio in weak inversion. The detector now compares the
+  mirrored current with two units and resets the count outright, the mirror is 40 fingers of the
+  diode's own width, and the coupling capacitor is 2 pF, so ready ends the count 0.44 to 0.78 ms after
+  the ramp (bandgap block bench).
+
+Timer capacitor lost in an edit
+  With the 12 pF timer capacitor missing, the ramp node followed the supply through the charge stack,
+  ready rose during a 10 us ramp, the kick was never enabled and the core stayed off. The capacitor is
+  back. The ready delay row of the bandgap block bench catches this case.
+
+Line figure taken too soon after the hold
+  The bandgap bench stepped the supply at 1.5 ms, which now falls within 60 us of the end of the hold
+  at ss_cold. The hold's end still moved vref by about 0.1 mV through the soft-start filter, so the line
+  figure read 0.107 mV against 0.1. The line steps now start at 2.5 ms, and the figure is 0.003 mV.

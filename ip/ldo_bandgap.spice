@@ -1,15 +1,16 @@
 * Bandgap reference
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
-xcore vin vss g a b vref vbn vbp gt o ldo_bandgap_core rscale={rscale}
+xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
-xtimer vin vss gt p ready hold ramp ldo_bandgap_timer
+xgood vin vss g vbn vbp p hold nogood ldo_bandgap_good
+xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
 
 * Helpers
 
 * Banba core, soft-start and bias outputs
-.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o rscale=1
+.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o nogood rscale=1
 
 * take the amplifier current in the master
 xmg g g vin vin ldo_bandgap_pstack
@@ -38,8 +39,13 @@ xr2b b vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={8212*rscale} $ 25.9 MOhm, ma
 xr0 o vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={4653*rscale} $ 14.7 MOhm, 0.700 V at 48 nA
 
 * filter vref for the soft-start
-xrss o vref vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm
+xrss o ss vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm
 xcss vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=46 $ 4.2 pF, 100 us against r0 plus rss
+
+* Hold vref at ground until the mirror line has left its floor, and then let the soft-start
+* begin. The switch sits after rss, so o stays unloaded and the start-up sense still reads it.
+xss vref nogood ss ss sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well on ss, passes 0.7 V with the gate at vss
+xsg vref nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it leaks fA into vref when off
 
 * derive the unit biases
 xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units take the 48 nA copy, 10 nA each at 0.9 V drain
@@ -154,8 +160,24 @@ xclamp kick p rp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the sink density at 1.3 uA, clamps x a few mV under its final level
 .ends
 
+* Supply check on the mirror line
+.subckt ldo_bandgap_good vin vss g vbn vbp p hold nogood
+
+* Compare the mirror line with the floor of the amplifier's sink. A device at the unit gate
+* voltage with its source on g conducts ten units while g sits on the floor, and under a
+* twentieth of the 2 nA pull-up once g is 0.15 V up.
+xdet hs vbn g vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdh h hold hs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense only through the hold, so a later supply dip leaves vref released
+xpu h vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fifth of a unit, 2 nA
+xoff h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not good while the kick is on
+
+* invert
+xinp nogood h vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn nogood h vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
 * Start-up hold timer
-.subckt ldo_bandgap_timer vin vss g p ready rb r
+.subckt ldo_bandgap_timer vin vss g vbp p nogood ready rb r
 
 * charge the ramp from a core copy
 xch1 ch1 g vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 in series on the mirror gate, 15 nA
@@ -174,7 +196,22 @@ xch13 ch13 g ch12 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2
 xch14 ch14 g ch13 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch15 r g ch14 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclr r p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restarts the count while the kick is on
-xct r vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, about 870 us to the inverter threshold, so the hold lasts until the soft-start charging current is under 2 uA
+xclg r nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and while the supply holds the mirror line on its floor
+xct r vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, a count of 0.46 to 0.66 ms after the supply is flat, so the hold outlasts the soft-start charging current
+
+* Restart the count while the supply still rises faster than about 0.1 V/ms. The regulator
+* leaves its hold only on a flat supply, because Cc to vin turns a rising supply into an
+* amplifier offset once the junction follower is off. The mirrored rise current is compared
+* with two units and the result resets the count outright, so a fast ramp delays the count
+* by only the 0.4 to 0.8 ms that the diode takes to fall below the trip point.
+xcd vin n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xdn n n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsens f n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 fingers of the diode's width, so the ratio holds in weak inversion
+xref f vbp vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 20 nA
+xrsp rising f vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsn rising f vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrise r rising rh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrh rh rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only through the hold, so a line step cannot end ready
 
 * square up the ramp
 xi1p rb r vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits crowbar on the slow ramp

@@ -1,0 +1,36 @@
+* Supply dip on a settled regulator
+
+.include ../ip/ldo.spice
+.include board.spice
+
+.param iload=10u vdip=1.2 tdip=100u
+.param cout=0.8u esr=10m
+
+* Settle for 3 ms, then dip the supply with 10 us edges and run 5 ms on.
+vsup sup 0 pwl(0 0 10u {vdd} 3m {vdd} {3m + 10u} {vdip} {3m + 10u + tdip} {vdip} {3m + 20u + tdip} {vdd})
+rsup sup vin 0.5
+xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
+xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
+xcap vout 0 board_cap cout={cout} esr={esr}
+iload vout 0 pwl(0 0 10u {iload})
+.tran 2u {8m + tdip} 0 5u
+
+.control
+set num_threads=1
+save v(vin) v(vout) v(xdut.xloop.vref) v(xdut.xloop.junc) v(xdut.xloop.vgate)
+run
+let out = v(vout)
+let supply = v(vin)
+.endc
+.include measure/dip.inc
+
+.control
+* reference and junction through the dip
+meas tran vrefmin min v(xdut.xloop.vref) from=3m to=4m
+meas tran juncmax max v(xdut.xloop.junc) from=3m to=4m
+let vref_min_mv = vrefmin*1e3
+let junc_max_mv = juncmax*1e3
+echo "vref_min_mv = $&vref_min_mv"
+echo "junc_max_mv = $&junc_max_mv"
+.endc
+.end
