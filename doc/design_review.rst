@@ -128,6 +128,23 @@ corner) or minor.
        prints the capacitor's discharge in the read window, and project row noload_regulating fails a discharge
        above 25 nA (a coasting output gives about 100 nA, measurement test iq_coasting)
      - iq bench at every corner, rows quiescent and noload_regulating
+   * - D2
+     - the reference stalled and then overshot on slow supply ramps (0.80 V on a 100 ms ramp at tt), and ready
+       ended on a timer alone while the supply still rose, so the output peaked 1.4 to 13.8 % above final
+     - blocking
+     - vref is held at ground until the mirror line leaves its floor, then the soft-start begins; the hold
+       timer restarts while the supply rises faster than about 0.1 V/ms, so ready follows a settled
+       reference on a flat supply
+     - ramp bench, ramp_settle and ramp_peak (project rows, 1 ms and 10 ms ramps, every corner); 100 ms
+       ramp at tt outside CI; startup bench
+   * - D3
+     - a dip of vin to 1.2 V for 100 us at 1 mA pulls vref to about 0.4 V, and the supply's return kicks
+       the junction to vin through Cc, so the pass stays off after the supply is back
+     - risk
+     - none yet, because the bandgap mirror needs about 1.45 V of supply; the datasheet states the measured
+       behaviour: at 1 mA the output falls to 921 mV (tt), 897 mV (ss_cold) and 972 mV (ff_hot) and is back
+       within 2 % 344, 496 and 203 us after the supply returns; at 10 uA it stays within 0.7 %
+     - dip bench at 10 uA and 1 mA at tt, ss_cold and ff_hot, outside CI
    * - D4
      - the detector cut the undershoot only from 30.8 to 26.0 mV, because the main pair's gm times Rc sets the
        dip and the boost pair moves only the junction
