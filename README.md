@@ -89,7 +89,7 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | ldo_comp | ports `vamp junc vin vss` | the Rc-Cc junction is a port, so the boost pair and the start-up hold follower can drive it; vss is the resistors' body |
 | ldo_erramp | ports `vin vss inp inn out junc vbn boost ready` | the boost path is a second input pair on tail B whose output drives junc, and boost also adds 120 nA to the main pair's tail; a unity-gain follower presets junc while ready is low |
 | ldo_core | ports `vin vss vref vfb vbn vbp vamp vgate vout junc ready boost` | carries junc and ready to the amplifier, and brings boost out for the benches |
-| ldo_bandgap | ports `vin vss vref vbn vbp ready`, parameter `rscale` | the bandgap's timer generates ready, the end of the start-up hold; rscale applies the kit's resistor coefficient as a length scale (1 by default) |
+| ldo_bandgap | ports `vin vss vref vbn vbp ready`, parameter `rscale` | the bandgap generates ready, the end of the start-up hold, once its supply check has passed, the supply has stopped rising and its timer has run; rscale applies the kit's resistor coefficient as a length scale (1 by default) |
 | ldo_buffer | pull-down raised from 80 to 160 nA while boost lasts, not more | a 2 uA boost shifted the follower's Vgs at release and fired the detector again |
 | ldo_detector | Ccap 5 pF, not about 1 pF | trips near 0.32 mV/us, a factor 2.6 under the slope of a 1 mA step into 1.2 uF |
 | ldo_divider | Cff 5 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches |
