@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks clean
+.PHONY: sim test measure signoff pending plots blocks crossings clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim:
@@ -36,3 +36,10 @@ clean:
 # block benches with the blocks' own budgets, outside CI
 blocks:
 	signoff run benches/blocks.toml
+
+# each block's shortest bench at the crossings, outside CI, about 1.5 core-hours on 2 cores
+# The page is written even when rows are missed, and the run's status is kept.
+crossings:
+	signoff run benches/crossings.toml -j 2; status=$$?; \
+	tclsh scripts/crossings_doc.tcl "signoff run benches/crossings.toml -j 2" build/signoff/crossings || exit $$?; \
+	exit $$status
