@@ -86,6 +86,45 @@ proc read_values {folder values} {
     return $values
 }
 
+# Read the figures that each trim run printed, by condition, from its log
+proc read_trim_runs {folder corners} {
+    set runs {}
+    set names [lsort -decreasing [lmap corner $corners {dict get $corner name}]]
+    foreach log [lsort [glob -nocomplain [file join $folder spec trimvalid * run.log]]] {
+        set run [file tail [file dirname $log]]
+        set condition ""
+        foreach name $names {
+            if {$run eq $name || [string match ${name}_* $run]} {
+                set condition $name
+                foreach {key value} [split [string range $run [string length $name]+1 end] _] {
+                    append condition " $key=$value"
+                }
+                break
+            }
+        }
+        if {$condition eq ""} {
+            fail "trim run $run names no corner of the configuration"
+        }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        set figures [dict create]
+        foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+            dict set figures $key $value
+        }
+        set cells [list $condition]
+        foreach key {vbefore_mv vfinal_mv change_mv settle_us overshoot_mv fall_mv_per_ms} {
+            if {[dict exists $figures $key]} {
+                lappend cells [number [dict get $figures $key]]
+            } else {
+                lappend cells "-"
+            }
+        }
+        lappend runs $cells
+    }
+    return $runs
+}
+
 # Give each row the conditions that the configuration asks for, as signoff writes them.
 proc conditions {row corners} {
     set names [dict get $row corners]
@@ -167,7 +206,7 @@ proc wrap {text width} {
 }
 
 proc number {value} {
-    return [format %.4g $value]
+    return [format %.5g $value]
 }
 
 # Write an RST grid table from a header and rows of cells.
@@ -335,9 +374,11 @@ foreach row $rows {
     dict set by_name [dict get $row name] $row
 }
 set values [dict create]
+set trim_runs {}
 foreach folder $folders {
     puts "crossings_doc: reading $folder"
     set values [read_values $folder $values]
+    lappend trim_runs {*}[read_trim_runs $folder $corners]
 }
 
 # Judge every row at every condition it asks for
@@ -438,6 +479,13 @@ lappend page "Of the [llength $results] figures that the rows ask for, [dict get
     [dict get $counts stretch] belong to stretch rows, and [dict get $counts unrun] have no value."
 lappend page ""
 lappend page [grid_table {Row Limit Worst Where Met Missed "Not run"} $summary]
+if {[llength $trim_runs] > 0} {
+    lappend page "The trim runs printed the figures below: the output before the edge and at the end, the change, the time"
+    lappend page "into 4 mV of the end value, the excursion past it, and the fall rate (mV, us and mV/ms). A code raised"
+    lappend page "at 0.2 ms meets an output that is still rising, so its change is that of the start-up."
+    lappend page ""
+    lappend page [grid_table {Condition Before After Change Settle Excursion Fall} $trim_runs]
+}
 lappend page "Every figure, by row and condition:"
 lappend page ""
 lappend page [simple_table {Row Condition Value Unit Status} [lmap result $results {lreplace $result 4 4}]]

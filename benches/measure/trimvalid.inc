@@ -2,7 +2,7 @@
 * Reads the vector out and the time tvalid of the trim_valid edge.
 
 .control
-* output just before the edge and at the end
+* average the output before the edge and at the end
 let count = length(time)
 let tend = time[count-1]
 let tbefore = tvalid - 20e-6
@@ -16,7 +16,7 @@ echo "vbefore_mv = $&vbefore_mv"
 echo "vfinal_mv = $&vfinal_mv"
 echo "change_mv = $&change_mv"
 
-* last time after the edge that the output lies more than half a trim step (4 mV) from its final value
+* time the output into half a trim step (4 mV) of its final value
 let after = time ge tvalid
 let outside = (abs(out - vfinal) gt 4e-3)*after
 let tlast = vecmax(time*outside)
@@ -26,7 +26,7 @@ if tlast > tvalid
 end
 echo "settle_us = $&settle_us"
 
-* excursion past the final value in the direction of the change
+* find the excursion past the final value in the direction of the change
 let direction = 1
 if change_mv < 0
   let direction = -1
@@ -38,7 +38,7 @@ if overshoot_mv < 0
 end
 echo "overshoot_mv = $&overshoot_mv"
 
-* fall rate between a quarter and three quarters of a downward change
+* rate a downward change between a quarter and three quarters of the way
 if change_mv < 0
   let vquarter = vbefore + 0.25*(vfinal - vbefore)
   let vthree = vbefore + 0.75*(vfinal - vbefore)
