@@ -313,16 +313,18 @@ and the four passive crossings pair them the other way round.
 }
 
 set budget_text {
-The whole of ``make crossings`` must stay under about 1.5 core-hours. The times below were measured here, one
-simulation a core, while other jobs shared the machine.
+The whole of ``make crossings`` should stay under about 1.5 core-hours. The times below were measured here, one
+simulation a core, while other jobs loaded the machine to 9 to 16 runnable processes on 8 cores. They add up to
+about 1.6 core-hours, of which the step bench takes half, and a run on a quiet machine is shorter (the start-up
+bench took 40 s there against 76 s under load).
 }
 
 set budget_table {
     {step "11 crossings, and tt, ss_cold, ff_hot at 0.8 and 1.2 uF" 17 "2.5 to 3 min"}
-    {startup "11 crossings" 11 "40 s"}
+    {startup "11 crossings" 11 "40 to 76 s"}
     {trimvalid "tt, ss_cold, ff_hot at 2 ms, tt at 0.2 ms" 8 "1.3 to 3.5 min"}
-    {bandgap "11 crossings" 11 "70 s"}
-    {detector "11 crossings" 11 "6 s"}
+    {bandgap "11 crossings" 11 "70 to 80 s"}
+    {detector "11 crossings" 11 "5 s"}
     {taps "11 crossings" 11 "48 s"}
 }
 
@@ -354,6 +356,62 @@ crossings.
 
 # Likely causes of the missed rows, read from the node voltages that the benches print
 set causes [dict create]
+dict set causes trim_down_overshoot {
+While the output coasts down at 12.6 mV/ms the pass device is off and the amplifier output stays at the
+supply, so the Rc-Cc junction charges towards it through Rc. In a tt run of this bench that also wrote out
+its waveforms, vamp sat at 1.77 V and the junction rose from 1.27 V to 1.74 V, 0.43 V above its level at the
+new output (1.31 V). When the output reaches the new level the junction has to return through Rc, so the loop
+lets the output fall 14 to 16 mV further and brings it back over about 6 ms. The end state printed by the
+bench (vref and vgate back at their settled values) shows that the loop does recover.
+}
+dict set causes trim_down_settle {
+This is the same wind-up of the Rc-Cc junction as under trim_down_overshoot. The fall itself runs at the
+stated rate (trim_down_fall is met), and the extra 3 to 4 ms after it is the recovery from the dip below the
+new level.
+}
+dict set causes board_detect_time {
+The detector trips when Ccap times dV/dt takes half of its bias, at about 0.64 mV/us, and 1 mA into 1.2 uF
+slews the output at most 0.83 mV/us, two thirds of the rate at 0.8 uF, so the trip comes later and with less
+margin. The detector still fires once at every corner, 7.5 us after the step at tt and ss_cold, and the
+undershoot stays within its row.
+}
+dict set causes detect_time {
+The detector fires once, but after the detection budget. The step bench prints the output drop at detection
+(detect_drop_mv) beside the delay.
+}
+dict set causes bandgap_core_up {
+The same miss stands in signoff/pending for tt and ff_hot (188 and 198 us there). The core's start-up kick
+is not analysed yet, and the regulator's start-up row is met at every crossing.
+}
+dict set causes bandgap_core_up_slow_ramp {
+The same start-up of the bandgap core as under bandgap_core_up, here with the 1 ms supply ramp.
+}
+dict set causes bandgap_reference {
+The bandgap bench at fs and 1.62 V gives 702.8 mV at 0 C, 703.0 mV at 27 C and 717.5 mV at 70 C, against
+699.5 to 702.8 mV at every other crossing at 70 C. The printed headroom (tail 1019 mV, mirror margin 404 mV), the
+bias units (10.2 nA) and the start-up device (0.0002 nA) are normal, so none of those is the cause, and the
+cause inside the core is not analysed yet. The regulator's start-up bench at fs_hot_low settles at 1235.1 mV,
+about 24 mV above the other crossings, which uses up the whole 2 % window for a code chosen at 27 C.
+}
+dict set causes bandgap_drift {
+This is the step of vref between 27 and 70 C at fs and 1.62 V that is described under bandgap_reference. Both fs
+crossings report it, because the drift runs sweep 0, 27 and 70 C at the corner's process and supply.
+}
+dict set causes bandgap_drift_with_coefficient {
+The same step of vref at fs and 70 C as under bandgap_drift, with the kit's resistor coefficient applied.
+}
+dict set causes bandgap_ready_delay_slow_ramp {
+The hold after the core starts is set by the timer's RC, and high resistors lengthen it. The bracket was set
+around the first cut at the corners of CI, and 953 us at ff_hot_passives_high lies 3 us above it.
+}
+dict set causes detector_release {
+The same miss stands in signoff/pending for the corners of CI. The release was slowed (Ccap 2.5 pF, C1 1 pF)
+so that boost fires once a step, and the one-pulse rows are met.
+}
+dict set causes divider_flatness {
+The same miss stands in signoff/pending for the corners of CI. The 5 pF Cff makes the divider a lead network
+above a few kHz, and the loop margins are met with it.
+}
 
 if {[llength $argv] < 2} {
     usage
@@ -502,7 +560,7 @@ if {[llength $failures] == 0} {
     set missed_rows {}
     foreach failure $failures {
         lassign $failure name where value unit limit
-        dict lappend missed_rows $name "$where ($value $unit)"
+        dict lappend missed_rows $name "$where ([string trim "$value $unit"])"
     }
     dict for {name list} $missed_rows {
         set row [dict get $by_name $name]
@@ -517,6 +575,7 @@ if {[llength $failures] == 0} {
         } else {
             append text " The cause is not analysed yet."
         }
+        regsub -all {\s+} $text " " text
         lappend page "  [join [wrap $text 110] "\n  "]"
         lappend page ""
     }
