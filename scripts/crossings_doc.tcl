@@ -315,8 +315,8 @@ and the four passive crossings pair them the other way round.
 set budget_text {
 The whole of ``make crossings`` should stay under about 1.5 core-hours. The times below were measured here, one
 simulation a core, while other jobs loaded the machine to 9 to 16 runnable processes on 8 cores. They add up to
-about 1.6 core-hours, of which the step bench takes half, and a run on a quiet machine is shorter (the start-up
-bench took 40 s there against 76 s under load).
+about 1.6 core-hours, of which the step bench takes half. A run on a lighter load is shorter (the start-up
+bench took 40 s at a load of about 5 against 76 s at 12 to 16).
 }
 
 set budget_table {
@@ -325,7 +325,7 @@ set budget_table {
     {trimvalid "tt, ss_cold, ff_hot at 2 ms, tt at 0.2 ms" 8 "1.3 to 3.5 min"}
     {bandgap "11 crossings" 11 "70 to 80 s"}
     {detector "11 crossings" 11 "5 s"}
-    {taps "11 crossings" 11 "48 s"}
+    {taps "11 crossings" 11 "38 to 48 s"}
 }
 
 set budget_after {
