@@ -1,5 +1,6 @@
 # Retention LDO
 
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test measure signoff pending plots blocks crossings mismatch clean
@@ -37,11 +38,11 @@ clean:
 blocks:
 	signoff run benches/blocks.toml
 
-# each block's shortest bench at the crossings, outside CI, about 1.5 core-hours on 2 cores
+# each block's shortest bench at the crossings, outside CI, about 1.6 core-hours (JOBS runs at once)
 # The page is written even when rows are missed, and the run's status is kept.
 crossings:
-	signoff run benches/crossings.toml -j 2; status=$$?; \
-	tclsh scripts/crossings_doc.tcl "signoff run benches/crossings.toml -j 2" build/signoff/crossings || exit $$?; \
+	signoff run benches/crossings.toml -j $(JOBS); status=$$?; \
+	tclsh scripts/crossings_doc.tcl "signoff run benches/crossings.toml -j $(JOBS)" build/signoff/crossings || exit $$?; \
 	exit $$status
 
 # mismatch samples of the trimmed error and the step, outside CI

@@ -1,4 +1,4 @@
-* Load step with the detector, one mismatch sample
+* Load step with the detector alone
 
 .include ../ip/ldo.spice
 .include board.spice

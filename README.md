@@ -79,6 +79,8 @@ under `$PDK_ROOT`.
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (about 1.6 core-hours, `JOBS=N` runs at once); writes doc/crossings.rst |
+| `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step, outside CI |
 
 ## Changes from the architecture
 
