@@ -125,8 +125,8 @@ corner) or minor.
        off, so the figure (0.471 uA) left out the pass current and the slope row passed a coasting output
      - measurement
      - the iq bench starts at 10 uA and takes the load away over 3 ms, so the output settles from below; it
-       prints the capacitor's current in the read window, and project row noload_regulating fails more than
-       25 nA either way (a coasting output gives about 100 nA of discharge, measurement test iq_coasting)
+       prints the capacitor's current in the read window, and project row noload_regulating fails a discharge
+       of more than 25 nA (a coasting output gives about 100 nA, measurement test iq_coasting)
      - iq bench at every corner, rows quiescent and noload_regulating
    * - D2
      - the reference stalled and then overshot on slow supply ramps (0.80 V on a 100 ms ramp at tt), and ready

@@ -82,8 +82,9 @@ No-load current read while the output coasted
   about 6 mV above its no-load level with the pass off, so the output coasted down at the divider's rate
   (-0.11 to -0.14 mV/ms) and the figure, 0.471 uA at tt, left out the pass current. The bench now starts at
   10 uA, so the output settles from below, and takes the load away over 3 ms. The capacitor current in the read
-  window is printed, and a project row fails more than 25 nA either way (a coasting output discharges about
-  100 nA). The quiescent current is now 0.581 uA at tt, with 10.7 nA of charge into the capacitor (iq bench).
+  window is printed, and a project row fails a discharge of more than 25 nA (a coasting output discharges
+  about 100 nA). The output may still be charging when it is read (58 nA at ss_cold), because the loop settles
+  slowly at no load, and the pass then carries more than the divider current. The quiescent current is now 0.581 uA at tt, with 10.7 nA of charge into the capacitor (iq bench).
 
 Detector margin with the largest capacitor
   A 1 mA step into 1.2 uF slews the output at most 0.83 mV/us, and a 2.5 pF coupling capacitor tripped the

@@ -17,9 +17,9 @@ echo "slope_mv_per_ms = $&slope_mv_per_ms"
 echo "vout_mv = $&vout_mv"
 
 * The capacitor discharges into the divider when the pass carries less than the divider current, so a
-* coasting output reads near 100 nA here and a regulating one near zero.
-let discharge_na = -icavg*1e9
-echo "discharge_na = $&discharge_na"
+* coasting output reads near -100 nA here and a regulating one near zero or above.
+let charge_na = icavg*1e9
+echo "charge_na = $&charge_na"
 
 * highest boost level over the same time
 meas tran boost_idle max boost from=$&tavg to=$&tend

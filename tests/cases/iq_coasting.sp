@@ -2,7 +2,7 @@
 * The board capacitor alone feeds the 100 nA divider, so the output falls at 0.125 mV/ms into 0.8 uF.
 * expect iq_ua 0.47 0.001
 * expect slope_mv_per_ms -0.125 0.002
-* expect discharge_na 100 0.1
+* expect charge_na -100 0.1
 * expect boost_idle_mv 0 0.1
 vcurrent ua 0 dc 0.47
 vout vo 0 pwl(0 1.206 10m 1.20475)

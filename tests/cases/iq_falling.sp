@@ -2,7 +2,7 @@
 * expect iq_ua 0.5 0.001
 * expect slope_mv_per_ms -2 0.01
 * expect vout_mv 1200 0.01
-* expect discharge_na 25 0.1
+* expect charge_na -25 0.1
 * expect boost_idle_mv 300 0.1
 vcurrent ua 0 pwl(0 0.4 3.5m 0.4 4m 0.6)
 vout vo 0 pwl(0 1.201 3.5m 1.201 4m 1.2)

@@ -2,7 +2,7 @@
 * expect iq_ua 0.5 0.001
 * expect slope_mv_per_ms 2 0.01
 * expect vout_mv 1201 0.01
-* expect discharge_na -50 0.1
+* expect charge_na 50 0.1
 * expect boost_idle_mv 20 0.1
 vcurrent ua 0 dc 0.5
 vout vo 0 pwl(0 1.2 3.5m 1.2 4m 1.201)
