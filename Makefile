@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks clean
+.PHONY: sim test measure signoff pending plots blocks clean layout
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim:
@@ -16,7 +16,7 @@ test: measure signoff pending
 measure:
 	tclsh tests/run_tests.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -25,6 +25,12 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# drawn core, from the kit's device generators
+layout: build/layout/ldo_core.gds
+
+build/layout/ldo_core.gds: layout/ldo_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl
 
 # committed plots, remade from a fresh step run
 plots: sim

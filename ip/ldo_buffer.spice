@@ -9,7 +9,4 @@ xm1 vin in out out sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd
 * It is not raised with boost. A boosted pull-down slewed faster, but the follower's Vgs fell at release and the
 * output sagged enough to trip the detector again.
 xm2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 80 nA slews 0.8 pF of pass gate at 0.1 V/us and puts the vgate pole near 400 kHz
-
-* wire load estimate, removed once drawn
-cw_out out vss 10f
 .ends ldo_buffer

@@ -31,8 +31,4 @@ xmn4 e d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges the 1 pF of C1 well inside 1 us
 xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, with Idis boost takes about 90 us to fall to vin/2, long enough for the junction to move
 xmn5 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, Idis = 10 nA
-
-* wire load estimate, removed once drawn
-cwc c vss 1f
-cwd d vss 1f
 .ends

@@ -39,10 +39,4 @@ xm18 head ready vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 xm19 d13 readyb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the idle load off
 xm20 readyb ready vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm21 readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire load estimate, removed once drawn
-cw_out out vss 15f
-cw_d1 d1 vss 5f
-cw_tail tail vss 5f
-cw_tailx tailx vss 3f
 .ends ldo_erramp

@@ -1,0 +1,348 @@
+# Regulator core layout
+
+# Each device is one line: instance, kit generator, total W, L, fingers, row, then the drain, gate, source and
+# body nets (top and bottom plate for a capacitor). A device split into units (xm1a, xm1b) is merged back by
+# the LVS match, which adds the widths of parallel devices of equal length. Rows are packed left to right in
+# the order given, and the space column is the gap before the device in um.
+set devices {
+    {xm1     nfet_01v8_lvt  8   0.5  2  0  1.0  vin      vamp     vgate    vgate}
+    {xm2     nfet_01v8      8   4    8  0  1.0  vgate    vbn      vss      vss}
+    {xmn5    nfet_01v8      1   4    1  0  1.0  boost    vbn      vss      vss}
+
+    {xm5     nfet_01v8      6   4    6  1  1.0  amp_tail vbn      vss      vss}
+    {xm11    nfet_01v8      1   20   1  1  1.0  amp_tailx boost   amp_tails vss}
+    {xm22    nfet_01v8      1   20   1  1  1.0  amp_tails boost   amp_tailb vss}
+
+    {xm6     nfet_01v8_lvt  10  0.5  2  2  1.0  amp_d6   vfb      amp_tailx vss}
+    {xm7     nfet_01v8_lvt  10  0.5  2  2  1.0  junc     vref     amp_tailx vss}
+    {xm12    nfet_01v8      1   0.5  1  2  1.0  amp_tailb ready   vss      vss}
+    {xm13    nfet_01v8_lvt  2   1    1  2  1.0  amp_d13  vamp     amp_tail2 vss}
+    {xm14    nfet_01v8_lvt  2   1    1  2  1.0  junc     junc     amp_tail2 vss}
+    {xm17    nfet_01v8      0.42 8   1  2  1.0  amp_tail2 amp_readyb vss   vss}
+    {xm21    nfet_01v8      0.42 0.5 1  2  1.0  amp_readyb ready  vss      vss}
+    {xmn1    nfet_01v8_lvt  1   1    1  2  1.0  det_c    vbn      det_b    vss}
+    {xmn2    nfet_01v8      1   1    1  2  1.0  det_b    det_c    vss      vss}
+    {xmd     nfet_01v8      2   0.5  2  2  1.0  det_c    det_c    det_b    vss}
+    {xmn3    nfet_01v8      2   1    2  2  1.0  det_d    det_c    vss      vss}
+    {xmn4    nfet_01v8_lvt  0.42 0.5 1  2  1.0  det_e    det_d    vss      vss}
+
+    {xdum1   nfet_01v8_lvt  5   10   1  3  1.0  vss      vss      vss      vss}
+    {xm1a    nfet_01v8_lvt  5   10   1  3  1.0  amp_d1   vfb      amp_tail vss}
+    {xm2a    nfet_01v8_lvt  5   10   1  3  1.0  vamp     vref     amp_tail vss}
+    {xdum2   nfet_01v8_lvt  5   10   1  3  1.0  vss      vss      vss      vss}
+
+    {xdum3   nfet_01v8_lvt  5   10   1  4  1.0  vss      vss      vss      vss}
+    {xm2b    nfet_01v8_lvt  5   10   1  4  1.0  vamp     vref     amp_tail vss}
+    {xm1b    nfet_01v8_lvt  5   10   1  4  1.0  amp_d1   vfb      amp_tail vss}
+    {xdum4   nfet_01v8_lvt  5   10   1  4  1.0  vss      vss      vss      vss}
+
+    {xdum5   pfet_01v8      4   8    1  5  1.0  vin      vin      vin      vin}
+    {xm3a    pfet_01v8      4   8    1  5  1.0  amp_d1   amp_d1   vin      vin}
+    {xm4a    pfet_01v8      4   8    1  5  1.0  vamp     amp_d1   vin      vin}
+    {xm4b    pfet_01v8      4   8    1  5  1.0  vamp     amp_d1   vin      vin}
+    {xm3b    pfet_01v8      4   8    1  5  1.0  amp_d1   amp_d1   vin      vin}
+    {xdum6   pfet_01v8      4   8    1  5  1.0  vin      vin      vin      vin}
+
+    {xm8     pfet_01v8      2   1    1  6  1.0  amp_d6   amp_d6   vin      vin}
+    {xm9     pfet_01v8      2   1    1  6  1.0  junc     amp_d6   vin      vin}
+    {xm10    pfet_01v8      0.42 0.5 1  6  1.0  amp_d6   boost    vin      vin}
+    {xm15    pfet_01v8_lvt  4   1    1  6  1.0  amp_d13  amp_d13  amp_head vin}
+    {xm16    pfet_01v8_lvt  4   1    1  6  1.0  junc     amp_d13  amp_head vin}
+    {xm18    pfet_01v8      4   0.5  1  6  1.0  amp_head ready    vin      vin}
+    {xm19    pfet_01v8      0.42 0.5 1  6  1.0  amp_d13  amp_readyb vin    vin}
+    {xm20    pfet_01v8      0.42 0.5 1  6  1.0  amp_readyb ready  vin      vin}
+    {xmp4    pfet_01v8      1   4    1  6  1.0  det_e    vbp      vin      vin}
+    {xmp5    pfet_01v8      1   0.5  1  6  1.0  boost    det_e    vin      vin}
+
+    {xmp11   pfet_01v8      1   4    1  7  1.0  det_s1   vbp      vin      vin}
+    {xmp12   pfet_01v8      1   4    1  7  1.0  det_s2   vbp      det_s1   vin}
+    {xmp13   pfet_01v8      1   4    1  7  1.0  det_s3   vbp      det_s2   vin}
+    {xmp14   pfet_01v8      1   4    1  7  1.0  det_c    vbp      det_s3   vin}
+    {xmp31   pfet_01v8      1   4    1  7  1.0  det_t1   vbp      vin      vin}
+    {xmp32   pfet_01v8      1   4    1  7  1.0  det_t2   vbp      det_t1   vin}
+    {xmp33   pfet_01v8      1   4    1  7  1.0  det_t3   vbp      det_t2   vin}
+    {xmp34   pfet_01v8      1   4    1  7  1.0  det_d    vbp      det_t3   vin}
+
+    {xccap   cap_mim_m3_1   35  35   1  8  1.0  vout     det_b    -        -}
+    {xc1     cap_mim_m3_1   22  22   1  8  3.0  boost    vss      -        -}
+}
+
+# Devices in their own p-well over deep n-well, with the n-well ring on vin
+set isolated {xm1}
+
+set ports {vin vss vref vfb vbn vbp vamp vgate vout junc ready boost}
+set output build/layout/ldo_core.gds
+
+# Convert um to the internal grid of 5 nm
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [grid $x1]i [grid $y1]i [grid $x2]i [grid $y2]i
+    paint $layer
+}
+
+proc paint_centred {layer x y width height} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Draw a via1 landing with its metal1 and metal2 pads
+proc via1_stack {x y} {
+    paint_centred metal1 $x $y 0.26 0.32
+    paint_centred via1 $x $y 0.26 0.26
+    paint_centred metal2 $x $y 0.32 0.32
+}
+
+proc via2_stack {x y} {
+    paint_centred metal2 $x $y 0.37 0.37
+    paint_centred via2 $x $y 0.28 0.28
+    paint_centred metal3 $x $y 0.4 0.4
+}
+
+proc via3_stack {x y} {
+    paint_centred metal3 $x $y 0.5 0.5
+    paint_centred via3 $x $y 0.32 0.32
+    paint_centred metal4 $x $y 0.4 0.4
+}
+
+# Set up the top cell
+file mkdir [file dirname $output]
+cellname create ldo_core
+load ldo_core
+snap internal
+puts "ldo_core: generating [llength $devices] devices"
+
+# Generate each device and measure its footprint
+set rows {}
+foreach line $devices {
+    lassign $line name generator width length fingers row space net1 net2 net3 net4
+    if {$generator eq "cap_mim_m3_1"} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$generator w $width l $length]
+    } else {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$generator \
+            w [expr {$width / double($fingers)}] l $length nf $fingers \
+            viagl 100 viagr 0 viagt 0 viagb 0]
+    }
+    lassign [cellname list property $cell FIXED_BBOX] left bottom right top
+    set left [expr {$left / 200.0}]
+    set bottom [expr {$bottom / 200.0}]
+    set right [expr {$right / 200.0}]
+    set top [expr {$top / 200.0}]
+    set margin 0.3
+    if {[lsearch $isolated $name] >= 0} {
+        set margin 2.2
+    } elseif {$generator eq "cap_mim_m3_1"} {
+        set margin 2.6
+    }
+    dict set device $name [dict create cell $cell generator $generator width $width length $length \
+        fingers $fingers row $row space $space nets [list $net1 $net2 $net3 $net4] \
+        frame [list $left $bottom $right $top] margin $margin]
+    dict lappend rows $row $name
+}
+
+# Place rows bottom up, each between its source-drain channel and its gate channel
+set terminals {}
+set channel_y {}
+set y 0.0
+set right_edge 0.0
+foreach row [lsort -integer [dict keys $rows]] {
+    set names [dict get $rows $row]
+
+    # Collect the nets of this row's channels
+    set down_nets {}
+    set up_nets {}
+    set half_height 0.0
+    foreach name $names {
+        set info [dict get $device $name]
+        lassign [dict get $info frame] left bottom right top
+        set margin [dict get $info margin]
+        set half_height [expr {max($half_height, max(-$bottom, $top) + $margin)}]
+        lassign [dict get $info nets] drain gate source body
+        if {[dict get $info generator] eq "cap_mim_m3_1"} {
+            lappend down_nets $drain $gate
+        } else {
+            lappend down_nets $drain $source $body
+            lappend up_nets $gate
+        }
+    }
+    set down_nets [lsort -unique $down_nets]
+    set up_nets [lsort -unique $up_nets]
+
+    # Lay out the source-drain channel
+    set index 0
+    foreach net $down_nets {
+        dict set channel_y $row.down $net [expr {$y + 0.6 + 0.8 * $index}]
+        incr index
+    }
+    set y [expr {$y + 0.8 * [llength $down_nets] + 0.8}]
+    set centre [expr {$y + $half_height}]
+    set y [expr {$y + 2.0 * $half_height}]
+    set index 0
+    foreach net $up_nets {
+        dict set channel_y $row.up $net [expr {$y + 0.6 + 0.8 * $index}]
+        incr index
+    }
+    set y [expr {$y + 0.8 * [llength $up_nets] + 1.2}]
+
+    # Place the devices and record their terminals
+    set x 0.0
+    foreach name $names {
+        set info [dict get $device $name]
+        lassign [dict get $info frame] left bottom right top
+        set margin [dict get $info margin]
+        set x [expr {$x + [dict get $info space] + $margin - $left}]
+        box values [grid $x]i [grid $centre]i [grid $x]i [grid $centre]i
+        getcell [dict get $info cell] child 0 0
+        identify $name
+        lassign [dict get $info nets] drain gate source body
+        set width [dict get $info width]
+        set length [dict get $info length]
+        set fingers [dict get $info fingers]
+
+        if {[dict get $info generator] eq "cap_mim_m3_1"} {
+            # Bring the bottom plate down on metal3 at its right-hand via column
+            set plate_bottom [expr {$centre + $bottom}]
+            set tab_x [expr {$x + $right + 0.09}]
+            paint_box metal3 [expr {$tab_x - 0.2}] [expr {$plate_bottom - 1.6}] [expr {$tab_x + 0.2}] $plate_bottom
+            lappend terminals [list $gate $tab_x [expr {$plate_bottom - 1.4}] $row.down metal3]
+
+            # Bring the top plate down on metal4, with its via stack 1.34 um clear of the capacitor (capm.11)
+            set top_x [expr {$x + ($left + $right) / 2.0}]
+            paint_box metal4 [expr {$top_x - 0.3}] [expr {$plate_bottom - 1.9}] [expr {$top_x + 0.3}] [expr {$plate_bottom + 1.0}]
+            via3_stack $top_x [expr {$plate_bottom - 1.6}]
+            lappend terminals [list $drain $top_x [expr {$plate_bottom - 1.6}] $row.down metal3]
+        } else {
+            set pitch [expr {$length + 0.29}]
+            set finger_width [expr {$width / double($fingers)}]
+            if {[string match pfet* [dict get $info generator]]} {
+                set gate_y [expr {$centre + $finger_width / 2.0 + 0.32}]
+            } else {
+                set gate_y [expr {$centre + $finger_width / 2.0 + 0.275}]
+            }
+
+            # Drains on even stripes, sources on odd ones, gates above every finger
+            for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+                set stripe_x [expr {$x + ($stripe - $fingers / 2.0) * $pitch}]
+                set net [expr {$stripe % 2 == 0 ? $drain : $source}]
+                lappend terminals [list $net $stripe_x $centre $row.down metal1]
+            }
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                set finger_x [expr {$x + ($finger - ($fingers - 1) / 2.0) * $pitch}]
+                lappend terminals [list $gate $finger_x $gate_y $row.up metal1]
+            }
+
+            # Tie the guard ring on its left side
+            lappend terminals [list $body [expr {$x + $left}] $centre $row.down metal1]
+
+            # Surround isolated devices with deep n-well and tie its ring to vin
+            if {[lsearch $isolated $name] >= 0} {
+                set well_left [expr {$x + $left - 1.6}]
+                box values [grid $well_left]i [grid [expr {$centre + $bottom - 1.6}]]i \
+                    [grid [expr {$x + $right + 1.6}]]i [grid [expr {$centre + $top + 1.6}]]i
+                sky130::deep_nwell_draw
+                set tie_x [expr {$well_left - 0.03}]
+                paint_centred mcon $tie_x $centre 0.17 0.17
+                lappend terminals [list vin $tie_x $centre $row.down metal1]
+            }
+        }
+        set x [expr {$x + $right + $margin}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+
+    # Join the n-wells of a PMOS row
+    set first [dict get $device [lindex $names 0]]
+    if {[string match pfet* [dict get $first generator]]} {
+        paint_box nwell 0.5 [expr {$centre - $half_height}] $x [expr {$centre + $half_height}]
+    }
+}
+puts "ldo_core: placed [dict size $rows] rows, [format %.1f $right_edge] um wide"
+
+# Give every net found in more than one channel a metal4 trunk on the right
+set trunk_x {}
+set spans {}
+dict for {channel nets} $channel_y {
+    dict for {net track} $nets {
+        dict lappend spans $net $track
+    }
+}
+set trunk [expr {$right_edge + 2.0}]
+foreach net [lsort [dict keys $spans]] {
+    if {[llength [dict get $spans $net]] > 1} {
+        dict set trunk_x $net $trunk
+        set trunk [expr {$trunk + 1.0}]
+    }
+}
+
+# Drop every terminal to its track on metal2
+set reach {}
+foreach terminal $terminals {
+    lassign $terminal net x y channel layer
+    set track [dict get $channel_y $channel $net]
+    if {$layer eq "metal1"} {
+        via1_stack $x $y
+    }
+    paint_box metal2 [expr {$x - 0.1}] [expr {min($y, $track)}] [expr {$x + 0.1}] [expr {max($y, $track)}]
+    via2_stack $x $track
+    if {$layer eq "metal3"} {
+        via2_stack $x $y
+    }
+    dict lappend reach $channel.$net $x
+}
+
+# Draw the tracks, each out to its net's trunk
+dict for {channel nets} $channel_y {
+    dict for {net track} $nets {
+        set xs [dict get $reach $channel.$net]
+        if {[dict exists $trunk_x $net]} {
+            lappend xs [dict get $trunk_x $net]
+            via3_stack [dict get $trunk_x $net] $track
+        }
+        set xs [lsort -real $xs]
+        if {[lindex $xs end] - [lindex $xs 0] < 0.6} {
+            lappend xs [expr {[lindex $xs 0] + 0.6}]
+        }
+        paint_box metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track - 0.2}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$track + 0.2}]
+    }
+}
+dict for {net x} $trunk_x {
+    set tracks [lsort -real [dict get $spans $net]]
+    paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $tracks 0] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[lindex $tracks end] + 0.2}]
+}
+
+# Label the ports on their trunks, or on their only track
+set index 0
+foreach net $ports {
+    if {![dict exists $spans $net]} {
+        error "ldo_core: port $net has no track"
+    }
+    if {[dict exists $trunk_x $net]} {
+        set x [dict get $trunk_x $net]
+        set y [lindex [lsort -real [dict get $spans $net]] 0]
+        set layer metal4
+    } else {
+        set y [lindex [dict get $spans $net] 0]
+        dict for {channel nets} $channel_y {
+            if {[dict exists $nets $net]} {
+                set x [lindex [lsort -real [dict get $reach $channel.$net]] 0]
+            }
+        }
+        set layer metal3
+    }
+    box values [grid [expr {$x - 0.1}]]i [grid [expr {$y - 0.1}]]i [grid [expr {$x + 0.1}]]i [grid [expr {$y + 0.1}]]i
+    label $net c $layer
+    port make [incr index]
+}
+
+# Check and write
+select top cell
+drc catchup
+drc check
+puts "ldo_core: Magic DRC count [drc list count total]"
+box values 0 0 0 0
+gds write $output
+puts "ldo_core: wrote $output"
+quit -noprompt
