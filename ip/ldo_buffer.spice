@@ -13,7 +13,4 @@ xm2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.6
 * the sag tripped the detector again; doubling the current moves it about 25 mV, and the boost level fades slowly.
 xm3 out boost pulled vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
 xm4 pulled vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 80 nA more, doubles the slew of vgate
-
-* wire load estimate, removed once drawn
-cw_out out vss 10f
 .ends ldo_buffer
