@@ -7,11 +7,15 @@
 set devices {
     {xm1     nfet_01v8_lvt  8   0.5  2  0  1.0  vin      vamp     vgate    vgate}
     {xm2     nfet_01v8      8   4    8  0  1.0  vgate    vbn      vss      vss}
+    {xm3     nfet_01v8      1   0.5  1  0  1.0  vgate    boost    buf_pulled vss}
+    {xm4     nfet_01v8      8   4    8  0  1.0  buf_pulled vbn    vss      vss}
     {xmn5    nfet_01v8      1   4    1  0  1.0  boost    vbn      vss      vss}
 
     {xm5     nfet_01v8      6   4    6  1  1.0  amp_tail vbn      vss      vss}
     {xm11    nfet_01v8      1   20   1  1  1.0  amp_tailx boost   amp_tails vss}
     {xm22    nfet_01v8      1   20   1  1  1.0  amp_tails boost   amp_tailb vss}
+    {xm23    nfet_01v8      1   0.5  1  1  1.0  amp_tail boost    amp_tailm vss}
+    {xm24    nfet_01v8      12  4    12 1  1.0  amp_tailm vbn     vss      vss}
 
     {xm6     nfet_01v8_lvt  10  0.5  2  2  1.0  amp_d6   vfb      amp_tailx vss}
     {xm7     nfet_01v8_lvt  10  0.5  2  2  1.0  junc     vref     amp_tailx vss}
@@ -49,7 +53,7 @@ set devices {
     {xm15    pfet_01v8_lvt  4   1    1  6  1.0  amp_d13  amp_d13  amp_head vin}
     {xm16    pfet_01v8_lvt  4   1    1  6  1.0  junc     amp_d13  amp_head vin}
     {xm18    pfet_01v8      4   0.5  1  6  1.0  amp_head ready    vin      vin}
-    {xm19    pfet_01v8      0.42 0.5 1  6  1.0  amp_d13  amp_readyb vin    vin}
+    {xm19    pfet_01v8      0.42 0.5 1  6  1.0  amp_d13  amp_readyb amp_head vin}
     {xm20    pfet_01v8      0.42 0.5 1  6  1.0  amp_readyb ready  vin      vin}
     {xmp4    pfet_01v8      1   4    1  6  1.0  det_e    vbp      vin      vin}
     {xmp5    pfet_01v8      1   0.5  1  6  1.0  boost    det_e    vin      vin}
@@ -63,7 +67,7 @@ set devices {
     {xmp33   pfet_01v8      1   4    1  7  1.0  det_t3   vbp      det_t2   vin}
     {xmp34   pfet_01v8      1   4    1  7  1.0  det_d    vbp      det_t3   vin}
 
-    {xccap   cap_mim_m3_1   35  35   1  8  1.0  vout     det_b    -        -}
+    {xccap   cap_mim_m3_1   50  50   1  8  1.0  vout     det_b    -        -}
     {xc1     cap_mim_m3_1   22  22   1  8  3.0  boost    vss      -        -}
 }
 
