@@ -28,7 +28,9 @@ vreg reg 0 pwl(
 + 0 0 10u 0 80u 1.2
 + 400u 1.2 400.25u {1.2-0.039e-3} 400.5u {1.2-0.156e-3} 400.75u {1.2-0.352e-3}
 + 401u {1.2-0.625e-3} 420u {1.2-24.375e-3} 440u {1.2-24.375e-3} )
-rreg reg vout 10
+* Drive vout through the board's 10 mOhm ESR only. The open-loop core leaves the pass device on hard, and its
+* milliamps across a 10 Ohm source took the vout slope down to a third of the ramp and let vout drift before it.
+rreg reg vout 10m
 
 .save v(vin) v(vout) v(boost)
 .tran 0.1u 440u 0 0.1u

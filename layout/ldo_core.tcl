@@ -9,7 +9,6 @@ set devices {
     {xm2     nfet_01v8      8   4    8  0  1.0  vgate    vbn      vss      vss}
     {xm3     nfet_01v8      1   0.5  1  0  1.0  vgate    boost    buf_pulled vss}
     {xm4     nfet_01v8      8   4    8  0  1.0  buf_pulled vbn    vss      vss}
-    {xmn5    nfet_01v8      1   4    1  0  1.0  boost    vbn      vss      vss}
 
     {xm5     nfet_01v8      6   4    6  1  1.0  amp_tail vbn      vss      vss}
     {xm11    nfet_01v8      1   20   1  1  1.0  amp_tailx boost   amp_tails vss}
@@ -24,11 +23,6 @@ set devices {
     {xm14    nfet_01v8_lvt  2   1    1  2  1.0  junc     junc     amp_tail2 vss}
     {xm17    nfet_01v8      0.42 8   1  2  1.0  amp_tail2 amp_readyb vss   vss}
     {xm21    nfet_01v8      0.42 0.5 1  2  1.0  amp_readyb ready  vss      vss}
-    {xmn1    nfet_01v8_lvt  1   1    1  2  1.0  det_c    vbn      det_b    vss}
-    {xmn2    nfet_01v8      1   1    1  2  1.0  det_b    det_c    vss      vss}
-    {xmd     nfet_01v8      2   0.5  2  2  1.0  det_c    det_c    det_b    vss}
-    {xmn3    nfet_01v8      2   1    2  2  1.0  det_d    det_c    vss      vss}
-    {xmn4    nfet_01v8_lvt  0.42 0.5 1  2  1.0  det_e    det_d    vss      vss}
 
     {xdum1   nfet_01v8_lvt  5   10   1  3  1.0  vss      vss      vss      vss}
     {xm1a    nfet_01v8_lvt  5   10   1  3  1.0  amp_d1   vfb      amp_tail vss}
@@ -55,17 +49,23 @@ set devices {
     {xm18    pfet_01v8      4   0.5  1  6  1.0  amp_head ready    vin      vin}
     {xm19    pfet_01v8      0.42 0.5 1  6  1.0  amp_d13  amp_readyb amp_head vin}
     {xm20    pfet_01v8      0.42 0.5 1  6  1.0  amp_readyb ready  vin      vin}
-    {xmp4    pfet_01v8      1   4    1  6  1.0  det_e    vbp      vin      vin}
-    {xmp5    pfet_01v8      1   0.5  1  6  1.0  boost    det_e    vin      vin}
 
     {xmp11   pfet_01v8      1   4    1  7  1.0  det_s1   vbp      vin      vin}
     {xmp12   pfet_01v8      1   4    1  7  1.0  det_s2   vbp      det_s1   vin}
     {xmp13   pfet_01v8      1   4    1  7  1.0  det_s3   vbp      det_s2   vin}
     {xmp14   pfet_01v8      1   4    1  7  1.0  det_c    vbp      det_s3   vin}
-    {xmp31   pfet_01v8      1   4    1  7  1.0  det_t1   vbp      vin      vin}
-    {xmp32   pfet_01v8      1   4    1  7  1.0  det_t2   vbp      det_t1   vin}
+    {xmn1    nfet_01v8_lvt  1   1    1  7  2.0  det_c    vbn      det_b    vss}
+    {xmd     nfet_01v8      2   0.5  2  7  1.0  det_c    det_c    det_b    vss}
+    {xmn2    nfet_01v8      1   1    1  7  1.0  det_b    det_c    vss      vss}
+    {xmn3    nfet_01v8      2   1    2  7  1.0  det_d    det_c    vss      vss}
+    {xmn4    nfet_01v8_lvt  0.42 0.5 1  7  1.0  det_e    det_d    vss      vss}
+    {xmp34   pfet_01v8      1   4    1  7  2.0  det_d    vbp      det_t3   vin}
     {xmp33   pfet_01v8      1   4    1  7  1.0  det_t3   vbp      det_t2   vin}
-    {xmp34   pfet_01v8      1   4    1  7  1.0  det_d    vbp      det_t3   vin}
+    {xmp32   pfet_01v8      1   4    1  7  1.0  det_t2   vbp      det_t1   vin}
+    {xmp31   pfet_01v8      1   4    1  7  1.0  det_t1   vbp      vin      vin}
+    {xmp4    pfet_01v8      1   4    1  7  1.0  det_e    vbp      vin      vin}
+    {xmp5    pfet_01v8      1   0.5  1  7  1.0  boost    det_e    vin      vin}
+    {xmn5    nfet_01v8      1   4    1  7  2.0  boost    vbn      vss      vss}
 
     {xccap   cap_mim_m3_1   50  50   1  8  1.0  vout     det_b    -        -}
     {xc1     cap_mim_m3_1   22  22   1  8  3.0  boost    vss      -        -}
@@ -75,6 +75,10 @@ set devices {
 set isolated {xm1}
 
 set ports {vin vss vref vfb vbn vbp vamp vgate vout junc ready boost}
+
+# Nets whose tracks sit next to their devices
+# The detector's inner nodes move on a few nA, so every fF of wiring on them delays boost.
+set quiet {det_c det_d det_e}
 set output build/layout/ldo_core.gds
 
 # Convert um to the internal grid of 5 nm
@@ -174,6 +178,16 @@ foreach row [lsort -integer [dict keys $rows]] {
     set down_nets [lsort -unique $down_nets]
     set up_nets [lsort -unique $up_nets]
 
+    # Move the quiet nets to the tracks nearest the devices
+    foreach net $quiet {
+        if {[lsearch $down_nets $net] >= 0} {
+            set down_nets [concat [lsearch -all -inline -not $down_nets $net] [list $net]]
+        }
+        if {[lsearch $up_nets $net] >= 0} {
+            set up_nets [concat [list $net] [lsearch -all -inline -not $up_nets $net]]
+        }
+    }
+
     # Lay out the source-drain channel
     set index 0
     foreach net $down_nets {
@@ -251,32 +265,67 @@ foreach row [lsort -integer [dict keys $rows]] {
                 lappend terminals [list vin $tie_x $centre $row.down metal1]
             }
         }
+        dict set device $name left_edge [expr {$x + $left - $margin}]
+        dict set device $name right_edge [expr {$x + $right + $margin}]
         set x [expr {$x + $right + $margin}]
     }
     set right_edge [expr {max($right_edge, $x)}]
 
-    # Join the n-wells of a PMOS row
-    set first [dict get $device [lindex $names 0]]
-    if {[string match pfet* [dict get $first generator]]} {
-        paint_box nwell 0.5 [expr {$centre - $half_height}] $x [expr {$centre + $half_height}]
+    # Join the n-wells of each run of PMOS devices
+    set run_left {}
+    foreach name [concat $names {{}}] {
+        set pmos [expr {$name ne {} && [string match pfet* [dict get $device $name generator]]}]
+        if {$pmos && $run_left eq {}} {
+            set run_left [expr {[dict get $device $name left_edge] + 0.1}]
+        } elseif {!$pmos && $run_left ne {}} {
+            paint_box nwell $run_left [expr {$centre - $half_height}] $run_right [expr {$centre + $half_height}]
+            set run_left {}
+        }
+        if {$pmos} {
+            set run_right [expr {[dict get $device $name right_edge] - 0.1}]
+        }
     }
 }
 puts "ldo_core: placed [dict size $rows] rows, [format %.1f $right_edge] um wide"
 
-# Give every net found in more than one channel a metal4 trunk on the right
-set trunk_x {}
+# Give every net found in more than one channel a metal4 trunk just right of its last terminal
+# The capacitor row is the top row, so no trunk crosses a capacitor's metal4.
 set spans {}
+set last_x {}
+foreach terminal $terminals {
+    lassign $terminal net x
+    if {![dict exists $last_x $net] || $x > [dict get $last_x $net]} {
+        dict set last_x $net $x
+    }
+}
 dict for {channel nets} $channel_y {
     dict for {net track} $nets {
         dict lappend spans $net $track
     }
 }
-set trunk [expr {$right_edge + 2.0}]
+set trunk_x {}
+set trunks {}
 foreach net [lsort [dict keys $spans]] {
-    if {[llength [dict get $spans $net]] > 1} {
-        dict set trunk_x $net $trunk
-        set trunk [expr {$trunk + 1.0}]
+    set tracks [lsort -real [dict get $spans $net]]
+    if {[llength $tracks] < 2} {
+        continue
     }
+    set low [expr {[lindex $tracks 0] - 0.5}]
+    set high [expr {[lindex $tracks end] + 0.5}]
+    set x [dict get $last_x $net]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach other $trunks {
+            lassign $other other_x other_low other_high
+            if {abs($x - $other_x) < 1.0 && $low < $other_high && $high > $other_low} {
+                set x [expr {$x + 1.0}]
+                set clear 0
+            }
+        }
+    }
+    dict set trunk_x $net $x
+    lappend trunks [list $x $low $high]
 }
 
 # Drop every terminal to its track on metal2
