@@ -55,9 +55,9 @@ set devices {
     {xmp13   pfet_01v8      1   4    1  7  1.0  det_s3   vbp      det_s2   vin}
     {xmp14   pfet_01v8      1   4    1  7  1.0  det_c    vbp      det_s3   vin}
     {xmn1    nfet_01v8_lvt  1   1    1  7  2.0  det_c    vbn      det_b    vss}
-    {xmd     nfet_01v8      2   0.5  2  7  1.0  det_c    det_c    det_b    vss}
+    {xmd     nfet_01v8      2   0.5  2  7  1.0  det_b    det_c    det_c    vss}
     {xmn2    nfet_01v8      1   1    1  7  1.0  det_b    det_c    vss      vss}
-    {xmn3    nfet_01v8      2   1    2  7  1.0  det_d    det_c    vss      vss}
+    {xmn3    nfet_01v8      2   1    2  7  1.0  vss      det_c    det_d    vss}
     {xmn4    nfet_01v8_lvt  0.42 0.5 1  7  1.0  det_e    det_d    vss      vss}
     {xmp34   pfet_01v8      1   4    1  7  2.0  det_d    vbp      det_t3   vin}
     {xmp33   pfet_01v8      1   4    1  7  1.0  det_t3   vbp      det_t2   vin}
@@ -76,8 +76,9 @@ set isolated {xm1}
 
 set ports {vin vss vref vfb vbn vbp vamp vgate vout junc ready boost}
 
-# Nets whose tracks sit next to their devices
-# The detector's inner nodes move on a few nA, so every fF of wiring on them delays boost.
+# Nets with narrow tracks next to their devices
+# The detector's inner nodes move on a few nA, so every fF of wiring on them delays boost. For the same
+# reason xmd and xmn3 list them as source, which puts them on the middle stripe of the two fingers.
 set quiet {det_c det_d det_e}
 set output build/layout/ldo_core.gds
 
@@ -356,14 +357,16 @@ dict for {channel nets} $channel_y {
         if {[lindex $xs end] - [lindex $xs 0] < 0.6} {
             lappend xs [expr {[lindex $xs 0] + 0.6}]
         }
-        paint_box metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track - 0.2}] \
-            [expr {[lindex $xs end] + 0.2}] [expr {$track + 0.2}]
+        set half_width [expr {[lsearch $quiet $net] >= 0 ? 0.15 : 0.2}]
+        paint_box metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track - $half_width}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$track + $half_width}]
     }
 }
 dict for {net x} $trunk_x {
     set tracks [lsort -real [dict get $spans $net]]
-    paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $tracks 0] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[lindex $tracks end] + 0.2}]
+    set half_width [expr {[lsearch $quiet $net] >= 0 ? 0.15 : 0.2}]
+    paint_box metal4 [expr {$x - $half_width}] [expr {[lindex $tracks 0] - 0.2}] \
+        [expr {$x + $half_width}] [expr {[lindex $tracks end] + 0.2}]
 }
 
 # Label the ports on their trunks, or on their only track
