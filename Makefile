@@ -3,7 +3,7 @@
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks crossings mismatch layout clean
+.PHONY: sim test measure signoff pending plots blocks crossings mismatch layout layout-plot clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim:
@@ -32,6 +32,10 @@ layout: build/layout/ldo_core.gds
 
 build/layout/ldo_core.gds: layout/ldo_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl
+
+# committed picture of the drawn core
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ldo_core.gds doc/ldo_core_layout.png
 
 # committed plots, remade from a fresh step run
 plots: sim
