@@ -11,7 +11,9 @@ xcap vout 0 board_cap
 iload vout 0 pwl(0 0 10u 100u)
 
 .control
-tran 1u 2m 0 2u
+* Start from zero with uic, because the operating point at zero supply diverged in the poly resistors of a few
+* mismatch samples.
+tran 1u 2m 0 2u uic
 let out = v(vout)
 let ref = v(xdut.xloop.vref)
 let fb = v(xdut.vfb)

@@ -15,7 +15,9 @@ xcap capnode 0 board_cap
 iload vout 0 pwl(0 0 10u 10u 3m 10u 6m 0)
 
 .control
-tran 2u 10m 0 4u
+* Start from zero with uic, because the operating point at zero supply diverged in the poly resistors of a few
+* mismatch samples.
+tran 2u 10m 0 4u uic
 let isup = -i(vsup)
 let out = v(vout)
 let icap = i(vcap)

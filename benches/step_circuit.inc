@@ -1,4 +1,6 @@
 * Load step circuit, 10 uA to istep in 1 us at 2 ms, release at 3 ms
+* The decks start from zero with uic, because the operating point at zero supply diverged in the poly resistors
+* of a few mismatch samples.
 
 .param cout=0.8u esr=10m istep=1m hold=1e12
 vsup sup 0 pwl(0 0 10u {vdd})
