@@ -66,11 +66,39 @@ The plot comes from `make plots` (the step bench at tt, on the schematic).
 
 The whole of `.ci/run` took 633 s on 8 cores in a clean clone with an empty HOME, of which `signoff run` took about 10.5 minutes (spec 509 s, faults 123 s). The three planted faults (detector output inverter left out, detector coupling capacitor tied to ground, bandgap start-up device that never releases) are each caught by their row.
 
+## Drawn core
+
+The core (ldo_erramp, ldo_buffer and ldo_detector) is drawn by one Magic Tcl script, `layout/ldo_core.tcl`, from
+the kit's device generators, and `make layout` writes `build/layout/ldo_core.gds`. A table in the script gives each
+device its size, row and nets. Devices are packed left to right in rows, each row with a channel of metal3 tracks
+below it for sources and drains and one above it for gates, and a net that reaches several channels gets a metal4
+trunk beside its last terminal. The detector's inner nodes move on a few nA, so they get narrow tracks next to
+their devices to keep their wiring capacitance small.
+
+The main input pair is split into four units placed as a common-centroid cross-quad over two rows (dummy, vfb,
+vref, dummy above, and dummy, vref, vfb, dummy below). The PMOS mirror is interdigitated with dummies in the row
+above it. The follower of the buffer sits in its own p-well over deep n-well with its body tied to its source.
+Every well and guard ring is tied inside the cell, and every port is labelled on metal in the top cell.
+Compensation, divider, bandgap and pass device stay schematic.
+
+| Result | Value |
+|---|---|
+| Area | 24,217 um2 (131 x 185 um) |
+| DRC | 0 errors in Magic and 0 in KLayout |
+| LVS | netgen match, 46 devices and 12 ports |
+| Wiring capacitance (pex, capacitance only) | 1.00 pF, of which 268 fF is the coupling capacitor's bottom plate |
+
+`signoff run signoff/ldo_core.toml` checks the layout and runs the core's own row (the detector's delay for a
+1.25 mV/us fall of vout, with the compensation and pass device as loads). Its planted fault swaps two gates of the
+cross-quad, and LVS catches it. Every row of signoff/ldo.toml simulates the extracted core.
+
+![layout of the drawn core](doc/ldo_core_layout.png)
+
 ## Tools you need
 
 The project's sign-off is the `signoff` command installed on the design machines (`signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items
-in signoff/pending. Besides signoff you need ngspice, tclsh, make, gnuplot (for `make sim` only) and the sky130A PDK
+in signoff/pending. Besides signoff you need ngspice, Magic, netgen, KLayout, tclsh, make, gnuplot (for `make sim` only) and the sky130A PDK
 under `$PDK_ROOT`.
 
 | Command | What it does |
@@ -78,6 +106,7 @@ under `$PDK_ROOT`.
 | `make sim` | the whole regulator at tt: start-up, a 10 uA to 1 mA step and its release, figures printed, build/step.png of vout and boost |
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
+| `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (about 1.6 core-hours, `JOBS=N` runs at once); writes doc/crossings.rst |
 | `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step, outside CI |
@@ -111,11 +140,17 @@ The block ports follow the architecture's table except where listed here; doc/fa
 A downward trim change is followed only as fast as the load discharges the capacitor (12.6 mV/ms at 10 uA), because
 the regulator cannot sink current.
 
+The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about 0.41 V,
+because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 921 mV at tt (897 mV at ss_cold,
+972 mV at ff_hot) and is back within 2 % 344 us after the supply returns (496 and 203 us). At 10 uA it stays within
+0.7 %. These figures come from the dip bench on the schematic, outside CI.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block; ldo.spice is the top level |
+| layout/ | the Magic script that draws the core |
 | benches/ | ngspice testbenches, their measurement includes (benches/measure) and the Tcl trim bench |
 | signoff/ | ldo.toml, the locked limits ldo.limits.toml and the open items in pending |
 | tests/ | measurement tests, their cases and the planted faults |
