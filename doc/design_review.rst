@@ -150,8 +150,8 @@ corner) or minor.
        dip and the boost pair moves only the junction
      - risk
      - the boost level now also switches 120 nA more into the main pair's tail and 80 nA more into the
-       follower's pull-down; three attempts are recorded in doc/failures.rst, and the best design gives a ratio
-       of 0.47 to 0.51 against the 0.5 of the stretch row
+       follower's pull-down, and C1 is 2 pF so that boost fades over about 180 us; the attempts are recorded in
+       doc/failures.rst, and the ratio is 0.43 to 0.44 against the 0.5 of the stretch row
      - step bench, undershoot_plain_mv, overshoot_plain_mv and detector_ratio (stretch row detector_share) at
        every corner
    * - D5

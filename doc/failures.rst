@@ -110,9 +110,10 @@ Detector share of the undershoot above half
      ss_cold (14.0 against 26.2 mV) and 0.470 at ff_hot (17.6 against 37.5 mV), one pulse at each, boosted
      margin 54.1 degrees at ss_cold and 61.5 at ff_hot.
 
-  Attempt 3 is kept, as the best that meets every row. The stretch row stays missed at tt and ss_cold. What
-  remains is set by the detection delay (5.0 to 5.5 us, with 5.6 to 6.2 mV of the dip already gone) and by the
-  pull-down's slew, which cannot rise further without the release sag that once fired the detector again.
+  Attempt 3 was kept. A mismatch sample then chattered with 1.2 uF (see "Boost chatter in one mismatch
+  sample with 1.2 uF" below), and C1 went from 1 to 2 pF, which lets boost fade over about 180 us. With that
+  and the drawn core, the ratio is 0.432 at tt, 0.437 at ss_cold and 0.429 at ff_hot (step bench, extracted
+  core), and the stretch row is met. What remains is set by the detection delay and by the pull-down's slew.
 
 Reference overshoot after a slow supply ramp
   Below about 1.5 V the bandgap mirror cannot reach its Vsg of 1.37 V, so the amplifier holds the mirror
@@ -145,3 +146,24 @@ Line figure taken too soon after the hold
   The bandgap bench stepped the supply at 1.5 ms, which now falls within 60 us of the end of the hold
   at ss_cold. The hold's end still moved vref by about 0.1 mV through the soft-start filter, so the line
   figure read 0.107 mV against 0.1. The line steps now start at 2.5 ms, and the figure is 0.003 mV.
+
+Detector slowed by the drawn wiring
+  The first drawn core put every net on a metal3 track in its row's channel and every net found in more than
+  one channel on a metal4 trunk beside the block. The extracted core then tripped 23.4 to 24.0 us after the
+  start of a 1.25 mV/us fall of vout (core_detect bench, all three corners) against 5.3 us on the schematic,
+  because the FVF node c carried 51 fF and the threshold node d 39 fF of wiring, 17 fF of it from their
+  parallel trunks, where the schematic estimated 1 fF each. Both nodes move on a few nA, so each fF costs about
+  0.2 us. Keeping the detector in one row, with its inner nets on the tracks next to the devices and their
+  trunks beside their own terminals, took c to 8.6 fF, d to 6.9 fF and detection to 8.2 us at tt, still above
+  the 8 us budget. The inner nets now run on 0.3 um tracks next to their devices, and the drawn core trips in
+  7.2 to 7.8 us (core_detect bench, 10 mOhm source, all three corners).
+
+Boost chatter in one mismatch sample with 1.2 uF
+  With the boosted main tail and follower pull-down, one of ten mismatch samples (sample 10, 1.2 uF with
+  100 mOhm, tt) gave six boost pulses for one step. The boosted main pair held vfb at its own balance point,
+  while the boost pair, with another offset, drove the junction away from it, so each release sagged the output
+  and fired the detector again about every 170 us. Holding the follower's pull-down fixed still gave two pulses.
+  C1 is now 2 pF, so boost fades over about 180 us and the loop follows the release. The ten samples then gave
+  one pulse each, 11.8 to 13.6 mV of undershoot (extracted core, step_detector bench at tt), and the detector's
+  share of the plain loop's undershoot fell to 0.44 at ss_cold and 0.43 at ff_hot.
+

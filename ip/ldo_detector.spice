@@ -28,7 +28,7 @@ xmp4 e vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn4 e d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lvt switches with d near 0.35 V, small load on d
 
 * drive boost and shape its release
-xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges the 1 pF of C1 well inside 1 us
-xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, with Idis boost takes about 90 us to fall to vin/2, long enough for the junction to move
+xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges the 2 pF of C1 within about 1 us
+xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF, with Idis boost takes about 180 us to fall to vin/2, so the tails fade slowly enough that the release sag does not trip the detector again
 xmn5 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, Idis = 10 nA
 .ends

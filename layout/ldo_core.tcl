@@ -68,7 +68,7 @@ set devices {
     {xmn5    nfet_01v8      1   4    1  7  2.0  boost    vbn      vss      vss}
 
     {xccap   cap_mim_m3_1   50  50   1  8  1.0  vout     det_b    -        -}
-    {xc1     cap_mim_m3_1   22  22   1  8  3.0  boost    vss      -        -}
+    {xc1     cap_mim_m3_1   31  31   1  8  3.0  boost    vss      -        -}
 }
 
 # Devices in their own p-well over deep n-well, with the n-well ring on vin
