@@ -127,7 +127,8 @@ corner) or minor.
      - the iq bench starts at 10 uA and takes the load away over 3 ms, so the output settles from below; it
        prints the capacitor's current in the read window, and project row noload_regulating fails a discharge
        of more than 25 nA (a coasting output gives about 100 nA, measurement test iq_coasting)
-     - iq bench at every corner, rows quiescent and noload_regulating
+     - iq bench at every corner, rows quiescent and noload_regulating; the row is missed at ff_hot (-48.8 nA),
+       because the output leaves regulation at no load (open item noload_windup)
    * - D2
      - the reference stalled and then overshot on slow supply ramps (0.80 V on a 100 ms ramp at tt), and ready
        ended on a timer alone while the supply still rose, so the output peaked 1.4 to 13.8 % above final
@@ -160,7 +161,8 @@ corner) or minor.
      - risk
      - the no-load margin row shares the phase margin's points, and the trim bench no longer runs the trim point
        again after the search; the search itself must run in each point, because benches share no results
-     - CI wall time, stated in the README
+     - CI wall time, stated in the README: 51 min with the drawn core and the new rows, over the 30-minute aim
+       (open item ci_time)
    * - D6
      - ``make sim`` ran the step deck a second time to plot it
      - minor
@@ -179,7 +181,8 @@ corner) or minor.
      - risk
      - the coupling capacitor is 5 pF, so the detector trips near 0.32 mV/us
      - project rows detector_mismatch_pulses and detector_mismatch_undershoot (10 mismatch samples at tt, 1.2 uF
-       and 100 mOhm) and detector_margin_pulses (a 0.5 mA step into 1.2 uF at every corner)
+       and 100 mOhm) and detector_margin_pulses (a 0.5 mA step into 1.2 uF at every corner, met at tt and ss_cold and missed at
+       ff_hot on the extracted core, which signoff/pending lists)
    * - D9
      - with ready high, the hold follower's gates sat at vin and its lvt devices leaked around the header into
        the junction (junc 25 mV above vamp at ff_hot and 1 mA)

@@ -15,12 +15,13 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
 
    * - Contribution
      - Budget
-     - First figure
+     - Measured
      - Run that gave it
    * - bandgap amplifier offset, times R2 over R0 and 1.71
      - 8 mV
-     - 9.5 mV for the three bandgap lines together (5.56 mV sigma of vref, times 1.714); not split by line
-     - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt
+     - 8.95 mV for the three bandgap lines together (5.22 mV sigma of vref, times 1.714); not split by line
+     - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt, in the
+       clean-clone CI run of commit ee16cf8
    * - bandgap mirror mismatch
      - 6 mV
      - in the line above
@@ -31,19 +32,19 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - as above
    * - divider mismatch
      - 1 mV
-     - 0.92 mV (ratio sigma 0.00132 on 1.714, times 1.2 V)
+     - 0.74 mV (ratio sigma 0.00106 on 1.714, times 1.2 V)
      - project row divider_ratio_spread, same samples
    * - error amplifier offset, times 1.71
      - 3 mV
-     - 1.6 mV (0.93 mV sigma of vfb minus vref, times 1.714)
+     - 1.84 mV (1.08 mV sigma of vfb minus vref, times 1.714)
      - project row amplifier_offset_spread, same samples
    * - total, root sum of squares
      - 10.9 mV
-     - 9.58 mV
+     - 9.78 mV
      - locked row spread_untrimmed, same samples, ``signoff run signoff/ldo.toml``
 
-The reference carries most of the spread, as planned: 9.5 of the 9.58 mV. The loop also holds vfb 1.7 to 5.2 mV
-above vref (mean about 3.4 mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
+The reference carries most of the spread, as planned: 8.95 of the 9.78 mV. The loop also holds vfb 0.35 to 4.3 mV
+above vref (mean about 2.4 mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
 out; it is not in the sigma. An earlier amplifier revision (800 um2 input pairs) gave 8.1, 4.7 and about 1.5 mV
 for the three bandgap lines in a 10-sample block run split by simulated sensitivity; that run was not repeated on
 the current bandgap amplifier, so the split by line is not known for it.
@@ -59,7 +60,7 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
 
    * - Contribution (worst case at the output)
      - Budget
-     - First figure
+     - Measured
      - Run that gave it
    * - trim step, half of the largest step
      - 5 mV
@@ -71,22 +72,28 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 6.0 to 8.2 mV over the whole 10 uA to 1 mA span, over the 4 mV budget; the share about the 100 uA
-       trim point is not measured separately
-     - regulation bench, load_mv, at tt, ss_cold and ff_hot
+     - 4.8 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
+       share about the 100 uA trim point is not measured separately
+     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit ee16cf8
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.06 to 1.46 mV
-     - regulation bench, line_mv, at tt, ss_cold and ff_hot
+     - 0.49 to 0.71 mV
+     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit ee16cf8
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated
      - included in the trimmed error row
    * - total
      - 21 mV
-     - 0.87 % (10.4 mV) at ss_cold, 0 C, 1.62 V, against 2 % (24 mV)
+     - 0.46 % (5.5 mV) at ff_hot, 70 C, 1.62 V, against 2 % (24 mV)
      - locked row error_trimmed, trim bench, the worse of the plain and the resistor-coefficient runs
 
 The load line is over its budget: the amplifier's gain is about 42 dB rather than the planned 50 dB (see
-doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error still meets its row with 13.6 mV
-to spare. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the schematic.
+doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error still meets its row with 18.5 mV
+to spare. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the
+schematic of every block but the drawn core, which is simulated from its extraction.
+
+``make mismatch`` (30 samples of the trimmed error with a code chosen for each sample, and 30 of the step) was
+not run to the end on the present circuit. A run of the step samples on an earlier revision (C1 of 1 pF,
+schematic core) gave one boost pulse and 14.6 to 17.8 mV of undershoot in each of the 24 samples that finished
+before it was stopped; it does not stand for the present circuit.

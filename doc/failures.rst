@@ -167,3 +167,12 @@ Boost chatter in one mismatch sample with 1.2 uF
   one pulse each, 11.8 to 13.6 mV of undershoot (extracted core, step_detector bench at tt), and the detector's
   share of the plain loop's undershoot fell to 0.44 at ss_cold and 0.43 at ff_hot.
 
+
+Output leaves regulation at no load
+  After the iq bench takes the load away, the output rises above its no-load level, and the loop does not hold
+  it there. At 10 ms the pass still carries about 78 % of the divider current at tt (capacitor current
+  -22 nA, iq bench), but a 16 ms run of the same bench coasts with the pass off (-97 nA at tt, -106 nA at
+  ff_hot). While the output is high the amplifier output sits at the supply and the Rc-Cc junction charges
+  towards it, so the loop answers late, the same wind-up that a downward trim code shows at the crossings.
+  This is not mended. A clamp on the amplifier output, or a junction held near the amplifier output while the
+  pass is off, would be the next step. The open item noload_windup in signoff/pending gives the figures.

@@ -297,9 +297,10 @@ set introduction {
 The crossing runs close the corners outside CI. Each block's shortest bench runs once at the crossings that the
 specification's ranges allow: slow and cold, fast and hot at the low supply, the skewed corners at the low
 supply, and the passives against the transistors. The regulator as a whole is covered by its start-up and step
-benches, with the board capacitor at both ends of its range, and by a trim code raised after power-up. CI runs
-none of this. You start it with ``make crossings``, which runs ``signoff run benches/crossings.toml -j 2``
-and then writes this page from the results.
+benches, with the board capacitor at both ends of its range, by a trim code raised after power-up, by a 100 ms
+supply ramp and by supply dips. CI runs none of this. You start it with ``make crossings`` (``JOBS=N`` sets how
+many simulations run at once), which runs ``signoff run benches/crossings.toml`` and then writes this page from
+the results.
 
 The rows hold each figure to the specification's limit or to the project's own row, as in signoff/ldo.toml and
 benches/blocks.toml. A row that is missed here is mended in the circuit and kept as a row, or listed in
@@ -346,10 +347,7 @@ the fall rate between a quarter and three quarters of the change.
 }
 
 set unrun_text {
-The 100 ms supply ramp and the supply dips (1.8 to 1.2 V for 100 us at 10 uA and at 1 mA) were not run,
-because their benches (benches/ramp.sp and benches/dip.sp) are not in this tree yet. They belong in
-benches/crossings.toml with the ramp at tramp of 0.1 s and the dips at 10 uA and 1 mA, each at tt, ss_cold and
-ff_hot. The step bench with 1.2 uF was not run with mismatch samples. Rows that the blocks judge at tt alone
+The step bench with 1.2 uF runs with mismatch samples in CI (ten samples at tt), not here. Rows that the blocks judge at tt alone
 (the bandgap's idle current and the decoder's leakage) and the bandgap loop bench are not repeated at the
 crossings.
 }
@@ -370,18 +368,17 @@ stated rate (trim_down_fall is met), and the extra 3 to 4 ms after it is the rec
 new level.
 }
 dict set causes board_detect_time {
-The detector trips when Ccap times dV/dt takes half of its bias, at about 0.64 mV/us, and 1 mA into 1.2 uF
-slews the output at most 0.83 mV/us, two thirds of the rate at 0.8 uF, so the trip comes later and with less
-margin. The detector still fires once at every corner, 7.5 us after the step at tt and ss_cold, and the
-undershoot stays within its row.
+The detector trips when Ccap times dV/dt takes half of its bias, at about 0.32 mV/us with the 5 pF Ccap, and
+1 mA into 1.2 uF slews the output at most 0.83 mV/us, two thirds of the rate at 0.8 uF, so the trip comes later.
+The step bench prints the output drop at detection (detect_drop_mv) beside the delay.
 }
 dict set causes detect_time {
 The detector fires once, but after the detection budget. The step bench prints the output drop at detection
 (detect_drop_mv) beside the delay.
 }
 dict set causes bandgap_core_up {
-The same miss stands in signoff/pending for tt and ff_hot (188 and 198 us there). The core's start-up kick
-is not analysed yet, and the regulator's start-up row is met at every crossing.
+The same miss stands in signoff/pending for tt and ff_hot (113 and 203 us there). Its cause is not analysed
+yet. The regulator's start-up rows are judged on their own.
 }
 dict set causes bandgap_core_up_slow_ramp {
 The same start-up of the bandgap core as under bandgap_core_up, here with the 1 ms supply ramp.
@@ -405,8 +402,24 @@ The hold after the core starts is set by the timer's RC, and high resistors leng
 around the first cut at the corners of CI, and 953 us at ff_hot_passives_high lies 3 us above it.
 }
 dict set causes detector_release {
-The same miss stands in signoff/pending for the corners of CI. The release was slowed (Ccap 2.5 pF, C1 1 pF)
-so that boost fires once a step, and the one-pulse rows are met.
+The same miss stands in signoff/pending for the corners of CI. The release was slowed (C1 2 pF, about 180 us)
+so that boost fires once a step, also in mismatch samples with 1.2 uF.
+}
+dict set causes detector_trip_end {
+The same miss stands in signoff/pending for the corners of CI. The 5 pF Ccap, chosen for a factor 2.6 of trip
+margin with 1.2 uF, holds the trip longer on the bench's 20 us fall.
+}
+dict set causes detector_boost_rest {
+The same miss stands in signoff/pending for the corners of CI. The bench reads boost at 390 us, where it is
+still fading from the pulse at power-up with the 2 pF C1. In the regulator boost rests low before the step.
+}
+dict set causes dip_recovery {
+The bandgap's mirror needs about 1.45 V, so a dip to 1.2 V pulls vref down, and the supply's return kicks the
+Rc-Cc junction towards vin through Cc, which holds the pass off for a while after the supply is back. The
+behaviour is stated in the README and listed in signoff/pending.
+}
+dict set causes dip_lowest {
+The same dip of vref and kick of the junction as under dip_recovery.
 }
 dict set causes divider_flatness {
 The same miss stands in signoff/pending for the corners of CI. The 5 pF Cff makes the divider a lead network

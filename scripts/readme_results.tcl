@@ -35,9 +35,10 @@ if {$i < 0 || $j < $i} {
 }
 
 set body "$begin\n"
-append body "Figures from `signoff run signoff/ldo.toml` $where. \"on the schematic\" means the transistor netlists of ip/, with estimated wire loads\n"
-append body "and no extracted layout. Rows judged by the real-number model, the logic or the flow are not built yet and\n"
-append body "stand in signoff/pending.\n\n"
+append body "Figures from `signoff run signoff/ldo.toml` $where. Every row simulates the drawn core (ldo_erramp,\n"
+append body "ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists\n"
+append body "in ip/, which signoff's status words call \"on the schematic\". Rows judged by the real-number model, the logic\n"
+append body "or the flow are not built yet and stand in signoff/pending, with every missed row.\n\n"
 append body [join $rows "\n"]
 append body "\n"
 set text "[string range $text 0 [expr {$i - 1}]]$body[string range $text $j end]"

@@ -25,21 +25,22 @@ switches extra tail current into the error amplifier while a load step lasts.
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone. "on the schematic" means the transistor netlists of ip/, with estimated wire loads
-and no extracted layout. Rows judged by the real-number model, the logic or the flow are not built yet and
-stand in signoff/pending.
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit ee16cf8 with an empty HOME. Every row simulates the drawn core (ldo_erramp,
+ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
+in ip/, which signoff's status words call "on the schematic". Rows judged by the real-number model, the logic
+or the flow are not built yet and stand in signoff/pending, with every missed row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.4714 | uA | tt | 0.4714 | 0.4714 | met on the schematic |
-| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.5767 | mV | tt, sigma of 30 samples | 9.5767 | 9.5767 | met on the schematic |
-| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.87 | % | ss_cold temp=0 vdd=1.62 | 0.3758 | 0.87 | met on the schematic |
-| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 28.228 | mV | ff_hot | 24.449 | 28.228 | met on the schematic |
-| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 56.469 | deg | ss_cold iload=0.001 | 56.469 | 80.484 | met on the schematic |
-| DC PSRR at 1 mA and 1.8 V | at least 40 | 66.865 | dB | ff_hot vdd=1.8 | 66.865 | 82.427 | met on the schematic |
-| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 794.48 | us | ss_cold | 474.79 | 794.48 | met on the schematic |
-| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1210 | mV | tt | 1210 | 1210 | met on the schematic |
-| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 8.53 | mV | tt | 7.464 | 8.53 | met on the schematic |
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.5483 | uA | tt | 0.5483 | 0.5483 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.7808 | mV | tt, sigma of 30 samples | 9.7808 | 9.7808 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.46 | % | ff_hot temp=70 vdd=1.62 | 0.2992 | 0.46 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 14.16 | mV | ff_hot | 11.54 | 14.16 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 52.595 | deg | ss_cold iload=0.001 | 52.595 | 79.853 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.727 | dB | ff_hot vdd=1.8 | 69.727 | 81.814 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 877.41 | us | ss_cold | 472.15 | 877.41 | met on the schematic |
+| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1207.7 | mV | tt | 1207.7 | 1207.7 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.168 | mV | ss_cold | 5.137 | 6.168 | met on the schematic |
 | Phase margin of the reference's own amplifier loop | at least 45 | 55.851 | deg | ff_hot | 55.851 | 57.283 | met on the schematic |
 | Real-number model undershoot against the transistors at the same corner | at most 20 |  | % |  |  |  | not measured |
 | Self-checking bench of the trim logic around the model | at most 0 |  |  |  |  |  | not measured |
@@ -47,24 +48,40 @@ stand in signoff/pending.
 | Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
-| Reference drift after trim, box method over 0-70 C | at most 50 | 45.6 | ppm/C | ss_cold | 34.4 | 45.6 | met on the schematic (stretch) |
-| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 28.03 | mV | ff_hot | 13.29 | 28.03 | met on the schematic (stretch) |
-| Phase margin of the regulation loop with boost held on | at least 45 | 52.596 | deg | ss_cold iload=0.001 | 52.596 | 62.522 | met on the schematic |
-| Phase margin of the regulation loop with only the divider as load | at least 45 | 48.088 | deg | tt | 48.088 | 52.985 | met on the schematic |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 42.62 | ppm/C | ss_cold | 32.14 | 42.62 | met on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 34.974 | mV | ff_hot | 17.178 | 34.974 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 47.966 | deg | ss_cold iload=0.001 | 47.966 | 69.813 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.593 | deg | ff_hot iload=1e-05 | 41.593 | 51.845 | missed on the schematic |
 | Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Start-up peak above the final output | at most 1 | 0.25342 | % | ff_hot | 0.095454 | 0.25342 | met on the schematic |
-| Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1224.9 | mV | ss_cold | 1218.8 | 1224.9 | met on the schematic |
-| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.14378 | mV/ms | ff_hot | -0.14378 | -0.10718 | met on the schematic |
-| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.5578 | mV | tt, sigma of 30 samples | 5.5578 | 5.5578 | met on the schematic |
-| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 0.93448 | mV | tt, sigma of 30 samples | 0.93448 | 0.93448 | met on the schematic |
-| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.0013208 |  | tt, sigma of 30 samples | 0.0013208 | 0.0013208 | met on the schematic |
+| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011005 | mV | ff_hot | 0.0065627 | 0.011005 | met on the schematic |
+| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.43714 |  | ss_cold | 0.42887 | 0.43714 | met on the schematic (stretch) |
+| Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m sample 1 | 1 | 1 | met on the schematic |
+| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 13.585 | mV | tt cout=1.2u esr=100m sample 1 | 11.82 | 13.585 | met on the schematic |
+| Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 0 |  | ff_hot cout=1.2u esr=100m istep=0.5m | 0 | 1 | missed on the schematic |
+| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0081612 | mV | tt sample 1 | 0.0065481 | 0.0081612 | met on the schematic |
+| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.819 | nA | ff_hot | -48.819 | 20.335 | missed on the schematic |
+| Start-up peak above the final output | at most 1 | 0.017504 | % | tt | 0.010349 | 0.017504 | met on the schematic |
+| Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1219.7 | mV | ss_cold | 1214 | 1219.7 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.060137 | mV/ms | ff_hot | -0.060137 | 0.026515 | met on the schematic |
+| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 727.48 | us | ss_cold tramp=0.001 | 0 | 727.48 | met on the schematic |
+| Output peak above its final value during a slow supply ramp | at most 1 | 0.060082 | % | ff_hot tramp=0.01 | 0.0053271 | 0.060082 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.2223 | mV | tt, sigma of 30 samples | 5.2223 | 5.2223 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.0757 | mV | tt, sigma of 30 samples | 1.0757 | 1.0757 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.0010634 |  | tt, sigma of 30 samples | 0.0010634 | 0.0010634 | met on the schematic |
 <!-- results end -->
 
 ![vout and boost through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, schematic](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, on the schematic).
 
-The whole of `.ci/run` took 633 s on 8 cores in a clean clone with an empty HOME, of which `signoff run` took about 10.5 minutes (spec 509 s, faults 123 s). The three planted faults (detector output inverter left out, detector coupling capacitor tied to ground, bandgap start-up device that never releases) are each caught by their row.
+The whole of `.ci/run` on that clean clone took 51 min 11 s on 8 cores (324 CPU-minutes), while a lower-priority
+crossing run shared the machine, so CI is over its 30-minute aim. The `signoff run` of signoff/ldo.toml took 2313 s
+for the rows and 752 s for the faults, and ended SIGNOFF FAIL. Three rows missed at ff_hot (no-load margin,
+no-load capacitor current, detector margin pulses) were not yet in signoff/pending, and the two detector faults were
+not caught, because they patched the schematic while every row simulates the drawn core. Both were mended after that
+run: the three rows stand in signoff/pending with their figures, and the detector faults now make the same slip in the
+layout script and rebuild the layout. Each mended fault was checked on its own at tt with `signoff sim`, and the whole
+of `.ci/run` was not run again.
 
 ## Drawn core
 
