@@ -176,3 +176,12 @@ Output leaves regulation at no load
   towards it, so the loop answers late, the same wind-up that a downward trim code shows at the crossings.
   This is not mended. A clamp on the amplifier output, or a junction held near the amplifier output while the
   pass is off, would be the next step. The open item noload_windup in signoff/pending gives the figures.
+
+Reference held at ground at fs, 0 C, 1.62 V
+  At the crossing fs_cold_low the regulator does not start: the start-up bench settles at 471 mV and the step
+  bench sees no regulation (crossing run of the present circuit, schematic). The bandgap bench there shows the
+  core running (o at 699 mV, a and b at 641 mV) but vref held at ground, because the supply check never passes:
+  the mirror line g rests at 0.269 V, and the check compares it with a threshold set by an NMOS at the unit gate
+  voltage, so a slow PMOS with a fast NMOS reads as a supply that is still too low. The check must compare the
+  mirror line with a level that follows the PMOS, or trip closer to the floor; a lower trip point costs margin on
+  the 100 ms ramp (peak 0.93 % at tt). This is not mended yet, and the open item bandgap_fs_cold gives the figures.
