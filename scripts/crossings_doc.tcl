@@ -209,8 +209,8 @@ proc number {value} {
     return [format %.5g $value]
 }
 
-# Write an RST grid table from a header and rows of cells.
-proc grid_table {header rows} {
+# Find the widest cell of each column.
+proc column_widths {header rows} {
     set widths {}
     foreach cell $header {
         lappend widths [string length $cell]
@@ -224,6 +224,12 @@ proc grid_table {header rows} {
             incr i
         }
     }
+    return $widths
+}
+
+# Write an RST grid table from a header and rows of cells.
+proc grid_table {header rows} {
+    set widths [column_widths $header $rows]
     set rule "+"
     set double "+"
     foreach width $widths {
@@ -239,19 +245,7 @@ proc grid_table {header rows} {
 
 # Write an RST simple table, for long tables whose first column is never empty.
 proc simple_table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $i]} {
-                lset widths $i [string length $cell]
-            }
-            incr i
-        }
-    }
+    set widths [column_widths $header $rows]
     set rule {}
     foreach width $widths {
         lappend rule [string repeat = $width]
