@@ -344,8 +344,8 @@ set unrun_text {
 The step bench with 1.2 uF runs with mismatch samples in CI (ten samples at tt), not here. Rows that the blocks
 judge at tt alone (the bandgap's idle current and the decoder's leakage) and the bandgap loop bench are not
 repeated at the crossings. signoff gives a row no value at any crossing once one of its runs has failed, so the
-start-up, overshoot and bandgap rows below read as not run, although only the runs at fs_cold_low (and for the
-bandgap rows also the reference at fs_hot_low) failed. The figures of the other runs stand in their run logs.
+start-up, overshoot and bandgap rows below read as not run, although only the runs at fs_cold_low failed.
+The figures of the other runs stand in their run logs.
 }
 
 # Likely causes of the missed rows, read from the node voltages that the benches print
