@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test measure signoff pending plots blocks crossings mismatch layout layout-plot clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
-sim:
+sim: layout
 	signoff sim signoff/ldo.toml step --corner tt
 	tclsh scripts/plot_step.tcl build/signoff/ldo.sim.step/spec/step/tt build/step.png
 	@echo "plot written to build/step.png"

@@ -83,6 +83,19 @@ run: the three rows stand in signoff/pending with their figures, and the detecto
 layout script and rebuild the layout. Each mended fault was checked on its own at tt with `signoff sim`, and the whole
 of `.ci/run` was not run again.
 
+## Open items
+
+signoff/pending lists every row and part that is not met, with its figure. The ones a user must know about:
+
+- The regulator does not start at fs, 0 C, 1.62 V (crossing fs_cold_low): the bandgap's supply check never passes
+  there and vref stays at ground. This blocks a release.
+- At no load the output leaves regulation some milliseconds after the load is removed, because the Rc-Cc junction
+  winds up while the pass is off; a downward trim code shows the same wind-up (14 to 16 mV below its new level).
+- A supply dip to 1.2 V at 1 mA takes the output down to about 0.91 V (see above).
+- At ff_hot on the extracted core, the no-load phase margin is 41.6 degrees and the detector does not fire for a
+  0.5 mA step into 1.2 uF.
+- The real-number model, the trim logic with its flow, and the datasheet are not built yet.
+
 ## Drawn core
 
 The core (ldo_erramp, ldo_buffer and ldo_detector) is drawn by one Magic Tcl script, `layout/ldo_core.tcl`, from
