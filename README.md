@@ -70,9 +70,9 @@ or the flow are not built yet and stand in signoff/pending, with every missed ro
 | Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.0010634 |  | tt, sigma of 30 samples | 0.0010634 | 0.0010634 | met on the schematic |
 <!-- results end -->
 
-![vout and boost through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, schematic](doc/step.png)
+![vout with the detector and with boost held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
 
-The plot comes from `make plots` (the step bench at tt, on the schematic).
+The plot comes from `make plots` (the step bench at tt, with the extracted core and the other blocks on the schematic), which writes the waveforms in the same run that prints the figures.
 
 The whole of `.ci/run` on that clean clone took 51 min 11 s on 8 cores (324 CPU-minutes), while a lower-priority
 crossing run shared the machine, so CI is over its 30-minute aim. The `signoff run` of signoff/ldo.toml took 2313 s
@@ -133,7 +133,7 @@ under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole regulator at tt: start-up, a 10 uA to 1 mA step and its release, figures printed, build/step.png of vout and boost |
+| `make sim` | the whole regulator at tt: start-up, a 10 uA to 1 mA step and its release, figures printed, build/step.png of vout with the detector and with boost held low, and of boost |
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
 | `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
