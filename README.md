@@ -81,7 +81,8 @@ no-load capacitor current, detector margin pulses) were not yet in signoff/pendi
 not caught, because they patched the schematic while every row simulates the drawn core. Both were mended after that
 run: the three rows stand in signoff/pending with their figures, and the detector faults now make the same slip in the
 layout script and rebuild the layout. Each mended fault was checked on its own at tt with `signoff sim`, and the whole
-of `.ci/run` was not run again.
+of `.ci/run` was not run again. `signoff run signoff/ldo_core.toml` on a clean clone of commit f1c9832 ends
+SIGNOFF PASS (DRC, LVS, extraction, the core's row at three corners and the layout fault).
 
 ## Open items
 
