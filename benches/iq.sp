@@ -3,9 +3,9 @@
 .include ../ip/ldo.spice
 .include board.spice
 
-* start at 10 uA so the output settles from below, then take the load away slowly
-* A release faster than the light-load loop leaves the output above its no-load level with the pass off, and
-* it then coasts down at the divider's 100 nA for tens of ms.
+* start at 10 uA so the output settles from below, then take the load away over 3 ms
+* Read at 10 ms, while the pass still conducts. The output leaves regulation later at no load, because the Rc-Cc
+* junction winds up, and then coasts down at the divider's 100 nA (doc/failures.rst).
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo

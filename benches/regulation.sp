@@ -4,8 +4,8 @@
 .include board.spice
 
 * 1.62 V at 10 uA, a step to 1 mA, the supply up to 1.98 V, then back to 10 uA
-* Each state is held 4 ms before it is read, because the Rc-Cc junction settles with a time constant near 1.8 ms
-* after the start-up hold and after each load step.
+* Hold each load state 4 to 5 ms before it is read, because the Rc-Cc junction settles with a time constant near
+* 1.8 ms after the start-up hold and after each load step. The supply step is read about 1 ms after it.
 vsup sup 0 pwl(0 0 10u 1.62 9m 1.62 9.05m 1.98)
 rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
