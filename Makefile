@@ -17,11 +17,25 @@ test: measure signoff pending
 measure:
 	tclsh tests/run_tests.tcl
 
+# The drawn core's configuration runs beside the regulator's, with its log shown once it ends.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@for config in $(filter-out signoff/ldo.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/$$name.signoff.log"; \
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; \
+	echo "signoff run signoff/ldo.toml"; \
+	signoff run signoff/ldo.toml; status=$$?; \
+	wait; \
+	for config in $(filter-out signoff/ldo.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	  cat build/$$name.signoff.log; \
+	  other=$$(cat build/$$name.signoff.status 2>/dev/null || echo 1); \
+	  if [ "$$other" -ne 0 ] && [ "$$status" -eq 0 ]; then status=$$other; fi; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -37,9 +51,16 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ldo_core.gds doc/ldo_core_layout.png
 
-# committed plots, remade from a fresh step run
+# committed plots, remade from fresh runs at tt
 plots: sim
 	cp build/step.png doc/step.png
+	signoff sim signoff/ldo.toml psrr --corner tt
+	signoff sim signoff/ldo.toml startup --corner tt
+	signoff sim signoff/ldo.toml loop --corner tt
+	tclsh scripts/plot_curves.tcl psrr build/signoff/ldo.sim.psrr/spec/psrr/tt_vdd_1.8 doc/psrr.png
+	tclsh scripts/plot_curves.tcl startup build/signoff/ldo.sim.startup/spec/startup/tt doc/startup.png
+	tclsh scripts/plot_curves.tcl loop build/signoff/ldo.sim.loop/spec/loop/tt_iload_1e-05 \
+	  build/signoff/ldo.sim.loop/spec/loop/tt_iload_0.001 doc/loop.png
 
 clean:
 	rm -rf build

@@ -29,10 +29,16 @@ set label = _boost
 .include loop_case.inc
 
 .control
-alterparam boosted = 0
-alterparam loaded = 0
-reset
-set label = _noload
+* run the no-load case at the light-load point only, because it does not depend on iload
+let light = @iload[dc] lt 1e-4
+if light
+  alterparam boosted = 0
+  alterparam loaded = 0
+  reset
+  set label = _noload
 .endc
 .include loop_case.inc
+.control
+end
+.endc
 .end

@@ -3,7 +3,7 @@
 .control
 * Find the operating point by a 3 ms transient from power-up. Newton and gmin stepping on this circuit can run the
 * poly resistors' voltage coefficient away, or settle the self-biased reference in its off state.
-optran 0 0 0 1u 3m 0
+optran 0 0 0 4u 3m 0
 
 * operating point, checked before any figure is taken
 op
@@ -14,6 +14,9 @@ echo "op{$label} vref=$&v(xdut.vref) vout=$&v(vout) vamp=$&v(xdut.vamp) vgate=$&
 if opgood
   ac dec 20 0.01 10meg
   let gain = -v(vfbdiv)/v(vfbamp)
+  let gain_db = db(gain)
+  let phase_deg = 180*cph(gain)/pi
+  wrdata loop{$label}.dat gain_db phase_deg
   let opgood = 1
 end
 .endc

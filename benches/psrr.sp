@@ -13,7 +13,7 @@ iload vout 0 dc 1m
 .control
 * Find the operating point by a 3 ms transient from power-up. Newton and gmin stepping on this circuit can run the
 * poly resistors' voltage coefficient away, or settle the self-biased reference in its off state.
-optran 0 0 0 1u 3m 0
+optran 0 0 0 4u 3m 0
 
 * operating point, checked before any figure is taken
 op
@@ -22,6 +22,8 @@ echo "op vref=$&v(xdut.xloop.vref) vout=$&v(vout) vgate=$&v(xdut.xloop.vgate) re
 if opgood
   ac dec 10 0.1 1meg
   let transfer = v(vout)/v(vin)
+  let rejection_db = -db(transfer)
+  wrdata psrr.dat rejection_db
   let opgood = 1
 end
 .endc

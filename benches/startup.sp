@@ -16,6 +16,7 @@ tran 1u 3m 0 1u
 let out = v(vout)
 let ready = v(xdut.xloop.ready)
 let vsupply = v(vin)[length(time)-1]
+wrdata startup.dat out v(vin) v(xdut.xloop.vref) ready
 .endc
 .include measure/startup.inc
 .end

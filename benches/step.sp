@@ -6,7 +6,7 @@
 
 .control
 * regulator with its detector
-tran 0.2u 4m 0 0.25u uic
+tran 0.2u 4m 0 0.5u uic
 let tstep = 2e-3
 let trelease = 3e-3
 let out = v(vout)
@@ -24,7 +24,7 @@ wrdata step_detector.dat out boost
 set undershoot_detector = "$&undershoot_mv"
 alterparam hold = 1
 reset
-tran 0.2u 4m 0 0.25u uic
+tran 0.2u 4m 0 0.5u uic
 let out = v(vout)
 let junc = v(xdut.junc)
 let tstep = 2e-3

@@ -5,7 +5,7 @@
 .include step_circuit.inc
 
 .control
-tran 0.2u 4m 0 0.25u uic
+tran 0.2u 4m 0 0.5u uic
 let tstep = 2e-3
 let trelease = 3e-3
 let out = v(vout)

@@ -174,8 +174,15 @@ Output leaves regulation at no load
   -22 nA, iq bench), but a 16 ms run of the same bench coasts with the pass off (-97 nA at tt, -106 nA at
   ff_hot). While the output is high the amplifier output sits at the supply and the Rc-Cc junction charges
   towards it, so the loop answers late, the same wind-up that a downward trim code shows at the crossings.
-  This is not mended. A clamp on the amplifier output, or a junction held near the amplifier output while the
-  pass is off, would be the next step. The open item noload_windup in signoff/pending gives the figures.
+  A 16 ms run with the internal nodes written out (iq bench at tt, schematic blocks and extracted core) shows
+  the cause. While the load falls from 10 uA to zero over 3 ms, the pass gate must rise by about 0.35 V, and the
+  amplifier moves the Rc-Cc junction only at its small-signal current (gm times the error into 45 pF). The
+  output therefore runs 6.5 mV above its regulated level by the end of the ramp (1.2164 V against 1.2099 V),
+  the amplifier keeps raising the gate until the pass is off, and the output can only come back at the
+  divider's 0.1 mV/ms, which takes about 65 ms. A clamp on the amplifier output would not help, because the
+  output is genuinely above its target. Only a larger minimum load or a path that sinks current from the
+  output can shorten the return, and neither is built. The open item noload_windup in signoff/pending gives
+  the figures.
 
 Reference held at ground at fs, 0 C, 1.62 V
   At the crossing fs_cold_low the regulator does not start: the start-up bench settles at 471 mV and the step
