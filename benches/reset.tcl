@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# the kit's cell models for a gate-level run
+# list the kit's cell models for a gate-level run
 proc kit_models {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -68,7 +68,7 @@ proc reset_test {work name sources {defines {}}} {
 # run the RTL, or a gate-level netlist with the kit's cell models
 proc main {netlist} {
     global root env
-    set work [expr {[info exists env(SIGNOFF_DIR)] ? "$env(SIGNOFF_DIR)/reset" : "$root/build/reset"}]
+    set work [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? "$env(SIGNOFF_DIR)/reset" : "$root/build/reset"}]]
     if {$netlist eq ""} {
         puts "reset: RTL, trim unknown, trim_valid low"
         set result [reset_test $work rtl [list $root/rtl/ldo_trimdec.sv]]

@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set outputs 16
 
-# read a report, refusing a missing or empty one
+# read a report, refusing a missing one
 proc read_report {path} {
     if {![file isfile $path]} {
         error "missing report $path"
@@ -15,7 +15,7 @@ proc read_report {path} {
     return $text
 }
 
-# worst setup and hold slack over both corners, from the timing report
+# find the worst setup and hold slack over both corners in the timing report
 # Every output must appear in each section, so an output that no clock bounds fails.
 proc read_slack {text} {
     global outputs
@@ -63,7 +63,7 @@ proc read_slack {text} {
     return [list [dict get $worst setup] [dict get $worst hold]]
 }
 
-# violations left by the detailed router, from its last count in the log and its report
+# count the detailed router's violations in its log and its report
 proc read_violations {log report} {
     set counts [regexp -all -inline -line {DRT-0199\]\s+Number of violations = (\d+)} $log]
     if {[llength $counts] == 0} {
@@ -80,7 +80,7 @@ proc read_violations {log report} {
     return $logged
 }
 
-# lines of one netlist that the other lacks, counted both ways
+# count the lines of each netlist that the other lacks
 proc netlist_differences {expected actual} {
     set differences 0
     foreach {one other} [list $expected $actual $actual $expected] {
@@ -97,11 +97,6 @@ proc netlist_differences {expected actual} {
     return $differences
 }
 
-proc run {command} {
-    puts "flow: [join $command]"
-    exec {*}$command >@stdout 2>@stderr
-}
-
 proc main {} {
     global root env
     foreach tool {make yosys openroad iverilog vvp timeout} {
@@ -114,7 +109,7 @@ proc main {} {
             error "$name does not name a folder"
         }
     }
-    set work [expr {[info exists env(SIGNOFF_DIR)] ? "$env(SIGNOFF_DIR)/flow" : "$root/build/flow"}]
+    set work [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? "$env(SIGNOFF_DIR)/flow" : "$root/build/flow"}]]
     set results $work/results/sky130hd/ldo_trimdec/base
     set libraries $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -164,6 +159,9 @@ proc main {} {
     set differences [netlist_differences [read_report $root/ip/ldo_trimdec.spice] $generated]
     puts "flow: ip/ldo_trimdec.spice against $work/ldo_trimdec.spice"
     puts "netlist_differences = $differences"
+    if {$differences > 0} {
+        puts "flow: ip/ldo_trimdec.spice is not the routed logic, and make flow trimdec-netlist regenerates it"
+    }
 
     # check the routed logic in Icarus with the kit's cell models
     uplevel #0 [list source $root/benches/reset.tcl]
