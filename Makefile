@@ -3,7 +3,7 @@
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks crossings mismatch layout layout-plot clean
+.PHONY: sim test measure signoff pending plots blocks crossings mismatch layout layout-plot flow trimdec-netlist clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim: layout
@@ -40,6 +40,14 @@ layout-plot: layout
 # committed plots, remade from a fresh step run
 plots: sim
 	cp build/step.png doc/step.png
+
+# trim decoder through the OpenROAD flow, with its timing, routing and gate-level checks
+flow:
+	tclsh flow/flow.tcl
+
+# regenerate the decoder's transistor netlist from the last routed netlist in build/flow
+trimdec-netlist:
+	tclsh flow/netlist_spice.tcl build/flow/results/sky130hd/ldo_trimdec/base/6_final.v ip/ldo_trimdec.spice
 
 clean:
 	rm -rf build
