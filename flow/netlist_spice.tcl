@@ -16,7 +16,7 @@ proc read_text {path} {
     return $text
 }
 
-# port order of every cell in the kit's SPICE library
+# read the port order of every cell in the kit's SPICE library
 proc cell_pins {path} {
     set pins [dict create]
     foreach {all cell names} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} [read_text $path]] {
