@@ -118,7 +118,7 @@ proc main {} {
     file mkdir $work
 
     # run the stock flow to GDS
-    # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, as in CI, so TMPDIR is set to /tmp.
+    # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, so TMPDIR is set to /tmp.
     set env(TMPDIR) /tmp
     set start [clock seconds]
     set log $work/make.log
