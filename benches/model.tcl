@@ -1,0 +1,647 @@
+#!/usr/bin/env tclsh
+# Model parameters and load step
+
+set tstep 2e-3
+set istep 1e-3
+set ilow 10e-6
+
+# collect the name = value lines that ngspice printed, and refuse a failed run
+proc read_values {log} {
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|failed!|no such vector).*$} $log line]} {
+        error "simulation failed: $line"
+    }
+    set values [dict create]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        if {![string is double -strict $value]} {
+            error "$name was printed without a number: $value"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc value {values name} {
+    if {![dict exists $values $name]} {
+        error "$name was not printed"
+    }
+    return [dict get $values $name]
+}
+
+# read a wrdata file as columns; every vector brings its own scale column, which is dropped after the first
+proc read_columns {path vectors} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set columns {}
+    for {set index 0} {$index <= $vectors} {incr index} {
+        lappend columns {}
+    }
+    set rows 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $vectors} {
+            error "[file tail $path]: expected [expr {2 * $vectors}] fields, read: $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "[file tail $path]: not a number: $field"
+            }
+        }
+        lset columns 0 end+1 [lindex $fields 0]
+        for {set index 1} {$index <= $vectors} {incr index} {
+            lset columns $index end+1 [lindex $fields [expr {2 * $index - 1}]]
+        }
+        incr rows
+    }
+    if {$rows < 2} {
+        error "[file tail $path] holds $rows rows"
+    }
+    return $columns
+}
+
+# first time after start at which the waveform crosses level in the given direction
+proc crossing {times values level direction {start -1e99}} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "crossing needs two waveforms of equal length"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 < $start} {
+            continue
+        }
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    error "no $direction crossing of $level after $start"
+}
+
+proc window {times values start stop operation} {
+    set picked {}
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend picked $v
+        }
+    }
+    if {[llength $picked] == 0} {
+        error "no samples between $start and $stop"
+    }
+    switch $operation {
+        max {return [tcl::mathfunc::max {*}$picked]}
+        min {return [tcl::mathfunc::min {*}$picked]}
+        mean {return [expr {[tcl::mathop::+ {*}$picked] / [llength $picked]}]}
+    }
+    error "unknown operation $operation"
+}
+
+# slope of a sweep at x by a central difference over the two neighbouring points
+proc slope_at {xs ys x} {
+    set count [llength $xs]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        if {[lindex $xs $index] >= $x} {
+            set dx [expr {[lindex $xs [expr {$index + 1}]] - [lindex $xs [expr {$index - 1}]]}]
+            return [expr {([lindex $ys [expr {$index + 1}]] - [lindex $ys [expr {$index - 1}]]) / $dx}]
+        }
+    }
+    error "$x is outside the sweep"
+}
+
+# linear interpolation in a sweep whose y falls or rises monotonically; gives x for y
+proc inverse {xs ys y} {
+    set count [llength $xs]
+    for {set index 1} {$index < $count} {incr index} {
+        set y0 [lindex $ys [expr {$index - 1}]]
+        set y1 [lindex $ys $index]
+        if {($y0 - $y) * ($y1 - $y) <= 0 && $y0 != $y1} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set x1 [lindex $xs $index]
+            return [expr {$x0 + ($y - $y0) / ($y1 - $y0) * ($x1 - $x0)}]
+        }
+    }
+    error "$y is outside the sweep"
+}
+
+# Cff and the tap's own capacitance from the tap's response to vout at one frequency
+proc divider_capacitance {real imaginary omega rupper rlower} {
+    set gupper [expr {1.0 / $rupper}]
+    set gtotal [expr {$gupper + 1.0 / $rlower}]
+    if {abs($imaginary) < 1e-12} {
+        error "the tap response has no imaginary part"
+    }
+    set ctotal [expr {($real * $gtotal - $gupper) / ($omega * $imaginary)}]
+    set cff [expr {($imaginary * $gtotal + $omega * $real * $ctotal) / $omega}]
+    if {$cff <= 0 || $ctotal < $cff} {
+        error "divider capacitances out of order: Cff $cff, total $ctotal"
+    }
+    return [list $cff [expr {$ctotal - $cff}]]
+}
+
+# detector: rest level, the step's on delay and hold, the threshold slope, and the boost rates
+proc detector_parameters {times vout boost vin marks} {
+    lassign $marks trest tfall fall_length tramp ramp_length slope acceleration
+    set half [expr {$vin / 2}]
+    set rest [window $times $boost [expr {$trest - 50e-6}] $trest mean]
+    if {$rest > $half} {
+        return [dict create rest $rest high $vin threshold 1e9 delay 0 hold 0 rise 1e9 release 1e9 tripped 0]
+    }
+    set peak [window $times $boost $tfall [expr {$tfall + $fall_length + 100e-6}] max]
+    if {$peak < $half} {
+        return [dict create rest $rest high $vin threshold 1e9 delay 0 hold 0 rise 1e9 release 1e9 tripped 0]
+    }
+    set on [crossing $times $boost $half rise $tfall]
+    set low [crossing $times $boost [expr {0.2 * $peak}] rise $tfall]
+    set high [crossing $times $boost [expr {0.8 * $peak}] rise $tfall]
+    set rise [expr {0.6 * $peak / ($high - $low)}]
+    set start [crossing $times $boost [expr {0.97 * $peak}] fall $high]
+    set upper [crossing $times $boost [expr {0.9 * $peak}] fall $high]
+    set lower [crossing $times $boost [expr {0.6 * $peak}] fall $high]
+    set release [expr {0.3 * $peak / ($lower - $upper)}]
+    set hold [expr {$start - 0.03 * $peak / $release - $tfall - $fall_length}]
+    set delay [expr {$on - $tfall}]
+
+    # the accelerating fall trips once its slope, one delay earlier, passed the threshold
+    set threshold [expr {2 * $slope}]
+    if {[window $times $boost $tramp [expr {$tramp + $ramp_length}] max] > $half} {
+        set trip [crossing $times $boost $half rise $tramp]
+        set threshold [expr {$acceleration * max(0.0, $trip - $tramp - $delay)}]
+    }
+    return [dict create rest $rest high $peak threshold $threshold delay $delay hold [expr {max(0.0, $hold)}] \
+        rise $rise release $release tripped 1]
+}
+
+proc error_pct {model transistor} {
+    if {![string is double -strict $model] || ![string is double -strict $transistor] || $transistor <= 0} {
+        error "undershoots must be numbers and the transistors' positive: $model, $transistor"
+    }
+    return [expr {abs($model - $transistor) / $transistor * 100.0}]
+}
+
+# parameter file of the model: a name, a count and the values on each line
+proc write_parameters {path parameters} {
+    set file [open $path w]
+    dict for {name values} $parameters {
+        foreach item $values {
+            if {![string is double -strict $item]} {
+                close $file
+                error "parameter $name holds $item"
+            }
+        }
+        puts $file "$name [llength $values] [join $values]"
+    }
+    close $file
+}
+
+proc run_ngspice {work name text} {
+    set file [open $work/$name.sp w]
+    puts $file $text
+    close $file
+    catch {exec sh -c "cd '$work' && ngspice -b $name.sp > $name.log 2>&1"}
+    set file [open $work/$name.log]
+    set log [read $file]
+    close $file
+    return [read_values $log]
+}
+
+proc uniform {start stop step} {
+    set points [expr {int(round(($stop - $start) / $step)) + 1}]
+    return [list $start $step $points]
+}
+
+proc circuit_header {} {
+    global env
+    return ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)"
+}
+
+# bias and reference at the end of a supply ramp
+proc extract_bandgap {work vdd} {
+    puts "model: bandgap run"
+    set values [run_ngspice $work bandgap "* Model parameters, bandgap
+[circuit_header]
+vsup vin 0 pwl(0 0 10u $vdd)
+xbg vin 0 vref vbn vbp ready ldo_bandgap
+.save v(vref) v(vbn) v(vbp) v(ready) i(vsup)
+.control
+tran 1u 2m 0 2u
+let last = length(time) - 1
+let vref = v(vref)\[last\]
+let vbn = v(vbn)\[last\]
+let vbp = v(vbp)\[last\]
+let ready = v(ready)\[last\]
+let iq = -i(vsup)\[last\]
+echo \"vref = \$&vref\"
+echo \"vbn = \$&vbn\"
+echo \"vbp = \$&vbp\"
+echo \"ready = \$&ready\"
+echo \"iq = \$&iq\"
+.endc
+.end"]
+    foreach name {vref vbn vbp ready} {
+        set v [value $values $name]
+        if {$v < 0 || $v > $vdd} {
+            error "bandgap $name = $v is outside the supply"
+        }
+    }
+    if {[value $values ready] < 0.9 * $vdd} {
+        error "the bandgap's ready is [value $values ready] V at the end of its run"
+    }
+    return $values
+}
+
+# divider taps, Cff, and the compensation network
+proc extract_passives {work vdd vamp} {
+    puts "model: divider and compensation run"
+    set sources {}
+    for {set tap 0} {$tap < 16} {incr tap} {
+        lappend sources "vsel$tap sel$tap 0 [expr {$tap == 8 ? $vdd : 0}]"
+    }
+    set taps {}
+    for {set tap 0} {$tap < 16} {incr tap} {
+        lappend taps "let tap = v(xdiv.tap$tap)" "echo \"tap$tap = \$&tap\""
+    }
+    set values [run_ngspice $work passives "* Model parameters, divider and compensation
+[circuit_header]
+vin vin 0 $vdd
+vdo dout 0 dc 1.2 ac 1
+xdiv dout 0 vfb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ldo_divider
+[join $sources \n]
+va camp 0 dc $vamp ac 0
+vj cjunc 0 dc [expr {$vamp - 0.05}] ac 0
+xcomp camp cjunc vin 0 ldo_comp
+.control
+op
+echo \"vfb = \$&v(vfb)\"
+echo \"tap8 = \$&v(xdiv.tap8)\"
+let idiv = -i(vdo)
+echo \"idiv = \$&idiv\"
+let irc = -i(va)
+echo \"irc = \$&irc\"
+[join $taps \n]
+ac lin 1 20k 20k
+let tapr = real(v(xdiv.tap8))
+let tapi = imag(v(xdiv.tap8))
+echo \"tap_real = \$&tapr\"
+echo \"tap_imag = \$&tapi\"
+alter va ac = 1
+ac lin 1 1k 1k
+let camp = -imag(i(va))/(2*pi*1k)
+echo \"comp_vamp_c = \$&camp\"
+alter va ac = 0
+alter vj ac = 1
+ac lin 1 1k 1k
+let cjunc = -imag(i(vj))/(2*pi*1k)
+echo \"comp_junc_c = \$&cjunc\"
+.endc
+.end"]
+    set vout 1.2
+    set idiv [value $values idiv]
+    set tap8 [value $values tap8]
+    if {$idiv <= 0 || $tap8 <= 0 || $tap8 >= $vout} {
+        error "divider operating point out of range: idiv $idiv, tap8 $tap8"
+    }
+    set ratios {}
+    for {set tap 0} {$tap < 16} {incr tap} {
+        set level [value $values tap$tap]
+        if {$level <= 0 || $level >= $vout} {
+            error "tap$tap at $level V is outside the string"
+        }
+        lappend ratios [expr {$level / $vout}]
+    }
+    set rupper [expr {($vout - $tap8) / $idiv}]
+    set rlower [expr {$tap8 / $idiv}]
+    lassign [divider_capacitance [value $values tap_real] [value $values tap_imag] [expr {2 * acos(-1) * 20e3}] $rupper $rlower] cff ctap
+    set irc [value $values irc]
+    if {$irc <= 0} {
+        error "no current through Rc: $irc"
+    }
+    set rc [expr {0.05 / $irc}]
+    set cc [value $values comp_junc_c]
+    set cvamp [value $values comp_vamp_c]
+    if {$cc <= 0 || $cvamp < 0} {
+        error "compensation capacitances out of range: Cc $cc, vamp side $cvamp"
+    }
+    return [dict create ratio $ratios rdiv [expr {$vout / $idiv}] rupper $rupper rlower $rlower cff $cff ctap $ctap \
+        rc $rc cc $cc cvamp $cvamp]
+}
+
+# pass current against its gate at the regulated output, and the gate capacitance over a falling ramp
+proc extract_pass {work vdd vout} {
+    puts "model: pass device run"
+    set ramp 18e-6
+    set values [run_ngspice $work pass "* Model parameters, pass device
+[circuit_header]
+vin vin 0 $vdd
+vpo pout 0 $vout
+vg gate 0 pwl(0 $vdd 1u $vdd [expr {1e-6 + $ramp}] 0)
+xpass vin gate pout ldo_pass
+.control
+dc vg 0 $vdd 0.01
+wrdata pass_dc.dat i(vpo)
+tran 10n [expr {2e-6 + $ramp}] 0 10n
+wrdata pass_gate.dat v(gate) i(vg)
+echo \"pass_done = 1\"
+.endc
+.end"]
+    value $values pass_done
+    lassign [read_columns $work/pass_dc.dat 1] gates currents
+    lassign [read_columns $work/pass_gate.dat 2] times levels charge
+    return [dict create gates $gates currents $currents levels $levels charge $charge slope [expr {$vdd / $ramp}]]
+}
+
+# follower and amplifier tables of the drawn core, and its supply current
+proc extract_core {work vdd bias vout vamp} {
+    puts "model: core run"
+    set vref [value $bias vref]
+    set vgs_low -0.3
+    set vgs_high [expr {min(1.0, $vamp)}]
+    set values [run_ngspice $work core "* Model parameters, core
+[circuit_header]
+vin vin 0 $vdd
+vrefs vref 0 $vref
+vbn vbn 0 [value $bias vbn]
+vbp vbp 0 [value $bias vbp]
+vout vout 0 $vout
+vfb vfb 0 $vref
+vamp vamp 0 dc $vamp ac 0
+vjunc junc 0 $vamp
+vboost boost 0 0
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+vinp vinp 0 $vdd
+xpass vinp vgate vout ldo_pass
+vgsrc gsrc 0 0
+rgate gsrc vgate 1e15
+.control
+* free gate: supply current and the amplifier's tables
+op
+let iq = -i(vin)
+echo \"iq_idle = \$&iq\"
+let vgs = v(vamp) - v(vgate)
+echo \"vgs_idle = \$&vgs\"
+alter vboost dc = $vdd
+op
+let iq = -i(vin)
+echo \"iq_boost = \$&iq\"
+dc vfb [expr {$vref - 0.06}] [expr {$vref + 0.06}] 0.0025 vboost 0 $vdd [expr {$vdd / 12}]
+wrdata core_amp.dat i(vamp) i(vjunc)
+alter vboost dc = 0
+dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
+wrdata core_ro_idle.dat i(vamp)
+alter vboost dc = $vdd
+dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
+wrdata core_ro_boost.dat i(vamp)
+alter vboost dc = 0
+alter vamp ac = 1
+ac lin 1 10k 10k
+let camp = -imag(i(vamp))/(2*pi*10k)
+echo \"camp = \$&camp\"
+
+* gate held through a low resistance: the follower's net current
+alter rgate = 1e-3
+alter vboost dc = 0
+dc vgsrc [expr {$vamp - $vgs_high}] [expr {$vamp - $vgs_low}] 0.01
+wrdata core_follower_idle.dat i(vgsrc)
+alter vboost dc = $vdd
+dc vgsrc [expr {$vamp - $vgs_high}] [expr {$vamp - $vgs_low}] 0.01
+wrdata core_follower_boost.dat i(vgsrc)
+.endc
+.end"]
+    foreach name {iq_idle iq_boost camp} {
+        if {[value $values $name] <= 0} {
+            error "core $name = [value $values $name] must be positive"
+        }
+    }
+
+    # amplifier currents into vamp and junc; rows of the table are boost levels
+    lassign [read_columns $work/core_amp.dat 2] sweep amp junc
+    set points [expr {int(round(0.12 / 0.0025)) + 1}]
+    if {[llength $sweep] != 13 * $points} {
+        error "amplifier table holds [llength $sweep] points against [expr {13 * $points}]"
+    }
+    set ro {}
+    foreach mode {idle boost} {
+        lassign [read_columns $work/core_ro_$mode.dat 1] levels currents
+        set conductance [expr {-[slope_at $levels $currents $vamp]}]
+        if {$conductance <= 0} {
+            error "amplifier output conductance $conductance with boost $mode"
+        }
+        lappend ro [expr {1.0 / $conductance}]
+    }
+
+    # follower tables in vgs = vamp - vgate, rising; the sweep ran in vgate
+    set follower {}
+    foreach mode {idle boost} {
+        lassign [read_columns $work/core_follower_$mode.dat 1] gates currents
+        lappend follower [lreverse $currents]
+    }
+    set vgs_points [llength [lindex $follower 0]]
+    set vgs_start [expr {$vamp - [lindex $gates end]}]
+    return [dict create amp_vd [list -0.06 0.0025 $points] amp_boost [list 0 [expr {$vdd / 12.0}] 13] \
+        amp_current $amp junc_current $junc \
+        ro $ro camp [value $values camp] follower_vgs [list $vgs_start 0.01 $vgs_points] \
+        follower_idle [lindex $follower 0] follower_boosted [lindex $follower 1] \
+        iq [list [value $values iq_idle] [value $values iq_boost]] vgs_idle [value $values vgs_idle]]
+}
+
+# detector on the drawn core: rest, a fall at the step's own slope, then a fall whose slope grows
+proc extract_detector {work vdd bias vout vamp slope} {
+    puts "model: detector run"
+    set trest 1e-3
+    set fall_length 20e-6
+    set tramp 1.6e-3
+    set ramp_length 200e-6
+    set acceleration [expr {2 * $slope / $ramp_length}]
+    set points [list 0 0 10e-6 $vout $trest $vout]
+    set level [expr {$vout - $slope * $fall_length}]
+    lappend points [expr {$trest + $fall_length}] $level $tramp $level
+    for {set index 1} {$index <= 40} {incr index} {
+        set t [expr {$ramp_length * $index / 40.0}]
+        lappend points [expr {$tramp + $t}] [expr {$level - 0.5 * $acceleration * $t * $t}]
+    }
+    set stop [expr {$tramp + $ramp_length + 20e-6}]
+    set values [run_ngspice $work detector "* Model parameters, detector
+[circuit_header]
+vsup vin 0 pwl(0 0 10u $vdd)
+vrefs vref 0 [value $bias vref]
+vbn vbn 0 [value $bias vbn]
+vbp vbp 0 [value $bias vbp]
+vout vout 0 pwl([join $points])
+vfb vfb 0 [value $bias vref]
+vamp vamp 0 $vamp
+vjunc junc 0 $vamp
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+xpass vin vgate vout ldo_pass
+.save v(vout) v(boost)
+.control
+tran 0.1u $stop 0 0.1u
+wrdata detector.dat v(vout) v(boost)
+echo \"detector_done = 1\"
+.endc
+.end"]
+    value $values detector_done
+    lassign [read_columns $work/detector.dat 2] times outputs boosts
+    return [detector_parameters $times $outputs $boosts $vdd \
+        [list $trest $trest $fall_length $tramp $ramp_length $slope $acceleration]]
+}
+
+# the transistors' own step, as the step bench runs it, up to 300 us after the step
+proc transistor_step {work} {
+    global env tstep
+    puts "model: transistor step run"
+    set root [pwd]
+    set values [run_ngspice $work transistors "* Load step on transistors
+[circuit_header]
+.include $root/ip/ldo.spice
+.include $root/benches/board.spice
+.include $root/benches/step_circuit.inc
+.save v(vout) v(boost)
+.control
+tran 0.2u [expr {$tstep + 300e-6}] 0 0.25u uic
+wrdata transistors.dat v(vout) v(boost)
+echo \"transistors_done = 1\"
+.endc
+.end"]
+    value $values transistors_done
+    lassign [read_columns $work/transistors.dat 2] times outputs boosts
+    set before [window $times $outputs [expr {$tstep - 50e-6}] $tstep mean]
+    set lowest [window $times $outputs $tstep [expr {$tstep + 300e-6}] min]
+    return [expr {($before - $lowest) * 1e3}]
+}
+
+# build the model and its testbench into the run folder
+proc build_model {work top sources} {
+    global env
+    puts "model: verilator build of $top"
+    set root [pwd]
+    set paths [lmap source $sources {file join $root $source}]
+    if {[catch {exec sh -c "cd '$work' && verilator --binary -j 1 --timing -Wno-fatal --Mdir obj_$top --top-module $top \
+            -CFLAGS -O1 [join $paths] > build_$top.log 2>&1"} message]} {
+        error "verilator build of $top failed, see $work/build_$top.log"
+    }
+    return $work/obj_$top/V$top
+}
+
+proc run_model {work binary arguments} {
+    if {[catch {exec sh -c "cd '$work' && '$binary' $arguments > [file tail $binary].log 2>&1"}]} {
+        error "model run failed, see $work/[file tail $binary].log"
+    }
+    set file [open $work/[file tail $binary].log]
+    set log [read $file]
+    close $file
+    if {[regexp -line {^.*(%Error|%Fatal|fatal).*$} $log line]} {
+        error "model run failed: $line"
+    }
+    return [read_values $log]
+}
+
+# every parameter of the model at the corner in SIGNOFF_*
+proc extract {work} {
+    global env istep
+    set vdd $env(SIGNOFF_VDD)
+    set file [open $work/.spiceinit w]
+    puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $file
+
+    set bias [extract_bandgap $work $vdd]
+    set vref [value $bias vref]
+
+    # start from Rc's operating level near vin - 0.5 V, then take the level the core gives
+    set passives [extract_passives $work $vdd [expr {$vdd - 0.5}]]
+    set vout [expr {$vref / [lindex [dict get $passives ratio] 8]}]
+    set pass [extract_pass $work $vdd $vout]
+
+    # gate level at the settled 10 uA load and its capacitance between 10 uA and 1 mA
+    set gates [dict get $pass gates]
+    set currents [dict get $pass currents]
+    set rest_gate [inverse $gates $currents [expr {10e-6 + $vout / [dict get $passives rdiv]}]]
+    set full_gate [inverse $gates $currents [expr {$istep + $vout / [dict get $passives rdiv]}]]
+    set capacitance {}
+    foreach level [dict get $pass levels] charge [dict get $pass charge] {
+        if {$level <= $rest_gate && $level >= $full_gate} {
+            lappend capacitance [expr {$charge / [dict get $pass slope]}]
+        }
+    }
+    if {[llength $capacitance] < 3} {
+        error "too few gate samples between $full_gate and $rest_gate V"
+    }
+    set cgate [expr {[tcl::mathop::+ {*}$capacitance] / [llength $capacitance]}]
+    if {$cgate <= 0} {
+        error "pass gate capacitance $cgate"
+    }
+
+    # amplifier tables at the amplifier's rest level
+    set guess [expr {min($vdd - 0.1, $rest_gate + 0.6)}]
+    set core [extract_core $work $vdd $bias $vout $guess]
+    set vamp [expr {$rest_gate + [dict get $core vgs_idle]}]
+    set core [extract_core $work $vdd $bias $vout $vamp]
+
+    set board [list 0.8e-6 10e-3]
+    set slope [expr {$istep / [lindex $board 0]}]
+    set detector [extract_detector $work $vdd $bias $vout $vamp $slope]
+
+    set parameters [dict create vin $vdd vref $vref]
+    foreach name {ratio rdiv rupper rlower cff ctap} {
+        dict set parameters $name [dict get $passives $name]
+    }
+    foreach name {amp_vd amp_boost amp_current junc_current} {
+        dict set parameters $name [dict get $core $name]
+    }
+    dict set parameters vamp_rest $vamp
+    dict set parameters ro [dict get $core ro]
+    dict set parameters camp [expr {[dict get $core camp] + [dict get $passives cvamp]}]
+    dict set parameters rc [dict get $passives rc]
+    dict set parameters cc [dict get $passives cc]
+    foreach name {follower_vgs follower_idle follower_boosted} {
+        dict set parameters $name [dict get $core $name]
+    }
+    dict set parameters pass_vgate [list [lindex $gates 0] [expr {[lindex $gates 1] - [lindex $gates 0]}] [llength $gates]]
+    dict set parameters pass_current $currents
+    dict set parameters cgate $cgate
+    dict set parameters board $board
+    dict set parameters detector [list [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold]]
+    dict set parameters boost [list [dict get $detector rise] [dict get $detector release] [dict get $detector high] [dict get $detector rest]]
+    dict set parameters iq [list [expr {[lindex [dict get $core iq] 0] + [value $bias iq]}] [expr {[lindex [dict get $core iq] 1] + [value $bias iq]}]]
+    write_parameters $work/model_params.txt $parameters
+
+    # report the parameters that the loop rests on
+    puts [format "model: vref %.4f V, vout %.4f V, Rc %.3g, Cc %.3g, Camp %.3g, Cgate %.3g, Cff %.3g, Ro %s" \
+        $vref $vout [dict get $passives rc] [dict get $passives cc] [dict get $parameters camp] $cgate \
+        [dict get $passives cff] [dict get $core ro]]
+    puts [format "model: gates %.3f to %.3f V, vamp %.3f V, detector threshold %.3g V/s, delay %.3g s, hold %.3g s, boost rest %.3g V" \
+        $rest_gate $full_gate $vamp [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold] [dict get $detector rest]]
+    return $parameters
+}
+
+proc main {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set work $env(SIGNOFF_DIR)
+    extract $work
+    set binary [build_model $work ldo_step_tb {model/ldo_model.sv model/ldo_step_tb.sv}]
+    set model [run_model $work $binary ""]
+    set transistors [transistor_step $work]
+    set undershoot [value $model model_undershoot_mv]
+    puts "model_undershoot_mv = [format %.3f $undershoot]"
+    puts "transistor_undershoot_mv = [format %.3f $transistors]"
+    puts "undershoot_error_pct = [format %.3f [error_pct $undershoot $transistors]]"
+    puts "boost_pulses = [format %d [value $model model_boost_pulses]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[catch {main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

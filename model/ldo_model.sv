@@ -1,0 +1,268 @@
+// Retention LDO real-number model
+
+module ldo_model #(
+    parameter string PARAMETERS = "model_params.txt",
+    parameter real TIMESTEP = 10e-9
+) (
+    input  logic        clk,
+    input  real         iload,
+    input  logic [15:0] sel,
+    output real         vout,
+    output real         vgate,
+    output real         vamp,
+    output real         junc,
+    output real         boost,
+    output real         vfb,
+    output real         isupply
+);
+
+    // block parameters, read from the extraction's file
+    real vin, vref;
+    real ratio[16];
+    real rdiv, rupper, rlower, cff, ctap;
+    real gmtab_vd0, gmtab_vd_step, gmtab_boost0, gmtab_boost_step;
+    int  gmtab_vd_points, gmtab_boost_points;
+    real amp_current[], junc_current[];
+    real vamp_rest, ro_idle, ro_boost, camp;
+    real rc, cc;
+    real follower_vgs0, follower_vgs_step;
+    int  follower_vgs_points;
+    real follower_idle[], follower_boosted[];
+    real pass_vgate0, pass_vgate_step;
+    int  pass_points;
+    real pass_current[];
+    real cgate;
+    real cout, esr;
+    real slope_threshold, detector_delay, detector_hold;
+    real boost_rise, boost_release, boost_high, boost_rest;
+    real iq_idle, iq_boost;
+
+    // internal states
+    real vcap, vtap, vout_last;
+    logic tripped, drive;
+    real trip_timer;
+    int  tap;
+
+    function automatic real table_1d(input real x0, input real step, input int points, ref real values[], input real x);
+        real position;
+        int  index;
+        position = (x - x0) / step;
+        if (position <= 0.0) return values[0];
+        if (position >= points - 1) return values[points - 1];
+        index = int'($floor(position));
+        return values[index] + (position - index) * (values[index + 1] - values[index]);
+    endfunction
+
+    // bilinear in the input difference and the boost level; rows are boost levels
+    function automatic real table_2d(ref real values[], input real vd, input real level);
+        real pv, pb;
+        int  iv, ib;
+        real low, high;
+        pv = (vd - gmtab_vd0) / gmtab_vd_step;
+        pb = (level - gmtab_boost0) / gmtab_boost_step;
+        pv = pv < 0.0 ? 0.0 : (pv > gmtab_vd_points - 1.001 ? gmtab_vd_points - 1.001 : pv);
+        pb = pb < 0.0 ? 0.0 : (pb > gmtab_boost_points - 1.001 ? gmtab_boost_points - 1.001 : pb);
+        iv = int'($floor(pv));
+        ib = int'($floor(pb));
+        low = values[ib * gmtab_vd_points + iv] + (pv - iv) * (values[ib * gmtab_vd_points + iv + 1] - values[ib * gmtab_vd_points + iv]);
+        high = values[(ib + 1) * gmtab_vd_points + iv] + (pv - iv) * (values[(ib + 1) * gmtab_vd_points + iv + 1] - values[(ib + 1) * gmtab_vd_points + iv]);
+        return low + (pb - ib) * (high - low);
+    endfunction
+
+    function automatic real amplifier(input real vd, input real level, input real out);
+        real ro;
+        ro = 1.0 / ((1.0 - level / boost_high) / ro_idle + (level / boost_high) / ro_boost);
+        return table_2d(amp_current, vd, level) + (vamp_rest - out) / ro;
+    endfunction
+
+    // net current into the gate node, follower source less its pull-down; rows are idle and boosted
+    function automatic real follower(input real vgs, input real level);
+        real idle, boosted, fraction;
+        idle = table_1d(follower_vgs0, follower_vgs_step, follower_vgs_points, follower_idle, vgs);
+        boosted = table_1d(follower_vgs0, follower_vgs_step, follower_vgs_points, follower_boosted, vgs);
+        fraction = level / boost_high;
+        fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
+        return idle + fraction * (boosted - idle);
+    endfunction
+
+    function automatic real pass(input real gate);
+        return table_1d(pass_vgate0, pass_vgate_step, pass_points, pass_current, gate);
+    endfunction
+
+    // read the parameter file
+    task automatic read_parameters();
+        int    file, count, status;
+        string name;
+        real   value;
+        real   values[$];
+        file = $fopen(PARAMETERS, "r");
+        if (file == 0) $fatal(1, "cannot open %s", PARAMETERS);
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%s %d", name, count);
+            if (status != 2) break;
+            values.delete();
+            for (int i = 0; i < count; i++) begin
+                if ($fscanf(file, "%f", value) != 1) $fatal(1, "%s: short list", name);
+                values.push_back(value);
+            end
+            case (name)
+                "vin": vin = values[0];
+                "vref": vref = values[0];
+                "ratio": for (int i = 0; i < 16; i++) ratio[i] = values[i];
+                "rdiv": rdiv = values[0];
+                "rupper": rupper = values[0];
+                "rlower": rlower = values[0];
+                "cff": cff = values[0];
+                "ctap": ctap = values[0];
+                "amp_vd": begin gmtab_vd0 = values[0]; gmtab_vd_step = values[1]; gmtab_vd_points = int'(values[2]); end
+                "amp_boost": begin gmtab_boost0 = values[0]; gmtab_boost_step = values[1]; gmtab_boost_points = int'(values[2]); end
+                "amp_current": begin amp_current = new[count]; foreach (values[i]) amp_current[i] = values[i]; end
+                "junc_current": begin junc_current = new[count]; foreach (values[i]) junc_current[i] = values[i]; end
+                "vamp_rest": vamp_rest = values[0];
+                "ro": begin ro_idle = values[0]; ro_boost = values[1]; end
+                "camp": camp = values[0];
+                "rc": rc = values[0];
+                "cc": cc = values[0];
+                "follower_vgs": begin follower_vgs0 = values[0]; follower_vgs_step = values[1]; follower_vgs_points = int'(values[2]); end
+                "follower_idle": begin follower_idle = new[count]; foreach (values[i]) follower_idle[i] = values[i]; end
+                "follower_boosted": begin follower_boosted = new[count]; foreach (values[i]) follower_boosted[i] = values[i]; end
+                "pass_vgate": begin pass_vgate0 = values[0]; pass_vgate_step = values[1]; pass_points = int'(values[2]); end
+                "pass_current": begin pass_current = new[count]; foreach (values[i]) pass_current[i] = values[i]; end
+                "cgate": cgate = values[0];
+                "board": begin cout = values[0]; esr = values[1]; end
+                "detector": begin slope_threshold = values[0]; detector_delay = values[1]; detector_hold = values[2]; end
+                "boost": begin boost_rise = values[0]; boost_release = values[1]; boost_high = values[2]; boost_rest = values[3]; end
+                "iq": begin iq_idle = values[0]; iq_boost = values[1]; end
+                default: $fatal(1, "unknown parameter %s", name);
+            endcase
+        end
+        $fclose(file);
+        if (pass_points < 2 || pass_current.size() != pass_points || follower_idle.size() != follower_vgs_points
+                || follower_boosted.size() != follower_vgs_points || amp_current.size() != gmtab_vd_points * gmtab_boost_points
+                || junc_current.size() != amp_current.size() || rc <= 0.0 || cc <= 0.0 || cout <= 0.0)
+            $fatal(1, "incomplete parameters in %s", PARAMETERS);
+    endtask
+
+    // monotone solvers by bisection, so a table kink cannot make them diverge
+    function automatic real pass_gate(input real current);
+        real low = 0.0, high = vin, middle;
+        for (int i = 0; i < 50; i++) begin
+            middle = 0.5 * (low + high);
+            if (pass(middle) > current) low = middle; else high = middle;
+        end
+        return middle;
+    endfunction
+
+    function automatic real follower_vgs(input real level);
+        real low = follower_vgs0, high = follower_vgs0 + follower_vgs_step * (follower_vgs_points - 1), middle;
+        for (int i = 0; i < 50; i++) begin
+            middle = 0.5 * (low + high);
+            if (follower(middle, level) < 0.0) low = middle; else high = middle;
+        end
+        return middle;
+    endfunction
+
+    function automatic real amplifier_vd(input real level, input real out);
+        real low = gmtab_vd0, high = gmtab_vd0 + gmtab_vd_step * (gmtab_vd_points - 1), middle;
+        for (int i = 0; i < 50; i++) begin
+            middle = 0.5 * (low + high);
+            if (amplifier(middle, level, out) < 0.0) low = middle; else high = middle;
+        end
+        return middle;
+    endfunction
+
+    // backward Euler on the gate node, because the follower's exponential current makes it stiff
+    function automatic real gate_step(input real gate, input real drive_node, input real level);
+        real low = -0.5, high = vin + 0.5, middle;
+        for (int i = 0; i < 40; i++) begin
+            middle = 0.5 * (low + high);
+            if (cgate * (middle - gate) / TIMESTEP - follower(drive_node - middle, level) < 0.0) low = middle;
+            else high = middle;
+        end
+        return middle;
+    endfunction
+
+    function automatic real selected_ratio(input logic [15:0] select);
+        real sum = 0.0;
+        int  count = 0;
+        for (int i = 0; i < 16; i++)
+            if (select[i]) begin
+                sum += ratio[i];
+                count++;
+            end
+        return count == 0 ? -1.0 : sum / count;
+    endfunction
+
+    // start at the settled state for the present load and tap
+    task automatic start();
+        real fraction, vd, ipass;
+        read_parameters();
+        boost = boost_rest;
+        fraction = selected_ratio(sel);
+        if (fraction <= 0.0) fraction = ratio[8];
+        vout = vref / fraction;
+        vamp = vamp_rest;
+        for (int i = 0; i < 4; i++) begin
+            ipass = iload + vout / rdiv;
+            vgate = pass_gate(ipass);
+            vamp = vgate + follower_vgs(boost);
+            vd = amplifier_vd(boost, vamp);
+            vout = (vref + vd) / fraction;
+        end
+        junc = vamp;
+        vcap = vout;
+        vout_last = vout;
+        vtap = vout * ratio[8];
+        vfb = vout * fraction;
+        tripped = 1'b0;
+        trip_timer = 0.0;
+        isupply = ipass + iq_idle;
+    endtask
+
+    always @(posedge clk) begin
+        real fraction, level, vd, iamp, irc, ipass, icap, slope, next_gate;
+        logic raw;
+        level = boost;
+
+        // divider with Cff across the upper string
+        vtap = vtap + (TIMESTEP * ((vout - vtap) / rupper - vtap / rlower) + cff * (vout - vout_last)) / (cff + ctap);
+        fraction = selected_ratio(sel);
+        if (fraction > 0.0) vfb = vtap * fraction / ratio[8];
+
+        // amplifier output and the Rc-Cc junction
+        vd = vfb - vref;
+        iamp = amplifier(vd, level, vamp);
+        irc = (vamp - junc) / rc;
+        vamp = vamp + TIMESTEP * (iamp - irc) / camp;
+        junc = junc + TIMESTEP * (irc + table_2d(junc_current, vd, level)) / cc;
+
+        // follower into the pass gate
+        next_gate = gate_step(vgate, vamp, level);
+        vgate = next_gate;
+
+        // pass device into the board capacitor and its ESR
+        ipass = pass(vgate);
+        icap = ipass - iload - vout / rdiv;
+        vcap = vcap + TIMESTEP * icap / cout;
+        vout_last = vout;
+        vout = vcap + esr * icap;
+
+        // detector: falling slope against its threshold, asserted after its delay and held after the slope ends
+        slope = (vout_last - vout) / TIMESTEP;
+        raw = slope > slope_threshold;
+        if (raw != tripped) begin
+            trip_timer = trip_timer + TIMESTEP;
+            if (trip_timer >= (raw ? detector_delay : detector_hold)) begin
+                tripped = raw;
+                trip_timer = 0.0;
+            end
+        end else trip_timer = 0.0;
+
+        // boost: pull-up while tripped, C1 discharge otherwise; a detector that rests asserted inverts this
+        drive = tripped ^ (boost_rest > 0.5 * boost_high);
+        boost = drive ? boost + boost_rise * TIMESTEP : boost - boost_release * TIMESTEP;
+        boost = boost < 0.0 ? 0.0 : (boost > boost_high ? boost_high : boost);
+
+        isupply = ipass + iq_idle + (iq_boost - iq_idle) * boost / boost_high;
+    end
+endmodule
