@@ -80,7 +80,7 @@ proc crossing {times values level direction {start -1e99}} {
         set v0 [lindex $values [expr {$index - 1}]]
         set v1 [lindex $values $index]
         if {($direction eq "rise" && $v0 < $level && $v1 >= $level) || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
-            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            return [expr {$t0 + double($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
         }
     }
     error "no $direction crossing of $level after $start"
@@ -125,7 +125,7 @@ proc inverse {xs ys y} {
         if {($y0 - $y) * ($y1 - $y) <= 0 && $y0 != $y1} {
             set x0 [lindex $xs [expr {$index - 1}]]
             set x1 [lindex $xs $index]
-            return [expr {$x0 + ($y - $y0) / ($y1 - $y0) * ($x1 - $x0)}]
+            return [expr {$x0 + double($y - $y0) / ($y1 - $y0) * ($x1 - $x0)}]
         }
     }
     error "$y is outside the sweep"
@@ -620,7 +620,7 @@ proc extract {work} {
     return $parameters
 }
 
-proc main {} {
+proc main {mode} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -629,18 +629,43 @@ proc main {} {
     }
     set work $env(SIGNOFF_DIR)
     extract $work
-    set binary [build_model $work ldo_step_tb {model/ldo_model.sv model/ldo_step_tb.sv}]
-    set model [run_model $work $binary ""]
-    set transistors [transistor_step $work]
-    set undershoot [value $model model_undershoot_mv]
-    puts "model_undershoot_mv = [format %.3f $undershoot]"
-    puts "transistor_undershoot_mv = [format %.3f $transistors]"
-    puts "undershoot_error_pct = [format %.3f [error_pct $undershoot $transistors]]"
-    puts "boost_pulses = [format %d [value $model model_boost_pulses]]"
+
+    switch $mode {
+        step {
+            set binary [build_model $work ldo_step_tb {model/ldo_model.sv model/ldo_step_tb.sv}]
+            set model [run_model $work $binary ""]
+            set transistors [transistor_step $work]
+            set undershoot [value $model model_undershoot_mv]
+            puts "model_undershoot_mv = [format %.3f $undershoot]"
+            puts "transistor_undershoot_mv = [format %.3f $transistors]"
+            puts "undershoot_error_pct = [format %.3f [error_pct $undershoot $transistors]]"
+            puts "boost_pulses = [format %d [value $model model_boost_pulses]]"
+        }
+        logic {
+            set binary [build_model $work ldo_trim_tb {rtl/ldo_trimdec.sv model/ldo_model.sv model/ldo_trim_tb.sv}]
+            set log [run_model $work $binary ""]
+            set file [open $binary.log]
+            puts -nonewline [regsub -all -line {^(failures = .*|- .*)\n} [read $file] ""]
+            close $file
+            puts "failures = [format %d [value $log failures]]"
+        }
+        burst {
+            set binary [build_model $work ldo_burst_tb {model/ldo_model.sv model/ldo_burst_tb.sv}]
+            set log [run_model $work $binary ""]
+            foreach name {isupply_avg_ua vout_min_mv vout_max_mv bursts} {
+                puts "$name = [value $log $name]"
+            }
+        }
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
-    if {[catch {main} message]} {
+    set mode [expr {[llength $argv] ? [lindex $argv 0] : "step"}]
+    if {$mode ni {step logic burst}} {
+        puts stderr "usage: model.tcl step|logic|burst"
+        exit 2
+    }
+    if {[catch {main $mode} message]} {
         puts stderr "model: $message"
         exit 1
     }

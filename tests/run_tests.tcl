@@ -114,6 +114,78 @@ check trim_kit_coefficients [expr {[llength $coefficients] == 3 && [lindex $coef
 set missing [file join [file dirname $here] build missing_models.spice]
 check trim_kit_missing [catch {resistor_coefficients $missing}] "a missing model file must fail"
 
+# model bench procedures
+puts "model bench procedures:"
+namespace eval modelbench {
+    source $::root/benches/model.tcl
+}
+set columns [modelbench::read_columns $here/cases/model_columns.dat 2]
+check model_columns [expr {[lindex $columns 1] eq {1.0 1.5 2.0} && [lindex $columns 2] eq {2.0 2.5 3.0}}] "columns read as $columns"
+check model_columns_garbled [catch {modelbench::read_columns $here/cases/model_garbled.dat 2}] "a garbled number must fail"
+check model_columns_short [catch {modelbench::read_columns $here/cases/model_short.dat 2}] "a short line must fail"
+check model_columns_missing [catch {modelbench::read_columns $here/cases/model_none.dat 2}] "a missing file must fail"
+check model_failed_run [catch {modelbench::read_values "vref = 0.7\nError: no such vector vref\n"}] "an ngspice error must fail"
+check model_missing_value [catch {modelbench::value [modelbench::read_values "vref = 0.7\n"] vbn}] "an unprinted value must fail"
+check model_error_known [expr {abs([modelbench::error_pct 11.0 10.0] - 10.0) < 1e-9}] "11 against 10 mV is 10 %"
+check model_error_half [expr {abs([modelbench::error_pct 5.0 10.0] - 50.0) < 1e-9}] "half the undershoot is 50 %"
+check model_error_order [expr {abs([modelbench::error_pct 10.0 11.0] - 100.0 / 11) < 1e-9}] "10 against 11 mV is 9.09 %"
+check model_error_sign [catch {modelbench::error_pct 10.0 -10.0}] "a negative transistor undershoot must fail"
+set times {0 1 2 3 4}
+set ramp {0 1 2 3 4}
+check model_crossing_rise [expr {abs([modelbench::crossing $times $ramp 2.5 rise] - 2.5) < 1e-12}] "ramp crosses 2.5 at 2.5"
+check model_crossing_direction [catch {modelbench::crossing $times $ramp 2.5 fall}] "a rising ramp has no falling crossing"
+check model_inverse [expr {abs([modelbench::inverse {0 1 2} {10 6 2} 4] - 1.5) < 1e-12}] "falling sweep gives 1.5 for 4"
+check model_inverse_outside [catch {modelbench::inverse {0 1 2} {10 6 2} 12}] "a level outside the sweep must fail"
+
+# a tap with Cff 5 pF and 0.13 pF of its own on 5 and 7 MOhm
+set omega [expr {2 * acos(-1) * 20e3}]
+set numerator [list [expr {1 / 5e6}] [expr {$omega * 5e-12}]]
+set denominator [list [expr {1 / 5e6 + 1 / 7e6}] [expr {$omega * 5.13e-12}]]
+set magnitude [expr {[lindex $denominator 0] ** 2 + [lindex $denominator 1] ** 2}]
+set real [expr {([lindex $numerator 0] * [lindex $denominator 0] + [lindex $numerator 1] * [lindex $denominator 1]) / $magnitude}]
+set imaginary [expr {([lindex $numerator 1] * [lindex $denominator 0] - [lindex $numerator 0] * [lindex $denominator 1]) / $magnitude}]
+lassign [modelbench::divider_capacitance $real $imaginary $omega 5e6 7e6] cff ctap
+check model_divider_caps [expr {abs($cff - 5e-12) < 1e-15 && abs($ctap - 0.13e-12) < 1e-15}] "Cff $cff and tap $ctap"
+check model_divider_sign [catch {modelbench::divider_capacitance $real [expr {-$imaginary}] $omega 5e6 7e6}] "a swapped phase must fail"
+
+# detector: trip 5 us after a fall begins, 1 V/us up, held 30 us past the fall, 5 mV/us down, and a second trip 120 us into the accelerating fall
+proc detector_wave {rest second} {
+    set times {}
+    set boosts {}
+    for {set step 0} {$step < 19000} {incr step} {
+        set t [expr {$step * 1e-7}]
+        set level 0.0
+        foreach start [list [expr {1e-3 + 5e-6}] [expr {1.6e-3 + 120e-6}]] end [list [expr {1e-3 + 50e-6}] [expr {1.6e-3 + 130e-6}]] {
+            if {$t >= $start} {
+                set up [expr {min(1.8, ($t - $start) * 1e6)}]
+                set level [expr {max($level, $t <= $end ? $up : max(0.0, $up - ($t - $end) * 5e3))}]
+            }
+        }
+        if {!$second && $t > 1.5e-3} {
+            set level 0.0
+        }
+        lappend times $t
+        lappend boosts [expr {max($level, $rest)}]
+    }
+    return [list $times $boosts]
+}
+set acceleration [expr {2 * 1250.0 / 200e-6}]
+set marks [list 1e-3 1e-3 20e-6 1.6e-3 200e-6 1250.0 $acceleration]
+lassign [detector_wave 0.0 1] times boosts
+set detector [modelbench::detector_parameters $times $times $boosts 1.8 $marks]
+check model_detector_delay [expr {abs([dict get $detector delay] - 5.9e-6) < 0.05e-6}] "delay [dict get $detector delay]"
+check model_detector_rise [expr {abs([dict get $detector rise] / 1e6 - 1) < 0.01}] "rise [dict get $detector rise]"
+check model_detector_release [expr {abs([dict get $detector release] / 5e3 - 1) < 0.01}] "release [dict get $detector release]"
+check model_detector_hold [expr {abs([dict get $detector hold] - 30e-6) < 0.5e-6}] "hold [dict get $detector hold]"
+check model_detector_threshold [expr {abs([dict get $detector threshold] / ($acceleration * 115e-6) - 1) < 0.01}] "threshold [dict get $detector threshold]"
+lassign [detector_wave 0.0 0] times boosts
+set detector [modelbench::detector_parameters $times $times $boosts 1.8 $marks]
+check model_detector_no_second [expr {[dict get $detector threshold] == 2500.0}] "no second trip should leave the threshold at twice the slope"
+lassign [detector_wave 1.8 1] times boosts
+set detector [modelbench::detector_parameters $times $times $boosts 1.8 $marks]
+check model_detector_resting [expr {[dict get $detector rest] > 0.9 && [dict get $detector tripped] == 0}] "a boost resting high must be carried as its rest level"
+check model_parameters_garbled [catch {modelbench::write_parameters $root/build/model_params_test.txt [dict create vref 0.7x]}] "a garbled parameter must fail"
+
 # summary
 set misses [listed_misses $here/misses]
 set unlisted {}
