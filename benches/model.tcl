@@ -644,7 +644,7 @@ proc main {mode} {
         logic {
             set binary [build_model $work ldo_trim_tb {rtl/ldo_trimdec.sv model/ldo_model.sv model/ldo_trim_tb.sv}]
             set log [run_model $work $binary ""]
-            set file [open $binary.log]
+            set file [open $work/[file tail $binary].log]
             puts -nonewline [regsub -all -line {^(failures = .*|- .*)\n} [read $file] ""]
             close $file
             puts "failures = [format %d [value $log failures]]"
