@@ -3,7 +3,7 @@
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks crossings mismatch layout layout-plot clean
+.PHONY: sim test measure signoff pending plots blocks crossings mismatch burst trims layout layout-plot clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim: layout
@@ -58,3 +58,14 @@ crossings:
 # mismatch samples of the trimmed error and the step, outside CI
 mismatch:
 	signoff run benches/mismatch.toml
+
+# model records at tt, written to doc/model_records.rst whether or not their rows are met
+burst: layout
+	signoff sim benches/records.toml burst --corner tt; status=$$?; \
+	tclsh scripts/model_records.tcl doc/model_records.rst || exit $$?; \
+	exit $$status
+
+trims: layout
+	signoff sim benches/records.toml trims --corner tt; status=$$?; \
+	tclsh scripts/model_records.tcl doc/model_records.rst || exit $$?; \
+	exit $$status
