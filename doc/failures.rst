@@ -192,3 +192,16 @@ Reference held at ground at fs, 0 C, 1.62 V
   voltage, so a slow PMOS with a fast NMOS reads as a supply that is still too low. The check must compare the
   mirror line with a level that follows the PMOS, or trip closer to the floor; a lower trip point costs margin on
   the 100 ms ramp (peak 0.93 % at tt). This is not mended yet, and the open item bandgap_fs_cold gives the figures.
+
+
+No-load margin under 45 degrees at ff_hot on the extracted core
+  With the core drawn, the loop's margin with only the divider as load fell to 41.6 degrees at ff_hot (48.1 at
+  tt), because the no-load crossover (about 62 Hz) lies below the Rc-Cc zero, which rises with the resistors at
+  their low corner. Two attempts were made, each with the loop bench at ff_hot on the extracted core.
+
+  1. Cc from 45 to 55 pF (two more plates). 42.7 degrees at ff_hot, so the zero moved too little.
+  2. Rc from 32 to 40 MOhm (each section 1262 um long). 45.8 degrees at ff_hot, 51.0 at tt and 57.0 at ss_cold.
+     The mid-band gain rises with Rc, so the margins at 1 mA fall: 52.7 degrees at tt and 48.9 at ss_cold with
+     boost low, 49.2 and 48.3 with boost held on. The step at ff_hot gave 13.2 mV of undershoot and one pulse.
+
+  Rc is now 40 MOhm.
