@@ -159,12 +159,27 @@ The reset test (`benches/reset.tcl`, testbench `benches/reset_tb.sv`) holds trim
 z and a mix of both. It prints unknown_outputs, the outputs that are x or z, and wrong_outputs, the known outputs
 off tap 8. Given a netlist path, it runs that gate-level netlist with the kit's cell models instead of the RTL.
 
+## Real-number model
+
+`model/ldo_model.sv` is a SystemVerilog model of the whole regulator with real-valued states for vout (the board
+capacitor behind its ESR), vgate, vamp, the Rc-Cc junction, the divider's tap node and boost. The pass device, the
+amplifier's and the follower's currents and the boosted tail come from tables, and the detector is a threshold on
+the output's falling slope with its delay, hold and release. The command bench `model` (`benches/model.tcl`) takes
+every parameter from block runs at the corner it is given, builds the model with Verilator in its run folder, runs
+the model's 10 uA to 1 mA step and the transistor step at the same corner, and prints model_undershoot_mv,
+transistor_undershoot_mv, undershoot_error_pct and the model's boost_pulses. The bench `logic` drives the trim
+decoder's RTL around the same model through every code and with trim_valid low, and prints failures.
+
+Records too long for CI run on the model at tt and are written to doc/model_records.rst: `make burst` (one second
+of 2 ms, 1 mA bursts every 100 ms) and `make trims` (every trim code).
+
 ## Tools you need
 
 The project's sign-off is the `signoff` command installed on the design machines (`signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items
-in signoff/pending. Besides signoff you need ngspice, Magic, netgen, KLayout, tclsh, make, gnuplot (for `make sim` only), Icarus Verilog,
-Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
+in signoff/pending. Besides signoff you need ngspice, Magic, netgen, KLayout, tclsh, make, gnuplot (for the plots),
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under
+`$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -172,6 +187,8 @@ Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A P
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
 | `make flow` | the trim decoder through the OpenROAD flow in build/flow, with its timing, routing and gate-level checks (`make trimdec-netlist` then regenerates ip/ldo_trimdec.spice) |
+| `make plots` | `make sim`, then the PSRR, start-up and loop benches at tt, and the committed plots in doc/ |
+| `make burst`, `make trims` | the model's records in doc/model_records.rst |
 | `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (about 1.6 core-hours, `JOBS=N` runs at once); writes doc/crossings.rst |
@@ -218,9 +235,10 @@ because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls t
 | ip/ | one SPICE subcircuit a block; ldo.spice is the top level |
 | layout/ | the Magic script that draws the core |
 | rtl/ | the trim decoder in SystemVerilog |
+| model/ | the real-number model and its SystemVerilog testbenches |
 | flow/ | the decoder's OpenROAD flow settings, constraints and scripts, and the SPICE netlist generator |
 | benches/ | ngspice testbenches, their measurement includes (benches/measure), the Tcl trim bench and the decoder's Icarus testbenches |
 | signoff/ | ldo.toml, the locked limits ldo.limits.toml and the open items in pending |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design review, error budget, design failures, plots |
-| scripts/ | the step plot |
+| doc/ | datasheet, design review, error budget, crossings, model records, design failures, plots |
+| scripts/ | plots, and the generators of the README's and the datasheet's tables, the crossing page and the model records |
