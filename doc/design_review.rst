@@ -64,8 +64,8 @@ corner) or minor.
    * - R9
      - a model without the Rc-Cc junction predicts 1.4 mV of sag against 18 to 28 mV
      - blocking
-     - not built yet; the model's states include the junction
-     - model bench (pending)
+     - the model's states include the junction, with Rc and Cc read from the compensation network's block run
+     - model bench at tt, ss_cold and ff_hot (locked row model_agreement)
    * - R10
      - a late or dead detector cannot fail the undershoot row
      - blocking
@@ -80,14 +80,15 @@ corner) or minor.
    * - R12
      - at no load the loop crosses below the zero with 16 to 34 degrees and rings
      - risk
-     - the amplifier's moderate DC gain keeps the lag region short, and Rc of 32 MOhm puts the zero near the
-       40 to 50 Hz no-load crossover; the no-load margin is 48 to 49 degrees, above its 45 degree row
+     - the amplifier's moderate DC gain keeps the lag region short, and Rc of 40 MOhm puts the zero near 90 Hz,
+       close to the 60 to 70 Hz no-load crossover; with the drawn core the no-load margin is 45.8 to 57.0 degrees,
+       above its 45 degree row
      - loop bench pm_noload_deg (project row), iq bench slope_mv_per_ms
    * - R13
      - a late trim_valid lowering the target is followed only at 12.6 mV/ms
      - minor
-     - the datasheet states the rate; the crossing run with trim_valid at 0.2 ms and 2 ms is outside CI
-     - not run yet (pending)
+     - the datasheet states the rate (12.6 mV/ms at 10 uA, code 1000 raised at 2 ms)
+     - trimvalid bench of ``make crossings`` at tt, ss_cold and ff_hot, outside CI
    * - R14
      - ngspice drops the resistor coefficient and hides drift
      - risk
