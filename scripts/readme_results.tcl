@@ -37,8 +37,9 @@ if {$i < 0 || $j < $i} {
 set body "$begin\n"
 append body "Figures from `signoff run signoff/ldo.toml` $where. Every row simulates the drawn core (ldo_erramp,\n"
 append body "ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists\n"
-append body "in ip/, which signoff's status words call \"on the schematic\". Rows judged by the real-number model, the logic\n"
-append body "or the flow are not built yet and stand in signoff/pending, with every missed row.\n\n"
+append body "in ip/, which signoff's status words call \"on the schematic\". The model's rows come from the real-number model\n"
+append body "beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed\n"
+append body "row stands in signoff/pending, and doc/datasheet.rst names the source of each row.\n\n"
 append body [join $rows "\n"]
 append body "\n"
 set text "[string range $text 0 [expr {$i - 1}]]$body[string range $text $j end]"
