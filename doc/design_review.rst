@@ -80,9 +80,9 @@ corner) or minor.
    * - R12
      - at no load the loop crosses below the zero with 16 to 34 degrees and rings
      - risk
-     - the amplifier's moderate DC gain keeps the lag region short, and Rc of 40 MOhm puts the zero near 90 Hz,
-       close to the 60 to 70 Hz no-load crossover; with the drawn core the no-load margin is 45.8 to 57.0 degrees,
-       above its 45 degree row
+     - the amplifier's moderate DC gain keeps the lag region short, and Rc of 32 MOhm puts the zero near 110 Hz,
+       close to the 60 to 70 Hz no-load crossover; with the drawn core the no-load margin is 45.6 degrees at tt but
+       41.6 at ff_hot, under its 45 degree row (listed in signoff/pending)
      - loop bench pm_noload_deg (project row), iq bench slope_mv_per_ms
    * - R13
      - a late trim_valid lowering the target is followed only at 12.6 mV/ms

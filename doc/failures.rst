@@ -203,5 +203,13 @@ No-load margin under 45 degrees at ff_hot on the extracted core
   2. Rc from 32 to 40 MOhm (each section 1262 um long). 45.8 degrees at ff_hot, 51.0 at tt and 57.0 at ss_cold.
      The mid-band gain rises with Rc, so the margins at 1 mA fall: 52.7 degrees at tt and 48.9 at ss_cold with
      boost low, 49.2 and 48.3 with boost held on. The step at ff_hot gave 13.2 mV of undershoot and one pulse.
+     A whole signoff run then gave 11.3 mV of settled shift at ss_cold against the regulation row's 12 mV (6.7 mV
+     with 32 MOhm). The output's fall after the 0.36 V supply step of the regulation bench fired the detector,
+     and while boost faded over about 600 us the boost pair pulled the junction down from 1.10 to 0.92 V, so the
+     output stood 11 mV high when it was read 1 ms after the step (regulation bench at ss_cold with the nodes
+     written out). With 32 MOhm the same step does not fire the detector at ss_cold.
 
-  Rc is now 40 MOhm.
+  Rc stays at 32 MOhm, because the second attempt brings a locked row to within 0.7 mV of its limit and fires the
+  detector on a line step. The no-load margin at ff_hot stays missed with its figure in signoff/pending. A third
+  attempt would have to keep the boost pair from moving the junction while boost fades, which is a change to the
+  drawn core.

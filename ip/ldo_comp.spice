@@ -3,19 +3,19 @@
 .subckt ldo_comp vamp junc vin vss
 
 * series resistor, 10 sections
-xr1 vamp n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262  $ Rc 40 MOhm in all, so the zero sits low enough for a 45 degree no-load margin at ff_hot with the resistors low
-xr2 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr4 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr6 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr7 n6 n7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr8 n7 n8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr9 n8 n9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
-xr10 n9 junc vss sky130_fd_pr__res_xhigh_po w=0.69 l=1262
+xr1 vamp n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010  $ Rc 32 MOhm in all, so gm times Rc is about 25 and the no-load margin stays near 45 degrees
+xr2 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr4 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr6 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr7 n6 n7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr8 n7 n8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr9 n8 n9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
+xr10 n9 junc vss sky130_fd_pr__res_xhigh_po w=0.69 l=1010
 
 * series capacitor to vin, 9 plates
-xc1 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ Cc 45 pF puts the zero near 90 Hz, below the 10 uA crossover
+xc1 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ Cc 45 pF puts the zero near 110 Hz, below the 10 uA crossover
 xc2 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc3 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc4 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50

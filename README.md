@@ -207,7 +207,7 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | ldo_buffer | pull-down raised from 80 to 160 nA while boost lasts, not more | a 2 uA boost shifted the follower's Vgs at release and fired the detector again |
 | ldo_detector | Ccap 5 pF, not about 1 pF | trips near 0.32 mV/us, a factor 2.6 under the slope of a 1 mA step into 1.2 uF |
 | ldo_divider | Cff 5 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches |
-| ldo_comp | Rc 40 MOhm, Cc 45 pF | puts the zero near 90 Hz, close to the no-load crossover, for a 45 degree margin there at ff_hot |
+| ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there (41.6 degrees at ff_hot, listed) |
 | ldo (top) | `ldo` is `ldo_loop` with its two vfb ports joined | `ldo_loop` splits vfb and brings boost out, so the loop bench can break the loop at vfb and hold boost on |
 
 ## Ports
