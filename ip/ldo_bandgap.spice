@@ -2,7 +2,7 @@
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
 xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
-xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
+xstart vin vss o ramp g x t p vbn ldo_bandgap_startup rscale={rscale}
 xgood vin vss g vbn vbp p hold nogood ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
@@ -133,7 +133,7 @@ xcx x vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF, dominant pole for a 2.
 .ends
 
 * Start-up kick
-.subckt ldo_bandgap_startup vin vss o ramp mirror kick tail p rscale=1
+.subckt ldo_bandgap_startup vin vss o ramp mirror kick tail p vbn rscale=1
 
 * sense the core while the timer ramp is low
 xpu1 pu1 ramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 in series, about 130 nA while the ramp is low
@@ -158,6 +158,15 @@ xrpv vin pv vss sky130_fd_pr__res_xhigh_po w=0.69 l={317*rscale} $ 1 MOhm, 1.1 t
 xpre pv p kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xclamp kick p rp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the sink density at 1.3 uA, clamps x a few mV under its final level
+
+* Keep the kick off while the core carries current. Once the sense has tripped, p stays low
+* until vbn falls near ground, so a later dip of o cannot fire the kick again. Releasing vref
+* pulls o down to about 0.4 V through rss, and on a 1 ms ramp the kick leaves x low enough
+* that o sags for tens of us, and each new kick would clamp x low again.
+xlp pl p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln pl p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch p pl q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xlrun q vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on vbn, about 1 uA while the core runs and off before it starts
 .ends
 
 * Supply check on the mirror line
