@@ -2,7 +2,7 @@
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
 xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
-xstart vin vss o ramp g x t p vbn ldo_bandgap_startup rscale={rscale}
+xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
 xgood vin vss g vbn vbp p hold nogood ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
@@ -133,7 +133,7 @@ xcx x vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF, dominant pole for a 2.
 .ends
 
 * Start-up kick
-.subckt ldo_bandgap_startup vin vss o ramp mirror kick tail p vbn rscale=1
+.subckt ldo_bandgap_startup vin vss o ramp mirror kick tail p rscale=1
 
 * sense the core while the timer ramp is low
 xpu1 pu1 ramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 in series, about 130 nA while the ramp is low
@@ -159,14 +159,13 @@ xpre pv p kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 xclamp kick p rp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the sink density at 1.3 uA, clamps x a few mV under its final level
 
-* Keep the kick off while the core carries current. Once the sense has tripped, p stays low
-* until vbn falls near ground, so a later dip of o cannot fire the kick again. Releasing vref
-* pulls o down to about 0.4 V through rss, and on a 1 ms ramp the kick leaves x low enough
-* that o sags for tens of us, and each new kick would clamp x low again.
+* Give the sense hysteresis, so that a new kick drives p fully high and the switches clamp x
+* again at the full supply. Without it, on a 1 ms ramp at fs 0 C, the kick ends with x low, o
+* sags, and short partial kicks follow every 30 us without ever resetting x.
 xlp pl p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln pl p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch p pl q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xlrun q vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on vbn, about 1 uA while the core runs and off before it starts
+xhys p pl sh vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times xsense, so the kick fires again only about 50 mV lower on o
 .ends
 
 * Supply check on the mirror line
@@ -183,6 +182,15 @@ xoff h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=
 * invert
 xinp nogood h vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinn nogood h vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold the kick off once the supply is good and the core carries current. Releasing vref
+* loads o through rss, and o falls to about 0.3 V for tens of us, which would fire the kick
+* again and knock the check back. The core current gates the clamp, so a good state coupled
+* in during power-up cannot stop the first kick.
+xgp good nogood vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn good nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xquiet p good q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xrun q vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on vbn, 1 uA or more while the core runs and off before it starts
 .ends
 
 * Start-up hold timer
