@@ -3,7 +3,7 @@
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
 xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
-xgood vin vss g vbn vbp p hold nogood ldo_bandgap_good
+xgood vin vss g a vbn vbp p hold nogood ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
 
@@ -169,7 +169,7 @@ xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 p
 .ends
 
 * Supply check on the mirror line
-.subckt ldo_bandgap_good vin vss g vbn vbp p hold nogood
+.subckt ldo_bandgap_good vin vss g a vbn vbp p hold nogood
 
 * Compare the mirror line with the floor of the amplifier's sink. A device at the unit gate
 * voltage with its source on g conducts ten units while g sits on the floor, and under a
@@ -185,12 +185,12 @@ xinn nogood h vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2
 
 * Hold the kick off once the supply is good and the core carries current. Releasing vref
 * loads o through rss, and o falls to about 0.3 V for tens of us, which would fire the kick
-* again and knock the check back. The core current gates the clamp, so a good state coupled
-* in during power-up cannot stop the first kick.
+* again and knock the check back. The core node a gates the clamp, so a good state coupled
+* in during power-up cannot stop the first kick. It is kept off vbn, which the regulator shares.
 xgp good nogood vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn good nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xquiet p good q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xrun q vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on vbn, 1 uA or more while the core runs and off before it starts
+xrun q a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on the core node a, on while the core runs and off before it starts
 .ends
 
 * Start-up hold timer
