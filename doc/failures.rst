@@ -178,10 +178,55 @@ Output leaves regulation at no load
   pass is off, would be the next step. The open item noload_windup in signoff/pending gives the figures.
 
 Reference held at ground at fs, 0 C, 1.62 V
-  At the crossing fs_cold_low the regulator does not start: the start-up bench settles at 471 mV and the step
-  bench sees no regulation (crossing run of the present circuit, schematic). The bandgap bench there shows the
-  core running (o at 699 mV, a and b at 641 mV) but vref held at ground, because the supply check never passes:
-  the mirror line g rests at 0.269 V, and the check compares it with a threshold set by an NMOS at the unit gate
-  voltage, so a slow PMOS with a fast NMOS reads as a supply that is still too low. The check must compare the
-  mirror line with a level that follows the PMOS, or trip closer to the floor; a lower trip point costs margin on
-  the 100 ms ramp (peak 0.93 % at tt). This is not mended yet, and the open item bandgap_fs_cold gives the figures.
+  At the crossing fs_cold_low the regulator did not start. The start-up bench settled at 471 mV, and the
+  bandgap bench showed the core running (o at 699 mV) with vref at ground. The supply check was first
+  thought to fail outright, because its NMOS threshold does not follow the PMOS mirror line (g at 0.269 V).
+  A run with the check's nodes saved showed that it did pass, about 100 us after the ramp, with xdet
+  carrying only 8 pA against the 1.4 nA pull-up. Releasing vref then loads o through rss, and o fell to
+  about 0.43 V. The start-up sense read this as a core that had lost its current and fired the kick
+  again. The kick reset the check through xoff and pulled g towards the threshold of xdet, which at fs 0 C
+  lies only about 0.17 V under g, so vref was grounded again and the cycle repeated every 50 us. The same
+  dip fires a partial kick at tt (p to 0.41 V), where the check has more margin and holds.
+
+  A switch now holds p low once the check has passed, in series with an lvt device on the core node a, so
+  the clamp needs a running core and cannot block the first kick if a good state is coupled in at power-up
+  (a clamp on the check alone did exactly that at fs_cold_low, where h was coupled to 0.63 V during the 10 us
+  ramp and the kick never ran). The series device first sat on vbn. The dip bench at ff_hot with 1 mA then
+  showed the regulator pinned at 1.95 V from the end of the hold onwards, with vref kicked down by 166 mV
+  and vbn by 20 mV at that moment, so the row read as met. With the device on a, or with either part of
+  the change alone, the output sits at 1.203 V there. The mechanism was not found, and vbn, which the
+  regulator shares, is now left alone. The start-up bench at fs_cold_low settles in 681 us with a peak of 0.007 %, and the
+  bandgap bench there gives vref 702.8 mV.
+
+Kick repeating on a 1 ms ramp at fs, 0 C
+  With the clamp in place, the bandgap bench's 1 ms ramp at fs_cold_low still gave no ready, as it had
+  before. The first kick runs while the supply is near 1.2 V, where the 1 MOhm precharge leaves x about
+  55 mV under its final level, so the core current falls into the range where the diodes of the core carry
+  almost nothing and the amplifier sees no error. The sense then fired short, partial kicks (p to about
+  1 V) every 30 us, each too weak to clamp x again, and the core never settled. The sense now has
+  hysteresis, a second device four times as wide that joins it while p is low. A new kick therefore drives
+  p to the supply, and the sense lets o fall further before it fires again. On the same ramp one full kick
+  follows at 0.84 ms, and the core settles by 1.5 ms.
+
+Core held at low current after a one-shot kick
+  A first attempt made the kick a one-shot, with p held low while vbn showed core current. On a 10 ms
+  ramp in the regulator at tt, the kick ended at 7 ms with the supply at 1.26 V, the core fell to about
+  27 % of its current (o at 0.17 V), where the amplifier barely moves x, and the supply check passed in
+  that state. The output settled 3.2 ms after the supply reached 1.62 V (ramp bench, against 1 ms), and
+  at ss_cold ready never came. The kick must stay free to fire again until the check has passed, so the
+  clamp is gated by the check, and the hysteresis above replaced the one-shot.
+
+Output peak on the 100 ms ramp
+  On a 100 ms supply ramp the output peaks 1.39 % above its final value at ff_hot (0.93 % at tt and 0.67 % at
+  ss_cold, crossing ramp bench), against 1 %. The rise detector does not hold the timer at 0.02 V/ms, so the
+  hold ends with the supply near 1.47 V. A run with the bandgap's nodes saved (the regulator at ff_hot with
+  the drawn core) showed the core settled when vref was released (o within 0.1 % of its final value). The end
+  of the hold, about 0.5 ms later, raised o by 1.2 % for about 200 us, while the mirror line sat only 0.23 V
+  above ground and left the amplifier's cascode little headroom. vref followed to 0.8 % above its final value,
+  and the output peaked at 1.24 %, from which it falls at only 12.6 mV/ms. The supply check was not the cause.
+
+  1. xdet ten times as wide, which raises the check's trip on the mirror line by about 60 mV. vref was
+     released and the hold ended 3.9 ms later, with the supply at 1.55 V, but the peak stayed at 1.27 % (same
+     run), and the bandgap bench's line step grew from 1.2 to 4.6 mV at ff_hot. The change was taken back.
+
+  The row stays open in signoff/pending.
