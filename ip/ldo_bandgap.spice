@@ -165,7 +165,7 @@ xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58
 xlp pl p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln pl p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhys p pl sh vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times xsense, so the kick fires again only about 50 mV lower on o
+xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times xsense, so o must fall further before the kick fires again
 .ends
 
 * Supply check on the mirror line
@@ -184,7 +184,7 @@ xinp nogood h vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2
 xinn nogood h vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold the kick off once the supply is good and the core carries current. Releasing vref
-* loads o through rss, and o falls to about 0.3 V for tens of us, which would fire the kick
+* loads o through rss, and o falls to 0.35 to 0.4 V for tens of us, which would fire the kick
 * again and knock the check back. The core node a gates the clamp, so a good state coupled
 * in during power-up cannot stop the first kick. It is kept off vbn, which the regulator shares.
 xgp good nogood vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
