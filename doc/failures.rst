@@ -195,7 +195,7 @@ Reference held at ground at fs, 0 C, 1.62 V
   showed the regulator pinned at 1.95 V from the end of the hold onwards, with vref kicked down by 166 mV
   and vbn by 20 mV at that moment, so the row read as met. With the device on a, or with either part of
   the change alone, the output sits at 1.203 V there. The mechanism was not found, and vbn, which the
-  regulator shares, is now left alone. The start-up bench at fs_cold_low settles in 681 us with a peak of 0.007 %, and the
+  regulator shares, is now left alone. The start-up bench at fs_cold_low settles in 675 us with a peak of 0.007 %, and the
   bandgap bench there gives vref 702.8 mV.
 
 Kick repeating on a 1 ms ramp at fs, 0 C
@@ -217,7 +217,7 @@ Core held at low current after a one-shot kick
   clamp is gated by the check, and the hysteresis above replaced the one-shot.
 
 Output peak on the 100 ms ramp
-  On a 100 ms supply ramp the output peaks 1.39 % above its final value at ff_hot (0.93 % at tt and 0.67 % at
+  On a 100 ms supply ramp the output peaks 1.40 % above its final value at ff_hot (0.92 % at tt and 0.68 % at
   ss_cold, crossing ramp bench), against 1 %. The rise detector does not hold the timer at 0.02 V/ms, so the
   hold ends with the supply near 1.47 V. A run with the bandgap's nodes saved (the regulator at ff_hot with
   the drawn core) showed the core settled when vref was released (o within 0.1 % of its final value). The end

@@ -88,7 +88,7 @@ SIGNOFF PASS (DRC, LVS, extraction, the core's row at three corners and the layo
 
 signoff/pending lists every row and part that is not met, with its figure. The ones a user must know about:
 
-- On a 100 ms supply ramp the output peaks 1.39 % above its final value at ff_hot (0.93 % at tt), because the
+- On a 100 ms supply ramp the output peaks 1.40 % above its final value at ff_hot (0.92 % at tt), because the
   end of the start-up hold, near 1.47 V, moves the bandgap's core.
 - At no load the output leaves regulation some milliseconds after the load is removed, because the Rc-Cc junction
   winds up while the pass is off; a downward trim code shows the same wind-up (14 to 16 mV below its new level).
