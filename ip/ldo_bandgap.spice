@@ -3,7 +3,7 @@
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
 xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
-xgood vin vss g vbn vbp p hold nogood ldo_bandgap_good
+xgood vin vss g a vbn vbp p hold nogood ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
 
@@ -158,10 +158,18 @@ xrpv vin pv vss sky130_fd_pr__res_xhigh_po w=0.69 l={317*rscale} $ 1 MOhm, 1.1 t
 xpre pv p kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xclamp kick p rp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrp rp rp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the sink density at 1.3 uA, clamps x a few mV under its final level
+
+* Give the sense hysteresis, so that a new kick drives p fully high and the switches clamp x
+* again at the full supply. Without it, on a 1 ms ramp at fs 0 C, the kick ends with x low, o
+* sags, and short partial kicks follow every 30 us without ever resetting x.
+xlp pl p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln pl p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhys p pl sh vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times xsense, so o must fall further before the kick fires again
 .ends
 
 * Supply check on the mirror line
-.subckt ldo_bandgap_good vin vss g vbn vbp p hold nogood
+.subckt ldo_bandgap_good vin vss g a vbn vbp p hold nogood
 
 * Compare the mirror line with the floor of the amplifier's sink. A device at the unit gate
 * voltage with its source on g conducts ten units while g sits on the floor, and under a
@@ -174,6 +182,15 @@ xoff h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=
 * invert
 xinp nogood h vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinn nogood h vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold the kick off once the supply is good and the core carries current. Releasing vref
+* loads o through rss, and o falls to 0.35 to 0.4 V for tens of us, which would fire the kick
+* again and knock the check back. The core node a gates the clamp, so a good state coupled
+* in during power-up cannot stop the first kick. It is kept off vbn, which the regulator shares.
+xgp good nogood vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn good nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xquiet p good q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xrun q a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on the core node a, on while the core runs and off before it starts
 .ends
 
 * Start-up hold timer
