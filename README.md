@@ -90,12 +90,13 @@ signoff/pending lists every row and part that is not met, with its figure. The o
 
 - On a 100 ms supply ramp the output peaks 1.40 % above its final value at ff_hot (0.92 % at tt), because the
   end of the start-up hold, near 1.47 V, moves the bandgap's core.
-- At no load the output leaves regulation some milliseconds after the load is removed, because the Rc-Cc junction
-  winds up while the pass is off; a downward trim code shows the same wind-up (14 to 16 mV below its new level).
-- A supply dip to 1.2 V at 1 mA takes the output down to about 0.91 V (see above).
+- When the load falls to zero, the output ends a few millivolts above its regulated level, because the amplifier
+  moves the Rc-Cc junction only at its small-signal current, and it then returns only at the divider's 0.1 mV/ms.
+  A downward trim code shows the same wind-up (14 to 16 mV below its new level).
+- A supply dip to 1.2 V at 1 mA takes the output down to about 0.91 V (see the datasheet).
 - At ff_hot on the extracted core, the no-load phase margin is 41.6 degrees and the detector does not fire for a
   0.5 mA step into 1.2 uF.
-- The real-number model, the trim decoder's bench around it, and the datasheet are not built yet.
+- The reference is 717 mV at fs, 70 C, 1.62 V, against 690 to 710 mV for the bandgap alone.
 
 ## Drawn core
 
