@@ -2,7 +2,6 @@
 # Model parameters and load step
 
 set tstep 2e-3
-set istep 1e-3
 set ilow 10e-6
 
 # collect the name = value lines that ngspice printed, and refuse a failed run
@@ -177,6 +176,138 @@ proc detector_parameters {times vout boost vin marks} {
     }
     return [dict create rest $rest high $peak threshold $threshold delay $delay hold [expr {max(0.0, $hold)}] \
         rise $rise release $release tripped 1]
+}
+
+# a SPICE number with its scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+        error "not a SPICE number: $text"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {double($mantissa) * $scale}]
+}
+
+# name=value pairs of one line, numbers only
+proc spice_assignments {text} {
+    set values [dict create]
+    foreach {all name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $text] {
+        if {![catch {spice_number $value} number]} {
+            dict set values [string tolower $name] $number
+        }
+    }
+    return $values
+}
+
+# board capacitor and load step as the transistor step runs them: the step circuit's .param line, then the
+# board_cap defaults for what that line leaves out
+proc read_board {board_text circuit_text} {
+    if {![regexp -line -nocase {^\.subckt\s+board_cap\s+(.*)$} $board_text -> header]} {
+        error "no board_cap subcircuit in the board file"
+    }
+    set defaults [spice_assignments $header]
+    set params [dict create]
+    foreach {all line} [regexp -all -inline -line -nocase {^\.param\s+(.*)$} $circuit_text] {
+        set params [dict merge $params [spice_assignments $line]]
+    }
+    set board [dict create]
+    foreach name {cout esr istep} {
+        if {[dict exists $params $name]} {
+            dict set board $name [dict get $params $name]
+        } elseif {$name ne "istep" && [dict exists $defaults $name]} {
+            dict set board $name [dict get $defaults $name]
+        } else {
+            error "$name is not given in the step circuit or the board file"
+        }
+    }
+    if {[dict get $board cout] <= 0 || [dict get $board esr] < 0 || [dict get $board istep] <= 0} {
+        error "board values out of range: $board"
+    }
+    return $board
+}
+
+proc read_text {path} {
+    if {![file exists $path]} {
+        error "no file $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# mean of a piecewise linear waveform over consecutive bins, so the bins keep its charge
+proc bin_average {times values start step points} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "bin_average needs two waveforms of equal length"
+    }
+    if {$start < [lindex $times 0] || $start + $step * $points > [lindex $times end] * (1 + 1e-12)} {
+        error "bins from $start for [expr {$step * $points}] s leave the waveform"
+    }
+    set cumulative [list 0.0]
+    for {set index 1} {$index < $count} {incr index} {
+        set dt [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
+        lappend cumulative [expr {[lindex $cumulative end] + 0.5 * $dt * ([lindex $values $index] + [lindex $values [expr {$index - 1}]])}]
+    }
+    set averages {}
+    set index 1
+    set previous {}
+    for {set bin 0} {$bin <= $points} {incr bin} {
+        set t [expr {min($start + $step * $bin, [lindex $times end])}]
+        while {$index < $count - 1 && [lindex $times $index] < $t} {
+            incr index
+        }
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        set fraction [expr {$t1 > $t0 ? ($t - $t0) / ($t1 - $t0) : 0.0}]
+        set level [expr {$v0 + $fraction * ($v1 - $v0)}]
+        set integral [expr {[lindex $cumulative [expr {$index - 1}]] + 0.5 * ($t - $t0) * ($v0 + $level)}]
+        if {$previous ne ""} {
+            lappend averages [expr {($integral - $previous) / $step}]
+        }
+        set previous $integral
+    }
+    return $averages
+}
+
+# currents into the held nodes beyond their static share of the boost level, and the reference's deviation,
+# from a boost edge at tedge; the deviation's tail gives the time constant the model continues it with
+proc kick_tables {times boost currents reference tedge step length} {
+    set points [expr {int(round($length / $step))}]
+    foreach values [list $boost $reference {*}[dict values $currents]] {
+        if {[llength $values] != [llength $times]} {
+            error "kick waveforms of [llength $values] and [llength $times] samples"
+        }
+    }
+    set high [window $times $boost [expr {$tedge + 0.9 * $length}] [expr {$tedge + $length}] mean]
+    if {$high <= 0} {
+        error "the boost edge did not rise: $high V"
+    }
+    set levels [lmap level $boost {expr {min(1.0, max(0.0, $level / $high))}}]
+    set tables [dict create kick_time [list 0 $step $points]]
+    dict for {name values} $currents {
+        set before [window $times $values [expr {$tedge - 5e-6}] $tedge mean]
+        set after [window $times $values [expr {$tedge + 0.9 * $length}] [expr {$tedge + $length}] mean]
+        set excess [lmap value $values level $levels {expr {$value - $before - ($after - $before) * $level}}]
+        dict set tables $name [bin_average $times $excess $tedge $step $points]
+    }
+    set before [window $times $reference [expr {$tedge - 5e-6}] $tedge mean]
+    set deviation [lmap value $reference {expr {$value - $before}}]
+    set table [bin_average $times $deviation $tedge $step $points]
+    set early [window $times $deviation [expr {$tedge + 0.5 * $length}] [expr {$tedge + 0.6 * $length}] mean]
+    set late [window $times $deviation [expr {$tedge + 0.9 * $length}] [expr {$tedge + $length}] mean]
+    if {$early * $late <= 0 || abs($late) >= abs($early)} {
+        error "the reference does not return after the boost edge: [format %.3g $early] V, then [format %.3g $late] V"
+    }
+    dict set tables kick_ref $table
+    dict set tables kick_ref_tau [expr {0.4 * $length / log($early / $late)}]
+    return $tables
 }
 
 proc error_pct {model transistor} {
@@ -492,6 +623,42 @@ echo \"detector_done = 1\"
         [list $trest $trest $fall_length $tramp $ramp_length $slope $acceleration]]
 }
 
+# boost edge on the drawn core with the bandgap's own bias and reference, every other node held at rest; vfb
+# follows vref, so the pair sees no input difference
+proc extract_kick {work vdd vout vamp gate rise} {
+    puts "model: boost edge run"
+    set tedge 2e-3
+    set length 300e-6
+    set ramp [expr {max(10e-9, $vdd / $rise)}]
+    set values [run_ngspice $work kick "* Model parameters, boost edge
+[circuit_header]
+vsup vin 0 pwl(0 0 10u $vdd)
+xbg vin 0 vref vbn vbp ready ldo_bandgap
+vout vout 0 $vout
+efb vfbe 0 vref 0 1
+vfbm vfb vfbe 0
+vamp vamp 0 $vamp
+vjunc junc 0 $vamp
+vgate vgate 0 $gate
+vboost boost 0 pwl(0 0 $tedge 0 [expr {$tedge + $ramp}] $vdd)
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+xpass vin vgate vout ldo_pass
+.save i(vamp) i(vjunc) i(vgate) i(vfbm) v(vref) v(boost) v(ready)
+.control
+tran 0.05u [expr {$tedge + $length}] [expr {$tedge - 10e-6}] 0.05u
+wrdata kick.dat i(vamp) i(vjunc) i(vgate) i(vfbm) v(vref) v(boost)
+let ready = v(ready)\[0\]
+echo \"ready = \$&ready\"
+.endc
+.end"]
+    if {[value $values ready] < 0.9 * $vdd} {
+        error "the bandgap's ready is [value $values ready] V at the boost edge"
+    }
+    lassign [read_columns $work/kick.dat 6] times amp junc gates feedback reference boost
+    return [kick_tables $times $boost [dict create kick_amp $amp kick_junc $junc kick_gate $gates kick_fb $feedback] \
+        $reference $tedge 0.05e-6 $length]
+}
+
 # the transistors' own step, as the step bench runs it, up to 300 us after the step
 proc transistor_step {work} {
     global env tstep
@@ -502,10 +669,11 @@ proc transistor_step {work} {
 .include $root/ip/ldo.spice
 .include $root/benches/board.spice
 .include $root/benches/step_circuit.inc
-.save v(vout) v(boost)
+.save v(vout) v(boost) v(xdut.vgate) v(xdut.vamp) v(xdut.junc)
 .control
 tran 0.2u [expr {$tstep + 300e-6}] 0 0.25u uic
 wrdata transistors.dat v(vout) v(boost)
+wrdata transistors_wave.dat v(xdut.vgate) v(xdut.vamp) v(xdut.junc)
 echo \"transistors_done = 1\"
 .endc
 .end"]
@@ -544,8 +712,10 @@ proc run_model {work binary arguments} {
 
 # every parameter of the model at the corner in SIGNOFF_*
 proc extract {work} {
-    global env istep
+    global env
     set vdd $env(SIGNOFF_VDD)
+    set board [read_board [read_text benches/board.spice] [read_text benches/step_circuit.inc]]
+    set istep [dict get $board istep]
     set file [open $work/.spiceinit w]
     puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $file
@@ -583,9 +753,9 @@ proc extract {work} {
     set vamp [expr {$rest_gate + [dict get $core vgs_idle]}]
     set core [extract_core $work $vdd $bias $vout $vamp]
 
-    set board [list 0.8e-6 10e-3]
-    set slope [expr {$istep / [lindex $board 0]}]
+    set slope [expr {$istep / [dict get $board cout]}]
     set detector [extract_detector $work $vdd $bias $vout $vamp $slope]
+    set kick [extract_kick $work $vdd $vout $vamp $rest_gate [dict get $detector rise]]
 
     set parameters [dict create vin $vdd vref $vref]
     foreach name {ratio rdiv rupper rlower cff ctap} {
@@ -605,9 +775,12 @@ proc extract {work} {
     dict set parameters pass_vgate [list [lindex $gates 0] [expr {[lindex $gates 1] - [lindex $gates 0]}] [llength $gates]]
     dict set parameters pass_current $currents
     dict set parameters cgate $cgate
-    dict set parameters board $board
+    dict set parameters board [list [dict get $board cout] [dict get $board esr]]
     dict set parameters detector [list [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold]]
     dict set parameters boost [list [dict get $detector rise] [dict get $detector release] [dict get $detector high] [dict get $detector rest]]
+    dict for {name values} $kick {
+        dict set parameters $name $values
+    }
     dict set parameters iq [list [expr {[lindex [dict get $core iq] 0] + [value $bias iq]}] [expr {[lindex [dict get $core iq] 1] + [value $bias iq]}]]
     write_parameters $work/model_params.txt $parameters
 
@@ -621,7 +794,7 @@ proc extract {work} {
 }
 
 proc main {mode} {
-    global env
+    global env tstep
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -633,7 +806,8 @@ proc main {mode} {
     switch $mode {
         step {
             set binary [build_model $work ldo_step_tb {model/ldo_model.sv model/ldo_step_tb.sv}]
-            set model [run_model $work $binary ""]
+            set board [read_board [read_text benches/board.spice] [read_text benches/step_circuit.inc]]
+            set model [run_model $work $binary "+tstep=$tstep +istep=[dict get $board istep] +wave=model_wave.dat"]
             set transistors [transistor_step $work]
             set undershoot [value $model model_undershoot_mv]
             puts "model_undershoot_mv = [format %.3f $undershoot]"

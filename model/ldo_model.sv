@@ -36,12 +36,17 @@ module ldo_model #(
     real slope_threshold, detector_delay, detector_hold;
     real boost_rise, boost_release, boost_high, boost_rest;
     real iq_idle, iq_boost;
+    real kick_time0, kick_time_step;
+    int  kick_points;
+    real kick_amp[], kick_gate[], kick_junc[], kick_fb[], kick_ref[];
+    real kick_ref_tau;
 
     // internal states
     real vcap, vtap, vout_last;
     logic tripped, drive;
     real trip_timer;
     int  tap;
+    real kick_age, kick_scale;
 
     function automatic real table_1d(input real x0, input real step, input int points, ref real values[], input real x);
         real position;
@@ -133,13 +138,23 @@ module ldo_model #(
                 "detector": begin slope_threshold = values[0]; detector_delay = values[1]; detector_hold = values[2]; end
                 "boost": begin boost_rise = values[0]; boost_release = values[1]; boost_high = values[2]; boost_rest = values[3]; end
                 "iq": begin iq_idle = values[0]; iq_boost = values[1]; end
+                "kick_time": begin kick_time0 = values[0]; kick_time_step = values[1]; kick_points = int'(values[2]); end
+                "kick_amp": begin kick_amp = new[count]; foreach (values[i]) kick_amp[i] = values[i]; end
+                "kick_gate": begin kick_gate = new[count]; foreach (values[i]) kick_gate[i] = values[i]; end
+                "kick_junc": begin kick_junc = new[count]; foreach (values[i]) kick_junc[i] = values[i]; end
+                "kick_fb": begin kick_fb = new[count]; foreach (values[i]) kick_fb[i] = values[i]; end
+                "kick_ref": begin kick_ref = new[count]; foreach (values[i]) kick_ref[i] = values[i]; end
+                "kick_ref_tau": kick_ref_tau = values[0];
                 default: $fatal(1, "unknown parameter %s", name);
             endcase
         end
         $fclose(file);
         if (pass_points < 2 || pass_current.size() != pass_points || follower_idle.size() != follower_vgs_points
                 || follower_boosted.size() != follower_vgs_points || amp_current.size() != gmtab_vd_points * gmtab_boost_points
-                || junc_current.size() != amp_current.size() || rc <= 0.0 || cc <= 0.0 || cout <= 0.0)
+                || junc_current.size() != amp_current.size() || rc <= 0.0 || cc <= 0.0 || cout <= 0.0
+                || kick_points < 2 || kick_time_step <= 0.0 || kick_amp.size() != kick_points
+                || kick_gate.size() != kick_points || kick_junc.size() != kick_points || kick_fb.size() != kick_points
+                || kick_ref.size() != kick_points || kick_ref_tau <= 0.0)
             $fatal(1, "incomplete parameters in %s", PARAMETERS);
     endtask
 
@@ -172,11 +187,11 @@ module ldo_model #(
     endfunction
 
     // backward Euler on the gate node, because the follower's exponential current makes it stiff
-    function automatic real gate_step(input real gate, input real drive_node, input real level);
+    function automatic real gate_step(input real gate, input real drive_node, input real level, input real extra);
         real low = -0.5, high = vin + 0.5, middle;
         for (int i = 0; i < 40; i++) begin
             middle = 0.5 * (low + high);
-            if (cgate * (middle - gate) / TIMESTEP - follower(drive_node - middle, level) < 0.0) low = middle;
+            if (cgate * (middle - gate) / TIMESTEP - follower(drive_node - middle, level) - extra < 0.0) low = middle;
             else high = middle;
         end
         return middle;
@@ -216,28 +231,53 @@ module ldo_model #(
         vfb = vout * fraction;
         tripped = 1'b0;
         trip_timer = 0.0;
+        drive = 1'b0;
+        kick_age = -1.0;
+        kick_scale = 0.0;
         isupply = ipass + iq_idle;
     endtask
 
     always @(posedge clk) begin
         real fraction, level, vd, iamp, irc, ipass, icap, slope, next_gate;
+        real kick_into_amp, kick_into_gate, kick_into_junc, kick_into_fb, kick_end, reference;
         logic raw;
         level = boost;
 
+        // kick of a rising boost edge through the bias lines and the pair's gates, scaled by the swing still to
+        // come; the reference keeps its slow return after the table
+        kick_into_amp = 0.0;
+        kick_into_gate = 0.0;
+        kick_into_junc = 0.0;
+        kick_into_fb = 0.0;
+        reference = vref;
+        kick_end = kick_time0 + kick_time_step * (kick_points - 1);
+        if (kick_age >= 0.0) begin
+            if (kick_age <= kick_end) begin
+                kick_into_amp = kick_scale * table_1d(kick_time0, kick_time_step, kick_points, kick_amp, kick_age);
+                kick_into_gate = kick_scale * table_1d(kick_time0, kick_time_step, kick_points, kick_gate, kick_age);
+                kick_into_junc = kick_scale * table_1d(kick_time0, kick_time_step, kick_points, kick_junc, kick_age);
+                kick_into_fb = kick_scale * table_1d(kick_time0, kick_time_step, kick_points, kick_fb, kick_age);
+                reference = vref + kick_scale * table_1d(kick_time0, kick_time_step, kick_points, kick_ref, kick_age);
+            end else
+                reference = vref + kick_scale * kick_ref[kick_points - 1] * $exp(-(kick_age - kick_end) / kick_ref_tau);
+            kick_age = kick_age + TIMESTEP;
+            if (kick_age > kick_end + 20.0 * kick_ref_tau) kick_age = -1.0;
+        end
+
         // divider with Cff across the upper string
-        vtap = vtap + (TIMESTEP * ((vout - vtap) / rupper - vtap / rlower) + cff * (vout - vout_last)) / (cff + ctap);
+        vtap = vtap + (TIMESTEP * ((vout - vtap) / rupper - vtap / rlower + kick_into_fb) + cff * (vout - vout_last)) / (cff + ctap);
         fraction = selected_ratio(sel);
         if (fraction > 0.0) vfb = vtap * fraction / ratio[8];
 
         // amplifier output and the Rc-Cc junction
-        vd = vfb - vref;
-        iamp = amplifier(vd, level, vamp);
+        vd = vfb - reference;
+        iamp = amplifier(vd, level, vamp) + kick_into_amp;
         irc = (vamp - junc) / rc;
         vamp = vamp + TIMESTEP * (iamp - irc) / camp;
-        junc = junc + TIMESTEP * (irc + table_2d(junc_current, vd, level)) / cc;
+        junc = junc + TIMESTEP * (irc + table_2d(junc_current, vd, level) + kick_into_junc) / cc;
 
         // follower into the pass gate
-        next_gate = gate_step(vgate, vamp, level);
+        next_gate = gate_step(vgate, vamp, level, kick_into_gate);
         vgate = next_gate;
 
         // pass device into the board capacitor and its ESR
@@ -259,6 +299,10 @@ module ldo_model #(
         end else trip_timer = 0.0;
 
         // boost: pull-up while tripped, C1 discharge otherwise; a detector that rests asserted inverts this
+        if ((tripped ^ (boost_rest > 0.5 * boost_high)) && !drive) begin
+            kick_age = 0.0;
+            kick_scale = (boost_high - boost) / boost_high;
+        end
         drive = tripped ^ (boost_rest > 0.5 * boost_high);
         boost = drive ? boost + boost_rise * TIMESTEP : boost - boost_release * TIMESTEP;
         boost = boost < 0.0 ? 0.0 : (boost > boost_high ? boost_high : boost);

@@ -23,11 +23,20 @@ module ldo_step_tb;
 
     initial begin
         real t, sum, vpre, vlow, vhigh, tlow, lowest_gate, highest_junc;
-        int  samples, pulses, steps;
+        int  samples, pulses, steps, wave;
+        string wave_path;
         logic high, was_high;
 
         // read the step from the command line
         void'($value$plusargs("istep=%f", ihigh));
+        void'($value$plusargs("tstep=%f", tstep));
+        trelease = tstep + 1e-3;
+        tend = trelease + 1e-3;
+        wave = 0;
+        if ($value$plusargs("wave=%s", wave_path)) begin
+            wave = $fopen(wave_path, "w");
+            if (wave == 0) $fatal(1, "cannot open %s", wave_path);
+        end
         iload = load(0.0);
         model.start();
 
@@ -43,6 +52,10 @@ module ldo_step_tb;
             iload = load(t);
             #1 clk = 1'b1;
             #1 clk = 1'b0;
+
+            // waveforms through the step
+            if (wave != 0 && t >= tstep - 20e-6 && t < tstep + 300e-6)
+                $fwrite(wave, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", t, vout, vgate, vamp, junc, boost, model.pass(vgate));
 
             // settled output, extremes and boost edges after tpre
             if (t >= tstep - 50e-6 && t < tstep) begin
@@ -61,6 +74,7 @@ module ldo_step_tb;
             was_high = high;
             if (vout != vout || vout < 0.0 || vout > 2.0 * model.vin) $fatal(1, "model output left its range at %g s: %g V", t, vout);
         end
+        if (wave != 0) $fclose(wave);
         vpre = sum / samples;
         $display("model_vpre_mv = %.4f", vpre * 1e3);
         $display("model_undershoot_mv = %.4f", (vpre - vlow) * 1e3);

@@ -250,6 +250,53 @@ check model_detector_no_second [expr {[dict get $detector threshold] == 2500.0}]
 lassign [detector_wave 1.8 1] times boosts
 set detector [modelbench::detector_parameters $times $times $boosts 1.8 $marks]
 check model_detector_resting [expr {[dict get $detector rest] > 0.9 && [dict get $detector tripped] == 0}] "a boost resting high must be carried as its rest level"
+
+# SPICE numbers and the board values of the step
+check model_number_micro [expr {abs([modelbench::spice_number 0.8u] - 0.8e-6) < 1e-18}] "0.8u read as [modelbench::spice_number 0.8u]"
+check model_number_mega [expr {[modelbench::spice_number 1meg] == 1e6 && [modelbench::spice_number 1M] == 1e-3}] "meg and m confused"
+check model_number_garbled [catch {modelbench::spice_number 0.8uu}] "a garbled number must fail"
+set board_text ".subckt board_cap vout vss cout=1.2u esr=100m\n"
+set board [modelbench::read_board $board_text "* step\n.param cout=0.8u istep=0.5m hold=1e12\n"]
+check model_board_known [expr {abs([dict get $board cout] - 0.8e-6) < 1e-18 && abs([dict get $board esr] - 0.1) < 1e-15 \
+    && abs([dict get $board istep] - 0.5e-3) < 1e-15}] "read $board"
+check model_board_no_step [catch {modelbench::read_board $board_text ".param cout=0.8u esr=10m\n"}] "a step circuit without istep must fail"
+check model_board_no_capacitor [catch {modelbench::read_board "* nothing\n" ".param istep=1m\n"}] "a board file without board_cap must fail"
+check model_board_garbled [catch {modelbench::read_board $board_text ".param istep=1mx\n"}] "a garbled istep must fail"
+set board [modelbench::read_board [modelbench::read_text $root/benches/board.spice] [modelbench::read_text $root/benches/step_circuit.inc]]
+check model_board_files [expr {[dict get $board cout] > 0 && [dict get $board istep] > 0}] "the project's board files gave $board"
+check model_board_missing [catch {modelbench::read_text $here/cases/no_such_board.spice}] "a missing board file must fail"
+
+# boost edge at 10 us: a rising static share from -3 to -8 nA, 100 fC taken in the second microsecond, and a
+# reference 4 mV low that returns with 50 us
+set times {}
+set boosts {}
+set amp {}
+set reference {}
+for {set step 0} {$step <= 1200} {incr step} {
+    set t [expr {$step * 1e-7}]
+    set age [expr {$t - 10e-6}]
+    set level [expr {$age <= 0 ? 0.0 : min(1.8, 1.8 * $age / 0.2e-6)}]
+    lappend times $t
+    lappend boosts $level
+    lappend amp [expr {-3e-9 - 5e-9 * $level / 1.8 - ($age > 1e-6 && $age < 2e-6 ? 100e-9 : 0.0)}]
+    lappend reference [expr {$age <= 0 ? 0.7 : 0.7 - 4e-3 * exp(-$age / 50e-6)}]
+}
+set kick [modelbench::kick_tables $times $boosts [dict create kick_amp $amp] $reference 10e-6 1e-6 100e-6]
+set table [dict get $kick kick_amp]
+set charge [expr {[tcl::mathop::+ {*}$table] * 1e-6}]
+check model_kick_charge [expr {[llength $table] == 100 && abs($charge / -100e-15 - 1) < 0.01 && [lindex $table 1] < -90e-9 \
+    && abs([lindex $table 5]) < 1e-12}] "kick charge $charge, table starts [lrange $table 0 5]"
+check model_kick_reference [expr {abs([lindex [dict get $kick kick_ref] 50] / (-4e-3 * exp(-50.5 / 50)) - 1) < 0.01}] \
+    "reference deviation [lindex [dict get $kick kick_ref] 50]"
+check model_kick_tau [expr {abs([dict get $kick kick_ref_tau] / 50e-6 - 1) < 0.01}] "tau [dict get $kick kick_ref_tau]"
+check model_kick_short [catch {modelbench::kick_tables $times $boosts [dict create kick_amp [lrange $amp 0 end-1]] $reference 10e-6 1e-6 100e-6}] \
+    "a short waveform must fail"
+check model_kick_no_edge [catch {modelbench::kick_tables $times [lmap level $boosts {expr {0.0}}] [dict create kick_amp $amp] $reference 10e-6 1e-6 100e-6}] \
+    "a boost that never rises must fail"
+check model_kick_no_return [catch {modelbench::kick_tables $times $boosts [dict create kick_amp $amp] [lmap t $times {expr {$t <= 10e-6 ? 0.7 : 0.7 - 40.0 * ($t - 10e-6)}}] 10e-6 1e-6 100e-6}] \
+    "a reference that moves away must fail"
+check model_kick_window [catch {modelbench::bin_average $times $amp 10e-6 1e-6 200}] "bins past the waveform must fail"
+
 check model_parameters_garbled [catch {modelbench::write_parameters $root/build/model_params_test.txt [dict create vref 0.7x]}] "a garbled parameter must fail"
 
 # summary
