@@ -205,3 +205,31 @@ No-load margin under 45 degrees at ff_hot on the extracted core
      boost low, 49.2 and 48.3 with boost held on. The step at ff_hot gave 13.2 mV of undershoot and one pulse.
 
   Rc is now 40 MOhm.
+
+Model undershoot high at tt and ss_cold
+  With Rc at 40 MOhm the model bench gave 13.43 mV against 11.75 mV on the transistors at tt (14.3 %), 14.17
+  against 11.59 mV at ss_cold (22.2 %, limit 20) and 13.07 against 13.12 mV at ff_hot (0.4 %). The overlay of
+  both steps at tt showed the cause. Boost asserts about 7.4 us after the step in both, but the transistors' pass
+  current then reached 0.79 mA within 0.6 us (vamp and vgate fell by 0.3 V) while the model's reached 0.05 mA. The
+  rising boost couples into vbn, which rose by 24 mV and returned over about 2 us, so every tail and pull-down on
+  vbn briefly ran at about twice its current. The tail's drop also pulled the pair's gates, so vref dipped by
+  4.2 mV and was still 2.7 mV low 49 us later, and vfb fell with it. The model's blocks held vbn and vref with
+  ideal sources, so it saw none of this.
+
+  The model bench now runs a boost edge on the drawn core with the bandgap's own bias and reference, vfb following
+  vref, and vamp, the junction and vgate held at rest. The currents into the held nodes beyond their static share
+  of the boost level, and the reference's deviation, become tables in time from the edge, and the model adds them
+  after each rising boost edge. The reference's slow return continues with the time constant of the table's
+  tail. The figures after the change (``signoff sim signoff/ldo.toml model --corner tt``, likewise ss_cold and
+  ff_hot) are below, with one boost pulse at each corner.
+
+  ======== ================= ======================= =========
+  Corner   Model undershoot  Transistor undershoot   Error
+  ======== ================= ======================= =========
+  tt       11.368 mV         11.753 mV               3.3 %
+  ss_cold  12.126 mV         11.594 mV               4.6 %
+  ff_hot   11.963 mV         13.122 mV               8.8 %
+  ======== ================= ======================= =========
+
+  The table covers only the rising edge. Boost falls over about 400 us, so its release couples little. The
+  planted fault with the detector's inverter left out still gives no model boost pulse at tt.
