@@ -16,9 +16,9 @@ The load is 10 uA with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one s
    * - average supply current
      - 30.39 uA
    * - lowest output
-     - 1196.61 mV
+     - 1198.22 mV
    * - highest output
-     - 1233.48 mV
+     - 1230.50 mV
    * - bursts
      - 10
 
@@ -36,67 +36,67 @@ Every code is applied in turn from -8 upwards at 100 uA, through rtl/ldo_trimdec
      - Step (mV)
    * - -8
      - 0
-     - 1143.363
+     - 1143.362
      - 
    * - -7
      - 1
-     - 1151.455
-     - 8.092
+     - 1151.446
+     - 8.084
    * - -6
      - 2
-     - 1159.517
-     - 8.062
+     - 1159.509
+     - 8.063
    * - -5
      - 3
-     - 1167.570
-     - 8.053
+     - 1167.563
+     - 8.054
    * - -4
      - 4
-     - 1175.623
-     - 8.052
+     - 1175.616
+     - 8.053
    * - -3
      - 5
-     - 1183.674
+     - 1183.667
      - 8.051
    * - -2
      - 6
-     - 1191.725
+     - 1191.718
      - 8.051
    * - -1
      - 7
-     - 1199.775
+     - 1199.769
      - 8.051
    * - 0
      - 8
-     - 1207.828
+     - 1207.822
      - 8.053
    * - 1
      - 9
-     - 1215.876
+     - 1215.870
      - 8.048
    * - 2
      - 10
-     - 1223.926
+     - 1223.920
      - 8.05
    * - 3
      - 11
-     - 1231.977
+     - 1231.971
      - 8.051
    * - 4
      - 12
-     - 1240.026
+     - 1240.019
      - 8.049
    * - 5
      - 13
-     - 1248.073
+     - 1248.067
      - 8.048
    * - 6
      - 14
-     - 1256.122
+     - 1256.115
      - 8.048
    * - 7
      - 15
-     - 1264.171
+     - 1264.164
      - 8.049
 
-With trim_valid low the output is 1207.621 mV. The testbench reports 0 failures.
+With trim_valid low the output is 1207.520 mV. The testbench reports 0 failures.
