@@ -107,9 +107,10 @@ rises through its RC soft-start, and the output follows it from below.
    :alt: vin, vout, vref and ready through a 10 us supply ramp with 10 uA
 
 The start-up rows in the tables above cover the 10 us ramp of the specification and supply ramps of 1 ms and
-10 ms. A 100 ms ramp is run only in ``make crossings`` (doc/crossings.rst): its output peak was 0.93 % at tt and
-1.39 % at ff_hot, over the 1 % that the faster ramps meet, because the supply check releases the reference while
-the output is still high on so slow a ramp.
+10 ms. A 100 ms ramp is run only in ``make crossings`` (doc/crossings.rst): its output peak is 0.92 % at tt and
+1.40 % at ff_hot, over the 1 % that the faster ramps meet. On so slow a ramp the start-up hold ends with the supply
+near 1.47 V, and that moves the bandgap's core by about 1.2 % for 200 us, which the output follows and then sheds
+at only the load's rate.
 
 Trim
 ----
@@ -129,10 +130,10 @@ Supply dips
 -----------
 
 The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about
-0.41 V, because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 934 mV at tt (911 mV at
-ss_cold and 984 mV at ff_hot) and is back within 2 % 361 us after the supply returns (480 and 823 us). At 10 uA it
-stays within 0.6 %. These figures come from the dip bench of ``make crossings``, run on the schematic of every
-block, outside CI.
+0.41 V, because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 935 mV at tt (912 mV at
+ss_cold and 984 mV at ff_hot) and is back within 2 % 362 us after the supply returns (482 and 805 us). At 10 uA it
+stays within 0.6 %. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of every
+block outside CI (``signoff sim benches/crossings.toml dip``).
 
 Error budget
 ------------
