@@ -16,27 +16,7 @@ proc resistor_coefficients {path} {
     return [list $tc1 $tc2 $tnom]
 }
 
-# collect the name = value lines that ngspice printed, and refuse a failed run
-proc read_values {log} {
-    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|failed!).*$} $log line]} {
-        error "simulation failed: $line"
-    }
-    set values [dict create]
-    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {![string is double -strict $value]} {
-            error "$name was printed without a number: $value"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
-proc value {values name} {
-    if {![dict exists $values $name]} {
-        error "$name was not printed"
-    }
-    return [dict get $values $name]
-}
+source [file join [file dirname [file normalize [info script]]] ngspice_values.tcl]
 
 # choose the code whose tap gives the output nearest the target; the loop holds vfb whatever tap is chosen
 proc choose_code {values target} {
