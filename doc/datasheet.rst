@@ -126,14 +126,22 @@ followed only at the rate the load discharges the capacitor: the trim bench of `
 its new level by 14 to 16 mV and settles within 8.1 to 9.3 ms, because the Rc-Cc junction winds up while the pass
 device is off (doc/failures.rst, "Output leaves regulation at no load").
 
+Radio bursts
+------------
+
+One second of 2 ms, 1 mA bursts every 100 ms on a 10 uA base load draws 30.4 uA from the supply on average, and
+the output stays between 1198.7 and 1233.4 mV. The release of each burst takes the output above the 2 % window
+for a short time, because the regulator cannot sink the excess charge. These figures come from the real-number
+model at tt (``make burst``, doc/model_records.rst), with its parameters from block runs of the present circuit.
+
 Supply dips
 -----------
 
 The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about
 0.41 V, because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 935 mV at tt (912 mV at
-ss_cold and 984 mV at ff_hot) and is back within 2 % 362 us after the supply returns (482 and 805 us). At 10 uA it
+ss_cold and 984 mV at ff_hot) and is back within 2 % 366 us after the supply returns (482 and 717 us). At 10 uA it
 stays within 0.6 %. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of every
-block outside CI (``signoff sim benches/crossings.toml dip``).
+block, outside CI (``make crossings``).
 
 Error budget
 ------------

@@ -16,9 +16,9 @@ The load is 10 uA with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one s
    * - average supply current
      - 30.39 uA
    * - lowest output
-     - 1198.22 mV
+     - 1198.68 mV
    * - highest output
-     - 1230.50 mV
+     - 1233.37 mV
    * - bursts
      - 10
 
@@ -36,67 +36,67 @@ Every code is applied in turn from -8 upwards at 100 uA, through rtl/ldo_trimdec
      - Step (mV)
    * - -8
      - 0
-     - 1143.362
+     - 1143.363
      - 
    * - -7
      - 1
-     - 1151.446
-     - 8.084
+     - 1151.455
+     - 8.092
    * - -6
      - 2
-     - 1159.509
-     - 8.063
+     - 1159.517
+     - 8.062
    * - -5
      - 3
-     - 1167.563
-     - 8.054
+     - 1167.570
+     - 8.053
    * - -4
      - 4
-     - 1175.616
-     - 8.053
+     - 1175.623
+     - 8.052
    * - -3
      - 5
-     - 1183.667
+     - 1183.674
      - 8.051
    * - -2
      - 6
-     - 1191.718
+     - 1191.725
      - 8.051
    * - -1
      - 7
-     - 1199.769
+     - 1199.775
      - 8.051
    * - 0
      - 8
-     - 1207.822
+     - 1207.828
      - 8.053
    * - 1
      - 9
-     - 1215.870
+     - 1215.876
      - 8.048
    * - 2
      - 10
-     - 1223.920
+     - 1223.926
      - 8.05
    * - 3
      - 11
-     - 1231.971
+     - 1231.977
      - 8.051
    * - 4
      - 12
-     - 1240.019
+     - 1240.026
      - 8.049
    * - 5
      - 13
-     - 1248.067
+     - 1248.073
      - 8.048
    * - 6
      - 14
-     - 1256.115
+     - 1256.122
      - 8.048
    * - 7
      - 15
-     - 1264.164
+     - 1264.171
      - 8.049
 
-With trim_valid low the output is 1207.520 mV. The testbench reports 0 failures.
+With trim_valid low the output is 1207.621 mV. The testbench reports 0 failures.

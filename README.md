@@ -230,7 +230,7 @@ the regulator cannot sink current.
 
 The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about 0.41 V,
 because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 935 mV at tt (912 mV at ss_cold,
-984 mV at ff_hot) and is back within 2 % 362 us after the supply returns (482 and 805 us). At 10 uA it stays within
+984 mV at ff_hot) and is back within 2 % 366 us after the supply returns (482 and 717 us). At 10 uA it stays within
 0.6 %. These figures come from the dip bench in `make crossings`, on the schematic, outside CI.
 
 ## Files
