@@ -78,6 +78,8 @@ proc main {mode} {
     }
 
     # circuit shared by every session, so a mismatch sample draws the same values each time
+    # Every run starts from zero with uic, because the operating point at zero supply diverged in the poly
+    # resistors of a few mismatch samples.
     set circuit "
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
@@ -108,7 +110,7 @@ alterparam tdelta = [expr {27 - $tnom}]
 alterparam usetc = $usetc
 reset
 option temp = 27
-tran 1u 2.2m 0 2u
+tran 1u 2.2m 0 2u uic
 let last = length(time) - 1
 let vfb = v(xdut.vfb)\[last\]
 let vout = v(vout)\[last\]
@@ -130,7 +132,7 @@ end
         foreach point $points {
             lassign $point temp vdd load
             lappend lines "alterparam vsupply = $vdd" "alterparam iout = $load" "alterparam tdelta = [expr {$temp - $tnom}]" \
-                "reset" "option temp = $temp" "tran 1u 2.2m 0 2u" "meas tran vpoint avg v(vout) from=2m to=2.2m" \
+                "reset" "option temp = $temp" "tran 1u 2.2m 0 2u uic" "meas tran vpoint avg v(vout) from=2m to=2.2m" \
                 "echo \"point$index = \$&vpoint\""
             incr index
         }

@@ -287,3 +287,27 @@ Model undershoot high at tt and ss_cold
 
   The table covers only the rising edge. Boost falls over about 400 us, so its release couples little. The
   planted fault with the detector's inverter left out still gives no model boost pulse at tt.
+
+
+False operating point after a coarser settling run
+  To save time, the loop and PSRR benches once settled their operating point with a 3 ms optran at a 4 us step
+  instead of 1 us. A test at tt gave the same margins within 0.02 degrees, but the clean-clone run after the
+  bandgap's start-up change found no figure at tt: the DC solve that follows the optran ran away in the
+  divider's poly resistors and settled with vfb at 156 V and the output at the supply (loop bench at tt, nodes
+  printed after the op). The operating-point check refused it, so the phase margin rows had no value. The
+  benches are back at a 1 us step, with which the same run gives 76.5 and 58.5 degrees at tt.
+
+Divider ratio spread over its budget in one draw
+  The project row divider_ratio_spread holds the sigma of the divider ratio over 30 mismatch samples to 0.0014
+  (1 mV at the output). Three runs with different draw sequences gave 0.00106, 0.00118 and 0.00157 (the last in
+  the clean-clone run after the bandgap gained devices, which shifts every later draw), so the divider's sigma
+  lies near the budget and a 30-sample estimate can exceed it. The total spread row is met with 9.7 mV against
+  15. Resistors of twice the width and length would halve the divider's share, but the graded tap segments
+  and the loop margins would have to be checked again, and this is not done.
+
+Trim search diverging in a few mismatch samples
+  ``make mismatch`` gave no figure in 3 of its 30 trim samples: the trimmed runs started from an operating
+  point at zero supply, and in these samples it ran away in the poly resistors (ngspice stopped with a value of
+  6e225 out of range). The trim bench now starts every run from zero with uic, as the other benches do. The
+  first three samples then gave 0.45 to 0.51 % (``signoff sim benches/mismatch.toml trim --samples 3``), and the
+  trim bench at tt gives the same figures as before within 0.01 %.
