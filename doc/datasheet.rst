@@ -75,6 +75,285 @@ reason.
 
 .. rows begin: written by scripts/datasheet.tcl
 
+Figures from the clean-clone run of .ci/run on commit cedf92f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - Quiescent current at no load, 27 C, typical
+     - at most 1.6
+     - 0.54872
+     - uA
+     - tt
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch
+     - at most 15
+     - 9.6902
+     - mV
+     - tt, sigma of 30 samples
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA
+     - at most 2
+     - 0.4667
+     - %
+     - ff_hot temp=0 vdd=1.98
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core
+     - at most 50
+     - 14.118
+     - mV
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Phase margin of the regulation loop at 10 uA and at 1 mA
+     - at least 45
+     - 52.588
+     - deg
+     - ss_cold iload=0.001
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - DC PSRR at 1 mA and 1.8 V
+     - at least 40
+     - 69.582
+     - dB
+     - ff_hot vdd=1.8
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load
+     - at most 1000
+     - 888.5
+     - us
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread
+     - at least 1185, at most 1215
+     - 1207.7
+     - mV
+     - tt
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run
+     - at most 12
+     - 6.035
+     - mV
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Phase margin of the reference's own amplifier loop
+     - at least 45
+     - 55.851
+     - deg
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Real-number model undershoot against the transistors at the same corner
+     - at most 20
+     - 11.687
+     - %
+     - tt
+     - model, with the transistor step on the extracted core
+     - met on the schematic
+   * - Self-checking bench of the trim logic around the model
+     - at most 0
+     - 0
+     - \ 
+     - tt
+     - RTL simulation
+     - met on the schematic
+   * - Reset test in Icarus, failing on any unknown output
+     - at most 0
+     - 0
+     - \ 
+     - tt
+     - RTL simulation
+     - met
+   * - Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate
+     - at least 0
+     - 10.558
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate
+     - at least 0
+     - 8.0967
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - Detailed-route violations of the trim logic
+     - at most 0
+     - 0
+     - \ 
+     - tt
+     - routed logic
+     - met
+   * - Reference drift after trim, box method over 0-70 C
+     - at most 50
+     - 42.14
+     - ppm/C
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic (stretch)
+   * - Overshoot on release from 1 mA to 10 uA in 1 us
+     - at most 60
+     - 34.973
+     - mV
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic (stretch)
+   * - Phase margin of the regulation loop with boost held on
+     - at least 45
+     - 47.943
+     - deg
+     - ss_cold iload=0.001
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Phase margin of the regulation loop with only the divider as load
+     - at least 45
+     - 41.573
+     - deg
+     - ff_hot iload=1e-05
+     - extracted core, other blocks schematic
+     - missed on the schematic
+   * - Boost pulses for one load step and its release
+     - at least 1, at most 1
+     - 1
+     - \ 
+     - tt
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Boost pulses of the real-number model for one load step and its release, with the detector taken from its block run
+     - at least 1, at most 1
+     - 1
+     - \ 
+     - tt
+     - model, with the transistor step on the extracted core
+     - met on the schematic
+   * - Highest boost level in the 50 us before the load step, so a detector resting asserted fails
+     - at most 50
+     - 0.011053
+     - mV
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Undershoot with the detector over the plain loop's undershoot (boost held low)
+     - at most 0.5
+     - 0.43928
+     - \ 
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic (stretch)
+   * - Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm
+     - at least 1, at most 1
+     - 1
+     - \ 
+     - tt cout=1.2u esr=100m sample 1
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Undershoot in every mismatch sample, 1.2 uF with 100 mOhm
+     - at most 50
+     - 13.817
+     - mV
+     - tt cout=1.2u esr=100m sample 4
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step
+     - at least 1, at most 1
+     - 0
+     - \ 
+     - ff_hot cout=1.2u esr=100m istep=0.5m
+     - extracted core, other blocks schematic
+     - missed on the schematic
+   * - Highest boost level at no load while the quiescent current is read, in every mismatch sample
+     - at most 50
+     - 0.0077917
+     - mV
+     - tt sample 8
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA
+     - at least -25
+     - -48.793
+     - nA
+     - ff_hot
+     - extracted core, other blocks schematic
+     - missed on the schematic
+   * - Start-up peak above the final output
+     - at most 1
+     - 0.018601
+     - %
+     - tt
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin
+     - at least 1140, at most 1260
+     - 1219.7
+     - mV
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output slope at no load over the last 0.5 ms of the quiescent bench
+     - at least -0.5, at most 0.5
+     - -0.06133
+     - mV/ms
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output
+     - at most 1000
+     - 735.33
+     - us
+     - ss_cold tramp=0.001
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output peak above its final value during a slow supply ramp
+     - at most 1
+     - 0.057823
+     - %
+     - ff_hot tramp=0.01
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714
+     - at most 6.1
+     - 5.345
+     - mV
+     - tt, sigma of 30 samples
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714
+     - at most 1.75
+     - 1.2527
+     - mV
+     - tt, sigma of 30 samples
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714
+     - at most 0.0014
+     - 0.001574
+     - \ 
+     - tt, sigma of 30 samples
+     - extracted core, other blocks schematic
+     - missed on the schematic
+   * - Start of a 1.25 mV/us fall of vout to boost above vin/2, extracted core with its compensation and pass loads
+     - at most 8
+     - 7.5811
+     - us
+     - ff_hot
+     - extracted core alone
+     - met
+
 .. rows end
 
 Typical characteristics
@@ -82,13 +361,132 @@ Typical characteristics
 
 .. typical begin: written by scripts/datasheet.tcl
 
+Figures from the clean-clone run of .ci/run on commit cedf92f. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
+passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Quiescent current, no load
+     - 0.5487
+     - 0.5133
+     - 0.6261
+     - uA
+   * - Output at no load, untrimmed
+     - 1216
+     - 1220
+     - 1214
+     - mV
+   * - Supply rejection at DC, 1 mA
+     - 82.51
+     - 77.51
+     - 69.58
+     - dB
+   * - Supply rejection at 1 kHz, 1 mA
+     - 39.92
+     - 38.8
+     - 39.82
+     - dB
+   * - Supply rejection at 10 kHz, 1 mA
+     - 29.15
+     - 26.74
+     - 32.49
+     - dB
+   * - Load regulation, 10 uA to 1 mA
+     - 5.263
+     - 4.634
+     - 4.986
+     - mV
+   * - Line regulation, 1.62 to 1.98 V
+     - 0.709
+     - 0.428
+     - 0.556
+     - mV
+   * - Undershoot, 10 uA to 1 mA in 1 us
+     - 12.34
+     - 11.52
+     - 14.12
+     - mV
+   * - Undershoot with boost held low
+     - 28.34
+     - 26.23
+     - 33.02
+     - mV
+   * - Overshoot, 1 mA to 10 uA in 1 us
+     - 23.24
+     - 17.15
+     - 34.97
+     - mV
+   * - Output 100 us after the step
+     - 1201
+     - 1203
+     - 1199
+     - mV
+   * - Output 1 ms after the step
+     - 1210
+     - 1207
+     - 1217
+     - mV
+   * - Boost asserted after the step start
+     - 7.491
+     - 7.613
+     - 7.375
+     - us
+   * - Start-up settling, 10 us ramp
+     - 688.9
+     - 888.5
+     - 473.5
+     - us
+   * - Start-up settling after 1.62 V, 1 ms ramp
+     - 514.5
+     - 735.3
+     - 358.3
+     - us
+   * - Start-up settling after 1.62 V, 10 ms ramp
+     - 4.751
+     - 256.3
+     - 0
+     - us
+   * - Start-up peak, 10 ms ramp
+     - 0.03603
+     - 0.01022
+     - 0.05782
+     - %
+   * - Phase margin, 10 uA
+     - 76.48
+     - 80.02
+     - 71.16
+     - deg
+   * - Phase margin, 1 mA
+     - 58.47
+     - 52.59
+     - 68.21
+     - deg
+   * - Crossover, 1 mA
+     - 18.8
+     - 18.11
+     - 18.2
+     - kHz
+   * - Phase margin, no load
+     - 45.62
+     - 51.6
+     - 41.57
+     - deg
+
 .. typical end
 
 .. image:: step.png
    :alt: output and boost through a 10 uA to 1 mA step and its release, with the detector and with boost held low
 
-The step plot comes from ``make plots`` at tt. With the detector, boost rises about 7 us after the step starts and
-fades over about 180 us, and the undershoot is less than half that of the same loop with boost held low.
+The step plot comes from ``make plots`` at tt. With the detector, boost rises about 7.5 us after the step starts,
+falls to half the supply about 200 us later and is gone after about 450 us, and the undershoot is less than half
+that of the same loop with boost held low. While boost fades, the output rises by a few millivolts, because the
+boost pair moves the Rc-Cc junction with its own offset.
 
 .. image:: loop.png
    :alt: loop gain and phase at 10 uA and 1 mA with boost low
@@ -117,8 +515,9 @@ Trim
 
 The tap index is the code plus 8, so code 0000 selects tap 8, 1000 selects tap 0 (-64 mV) and 0111 selects tap 15
 (+56 mV). The segments of the divider are graded so that every code moves the output by about 8.0 mV. The divider
-bench of ``make blocks`` gave steps of 7.87 to 7.98 mV at tt, ss_cold and ff_hot. Choose the code at 27 C, 1.8 V and
-100 uA, then hold it.
+bench of ``make blocks`` gave steps of 7.87 to 7.98 mV at tt, ss_cold and ff_hot, and the real-number model run
+through every code by the trim decoder's RTL (``make trims``, doc/model_records.rst) gives 8.05 to 8.09 mV a code
+at tt. Choose the code at 27 C, 1.8 V and 100 uA, then hold it.
 
 A code that raises the output is followed by the loop within a few hundred microseconds. A code that lowers it is
 followed only at the rate the load discharges the capacitor: the trim bench of ``make crossings`` measured

@@ -19,9 +19,9 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - Run that gave it
    * - bandgap amplifier offset, times R2 over R0 and 1.71
      - 8 mV
-     - 8.95 mV for the three bandgap lines together (5.22 mV sigma of vref, times 1.714); not split by line
+     - 9.16 mV for the three bandgap lines together (5.35 mV sigma of vref, times 1.714); not split by line
      - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt, in the
-       clean-clone CI run of commit ee16cf8
+       clean-clone CI run of commit cedf92f
    * - bandgap mirror mismatch
      - 6 mV
      - in the line above
@@ -32,18 +32,19 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - as above
    * - divider mismatch
      - 1 mV
-     - 0.74 mV (ratio sigma 0.00106 on 1.714, times 1.2 V)
-     - project row divider_ratio_spread, same samples
+     - 1.10 mV (ratio sigma 0.00157 on 1.714, times 1.2 V), over the budget in this draw; earlier draws gave
+       0.74 and 0.83 mV
+     - project row divider_ratio_spread, same samples (missed, listed in signoff/pending)
    * - error amplifier offset, times 1.71
      - 3 mV
-     - 1.84 mV (1.08 mV sigma of vfb minus vref, times 1.714)
+     - 2.15 mV (1.25 mV sigma of vfb minus vref, times 1.714)
      - project row amplifier_offset_spread, same samples
    * - total, root sum of squares
      - 10.9 mV
-     - 9.78 mV
+     - 9.69 mV
      - locked row spread_untrimmed, same samples, ``signoff run signoff/ldo.toml``
 
-The reference carries most of the spread, as planned: 8.95 of the 9.78 mV. The loop also holds vfb 0.35 to 4.3 mV
+The reference carries most of the spread, as planned: 9.16 of the 9.69 mV. The loop also holds vfb 0.35 to 4.3 mV
 above vref (mean about 2.4 mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
 out; it is not in the sigma. An earlier amplifier revision (800 um2 input pairs) gave 8.1, 4.7 and about 1.5 mV
 for the three bandgap lines in a 10-sample block run split by simulated sensitivity; that run was not repeated on
@@ -72,13 +73,13 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.8 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
+     - 4.6 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
        share about the 100 uA trim point is not measured separately
-     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit ee16cf8
+     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit cedf92f
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.49 to 0.71 mV
-     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit ee16cf8
+     - 0.43 to 0.71 mV
+     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit cedf92f
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated

@@ -25,64 +25,63 @@ switches extra tail current into the error amplifier while a load step lasts.
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit ee16cf8 with an empty HOME. Every row simulates the drawn core (ldo_erramp,
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit cedf92f with an empty HOME; the whole .ci/run took 22.5 min on 8 cores, with a lower-priority mismatch run beside it. Every row simulates the drawn core (ldo_erramp,
 ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
-in ip/, which signoff's status words call "on the schematic". Rows judged by the real-number model, the logic
-or the flow are not built yet and stand in signoff/pending, with every missed row.
+in ip/, which signoff's status words call "on the schematic". The model's rows come from the real-number model
+beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed
+row stands in signoff/pending, and doc/datasheet.rst names the source of each row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.5483 | uA | tt | 0.5483 | 0.5483 | met on the schematic |
-| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.7808 | mV | tt, sigma of 30 samples | 9.7808 | 9.7808 | met on the schematic |
-| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.46 | % | ff_hot temp=70 vdd=1.62 | 0.2992 | 0.46 | met on the schematic |
-| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 14.16 | mV | ff_hot | 11.54 | 14.16 | met on the schematic |
-| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 52.595 | deg | ss_cold iload=0.001 | 52.595 | 79.853 | met on the schematic |
-| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.727 | dB | ff_hot vdd=1.8 | 69.727 | 81.814 | met on the schematic |
-| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 877.41 | us | ss_cold | 472.15 | 877.41 | met on the schematic |
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54872 | uA | tt | 0.54872 | 0.54872 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.6902 | mV | tt, sigma of 30 samples | 9.6902 | 9.6902 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.4667 | % | ff_hot temp=0 vdd=1.98 | 0.2992 | 0.4667 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 14.118 | mV | ff_hot | 11.522 | 14.118 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 52.588 | deg | ss_cold iload=0.001 | 52.588 | 80.02 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.582 | dB | ff_hot vdd=1.8 | 69.582 | 82.513 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 888.5 | us | ss_cold | 473.47 | 888.5 | met on the schematic |
 | Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1207.7 | mV | tt | 1207.7 | 1207.7 | met on the schematic |
-| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.168 | mV | ss_cold | 5.137 | 6.168 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.035 | mV | ss_cold | 4.986 | 6.035 | met on the schematic |
 | Phase margin of the reference's own amplifier loop | at least 45 | 55.851 | deg | ff_hot | 55.851 | 57.283 | met on the schematic |
-| Real-number model undershoot against the transistors at the same corner | at most 20 |  | % |  |  |  | not measured |
-| Self-checking bench of the trim logic around the model | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, failing on any unknown output | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
-| Reference drift after trim, box method over 0-70 C | at most 50 | 42.62 | ppm/C | ss_cold | 32.14 | 42.62 | met on the schematic (stretch) |
-| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 34.974 | mV | ff_hot | 17.178 | 34.974 | met on the schematic (stretch) |
-| Phase margin of the regulation loop with boost held on | at least 45 | 47.966 | deg | ss_cold iload=0.001 | 47.966 | 69.813 | met on the schematic |
-| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.593 | deg | ff_hot iload=1e-05 | 41.593 | 51.845 | missed on the schematic |
+| Real-number model undershoot against the transistors at the same corner | at most 20 | 11.687 | % | tt | 2.244 | 11.687 | met on the schematic |
+| Self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Reset test in Icarus, failing on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 10.558 | ns | tt | 10.558 | 10.558 | met |
+| Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 8.0967 | ns | tt | 8.0967 | 8.0967 | met |
+| Detailed-route violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 42.14 | ppm/C | ss_cold | 32.14 | 42.14 | met on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 34.973 | mV | ff_hot | 17.152 | 34.973 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 47.943 | deg | ss_cold iload=0.001 | 47.943 | 69.832 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.573 | deg | ff_hot iload=1e-05 | 41.573 | 51.596 | missed on the schematic |
 | Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011005 | mV | ff_hot | 0.0065627 | 0.011005 | met on the schematic |
-| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.43714 |  | ss_cold | 0.42887 | 0.43714 | met on the schematic (stretch) |
+| Boost pulses of the real-number model for one load step and its release, with the detector taken from its block run | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011053 | mV | ff_hot | 0.0067596 | 0.011053 | met on the schematic |
+| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.43928 |  | ss_cold | 0.42753 | 0.43928 | met on the schematic (stretch) |
 | Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m sample 1 | 1 | 1 | met on the schematic |
-| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 13.585 | mV | tt cout=1.2u esr=100m sample 1 | 11.82 | 13.585 | met on the schematic |
+| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 13.817 | mV | tt cout=1.2u esr=100m sample 4 | 11.395 | 13.817 | met on the schematic |
 | Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 0 |  | ff_hot cout=1.2u esr=100m istep=0.5m | 0 | 1 | missed on the schematic |
-| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0081612 | mV | tt sample 1 | 0.0065481 | 0.0081612 | met on the schematic |
-| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.819 | nA | ff_hot | -48.819 | 20.335 | missed on the schematic |
-| Start-up peak above the final output | at most 1 | 0.017504 | % | tt | 0.010349 | 0.017504 | met on the schematic |
+| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0077917 | mV | tt sample 8 | 0.0067548 | 0.0077917 | met on the schematic |
+| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.793 | nA | ff_hot | -48.793 | 20.252 | missed on the schematic |
+| Start-up peak above the final output | at most 1 | 0.018601 | % | tt | 0.012042 | 0.018601 | met on the schematic |
 | Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1219.7 | mV | ss_cold | 1214 | 1219.7 | met on the schematic |
-| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.060137 | mV/ms | ff_hot | -0.060137 | 0.026515 | met on the schematic |
-| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 727.48 | us | ss_cold tramp=0.001 | 0 | 727.48 | met on the schematic |
-| Output peak above its final value during a slow supply ramp | at most 1 | 0.060082 | % | ff_hot tramp=0.01 | 0.0053271 | 0.060082 | met on the schematic |
-| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.2223 | mV | tt, sigma of 30 samples | 5.2223 | 5.2223 | met on the schematic |
-| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.0757 | mV | tt, sigma of 30 samples | 1.0757 | 1.0757 | met on the schematic |
-| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.0010634 |  | tt, sigma of 30 samples | 0.0010634 | 0.0010634 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.06133 | mV/ms | ff_hot | -0.06133 | 0.025831 | met on the schematic |
+| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 735.33 | us | ss_cold tramp=0.001 | 0 | 735.33 | met on the schematic |
+| Output peak above its final value during a slow supply ramp | at most 1 | 0.057823 | % | ff_hot tramp=0.01 | 0.0051896 | 0.057823 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.345 | mV | tt, sigma of 30 samples | 5.345 | 5.345 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.2527 | mV | tt, sigma of 30 samples | 1.2527 | 1.2527 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.001574 |  | tt, sigma of 30 samples | 0.001574 | 0.001574 | missed on the schematic |
 <!-- results end -->
 
 ![vout with the detector and with boost held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, with the extracted core and the other blocks on the schematic), which writes the waveforms in the same run that prints the figures.
 
-The whole of `.ci/run` on that clean clone took 51 min 11 s on 8 cores (324 CPU-minutes), while a lower-priority
-crossing run shared the machine, so CI is over its 30-minute aim. The `signoff run` of signoff/ldo.toml took 2313 s
-for the rows and 752 s for the faults, and ended SIGNOFF FAIL. Three rows missed at ff_hot (no-load margin,
-no-load capacitor current, detector margin pulses) were not yet in signoff/pending, and the two detector faults were
-not caught, because they patched the schematic while every row simulates the drawn core. Both were mended after that
-run: the three rows stand in signoff/pending with their figures, and the detector faults now make the same slip in the
-layout script and rebuild the layout. Each mended fault was checked on its own at tt with `signoff sim`, and the whole
-of `.ci/run` was not run again. `signoff run signoff/ldo_core.toml` on a clean clone of commit f1c9832 ends
-SIGNOFF PASS (DRC, LVS, extraction, the core's row at three corners and the layout fault).
+In that run `signoff run signoff/ldo.toml` took 841 s for the rows and 504 s for the six planted faults, every
+fault was caught, and it ended SIGNOFF OPEN: the four rows it missed (no-load margin, detector margin pulses and
+no-load capacitor current at ff_hot, and the divider ratio spread) stand in signoff/pending with their figures.
+`signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at
+three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source and the
+typical characteristics at each corner from the same run.
 
 ## Open items
 
