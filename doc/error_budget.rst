@@ -94,7 +94,8 @@ doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error 
 to spare. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the
 schematic of every block but the drawn core, which is simulated from its extraction.
 
-``make mismatch`` (30 samples of the trimmed error with a code chosen for each sample, and 30 of the step) was
-not run to the end on the present circuit. A run of the step samples on an earlier revision (C1 of 1 pF,
-schematic core) gave one boost pulse and 14.6 to 17.8 mV of undershoot in each of the 24 samples that finished
-before it was stopped; it does not stand for the present circuit.
+``make mismatch`` runs 30 fixed-seed mismatch samples of the trimmed error, with the code chosen for each sample
+at 27 C, 1.8 V and 100 uA and held at 10 uA and 1 mA, and 30 samples of the step, at tt with the core's schematic
+(``signoff run benches/mismatch.toml -j 3`` on commit cedf92f, outside CI). The trimmed error was 0.31 to 0.64 %
+against 2 %. Every step sample gave one boost pulse, with 12.4 to 23.9 mV of undershoot against 50 mV; the
+largest, sample 8, is about twice the others and was not analysed further.
