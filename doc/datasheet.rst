@@ -545,11 +545,56 @@ block, outside CI (``make crossings``).
 Error budget
 ------------
 
-Before trim, the output spread is set by mismatch. The limit is 15 mV sigma at the output. After trim the worst
-case over supply, temperature, load and process must stay within 2 % (24 mV). doc/error_budget.rst gives each line
-of both budgets with its measured figure and the run that made it. The rows reference_spread,
-amplifier_offset_spread, divider_ratio_spread, spread_untrimmed and error_trimmed in the table above hold the
-measured figures of the present circuit.
+Before trim, the output spread is set by mismatch. The limit is 15 mV sigma at the output. The measured figures
+come from 30 fixed-seed samples at tt in the clean-clone run of commit cedf92f (rows reference_spread,
+amplifier_offset_spread, divider_ratio_spread and spread_untrimmed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution (sigma at the output)
+     - Budget
+     - Measured
+   * - bandgap amplifier offset, mirror, pnp and resistor mismatch
+     - 8, 6 and 3 mV (10.4 mV together)
+     - 9.16 mV together
+   * - divider mismatch
+     - 1 mV
+     - 1.10 mV (missed in this draw, listed)
+   * - error amplifier offset
+     - 3 mV
+     - 2.15 mV
+   * - total
+     - 10.9 mV
+     - 9.69 mV, against 15 mV
+
+After trim, with the code chosen at 27 C, 1.8 V and 100 uA and then held, the worst case over supply,
+temperature, load and process must stay within 2 % (24 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution (worst case at the output)
+     - Budget
+     - Measured
+   * - trim step, half of the largest step
+     - 5 mV
+     - 4.0 mV (``make blocks``)
+   * - load regulation, 10 uA to 1 mA
+     - 4 mV
+     - 4.6 to 5.3 mV over the whole span (regulation bench)
+   * - line regulation, 1.62 to 1.98 V
+     - 4 mV
+     - 0.43 to 0.71 mV (regulation bench)
+   * - reference drift, 0 to 70 C
+     - 6 mV
+     - 0.4 to 2.8 mV (``make blocks``)
+   * - total
+     - 21 mV
+     - 0.46 % (5.5 mV) at ff_hot, 70 C, 1.62 V (row error_trimmed)
+
+With a code chosen for each of 30 mismatch samples, the trimmed error was 0.31 to 0.64 % (``make mismatch``).
+doc/error_budget.rst gives each line with the run that made it.
 
 Layout
 ------
