@@ -81,7 +81,8 @@ fault was caught, and it ended SIGNOFF OPEN: the four rows it missed (no-load ma
 no-load capacitor current at ff_hot, and the divider ratio spread) stand in signoff/pending with their figures.
 `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at
 three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source and the
-typical characteristics at each corner from the same run.
+typical characteristics at each corner from the same run. A second clean-clone run of commit 58c9021, which changes
+only documents and the list of open items, took 21.0 min with nothing beside it and ended the same way.
 
 ## Open items
 
