@@ -4,16 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set outputs 16
 
-# read a report, refusing a missing one
-proc read_report {path} {
-    if {![file isfile $path]} {
-        error "missing report $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+# netlist generator, and its reader that refuses a missing file
+source $root/flow/netlist_spice.tcl
 
 # find the worst setup and hold slack over both corners in the timing report
 # Every output must appear in each section, so an output that no clock bounds fails.
@@ -143,20 +135,19 @@ proc main {} {
     if {[catch {exec timeout 300 openroad -exit -no_init -threads 1 $root/flow/timing.tcl >$work/timing.rpt 2>@1} message]} {
         error "timing failed, see $work/timing.rpt: $message"
     }
-    lassign [read_slack [read_report $work/timing.rpt]] setup hold
-    set violations [read_violations [read_report $work/logs/sky130hd/ldo_trimdec/base/5_2_route.log] \
-        [read_report $work/reports/sky130hd/ldo_trimdec/base/5_route_drc.rpt]]
+    lassign [read_slack [read_text $work/timing.rpt]] setup hold
+    set violations [read_violations [read_text $work/logs/sky130hd/ldo_trimdec/base/5_2_route.log] \
+        [read_text $work/reports/sky130hd/ldo_trimdec/base/5_route_drc.rpt]]
     puts "setup_slack_ns = $setup"
     puts "hold_slack_ns = $hold"
     puts "route_violations = $violations"
 
     # compare the committed transistor netlist with the routed logic
-    uplevel #0 [list source $root/flow/netlist_spice.tcl]
     set generated [netlist_spice $results/6_final.v $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
     set file [open $work/ldo_trimdec.spice w]
     puts -nonewline $file $generated
     close $file
-    set differences [netlist_differences [read_report $root/ip/ldo_trimdec.spice] $generated]
+    set differences [netlist_differences [read_text $root/ip/ldo_trimdec.spice] $generated]
     puts "flow: ip/ldo_trimdec.spice against $work/ldo_trimdec.spice"
     puts "netlist_differences = $differences"
     if {$differences > 0} {

@@ -138,7 +138,7 @@ puts "flow reports:"
 source $root/flow/flow.tcl
 proc case_text {name} {
     global here
-    return [read_report $here/cases/$name]
+    return [read_text $here/cases/$name]
 }
 lassign [read_slack [case_text flow_timing.rpt]] setup hold
 check flow_slack_known [expr {$setup == 10.5584 && $hold == 8.0967}] "read setup $setup and hold $hold, expected 10.5584 and 8.0967"
@@ -151,7 +151,7 @@ check flow_slack_truncated [catch {read_slack [string range $text 0 [string firs
 set text [case_text flow_timing.rpt]
 regsub -line {^sel\[13\] .*\n} $text "" text
 check flow_slack_missing_output [catch {read_slack $text}] "an output missing from a section must fail"
-check flow_slack_missing_report [catch {read_report $here/cases/no_such_timing.rpt}] "a missing report must fail"
+check flow_slack_missing_report [catch {read_text $here/cases/no_such_timing.rpt}] "a missing report must fail"
 check flow_violations_clean [expr {[read_violations [case_text flow_route.log] ""] == 0}] "the last count of 0 must be read"
 check flow_violations_listed [expr {[read_violations [case_text flow_route_violations.log] [case_text flow_route_drc.rpt]] == 2}] \
     "two listed violations must be read"
