@@ -10,6 +10,7 @@ xbg vin vss vref vbn vbp ready ldo_bandgap rscale={rscale}
 xcore vin vss vref vfbamp vbn vbp vamp vgate vout junc ready boost ldo_core
 xcomp vamp junc vin vss ldo_comp
 xpass vin vgate vout ldo_pass
+xsink vin vss vgate vout vbn ldo_sink
 xdiv vout vss vfbdiv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ldo_divider
 xdec vin vss trim0 trim1 trim2 trim3 trim_valid sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ldo_trimdec
 .ends ldo_loop

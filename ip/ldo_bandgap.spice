@@ -1,16 +1,16 @@
 * Bandgap reference
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
-xcore vin vss g a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
+xcore vin vss g a b vref vbn vbp gt o nogood freeze ldo_bandgap_core rscale={rscale}
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
-xgood vin vss g a vbn vbp p hold nogood ldo_bandgap_good
+xgood vin vss g a vbn vbp p hold ready nogood freeze ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 .ends
 
 * Helpers
 
 * Banba core, soft-start and bias outputs
-.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o nogood rscale=1
+.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o nogood freeze rscale=1
 
 * take the amplifier current in the master
 xmg g g vin vin ldo_bandgap_pstack
@@ -39,13 +39,17 @@ xr2b b vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={8212*rscale} $ 25.9 MOhm, ma
 xr0 o vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={4653*rscale} $ 14.7 MOhm, 0.700 V at 48 nA
 
 * filter vref for the soft-start
-xrss o ss vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm
+xrss sr ss vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm
 xcss vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=46 $ 4.2 pF, 100 us against r0 plus rss
 
 * Hold vref at ground until the mirror line has left its floor, and then let the soft-start
 * begin. The switch sits after rss, so o stays unloaded and the start-up sense still reads it.
 xss vref nogood ss ss sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well on ss, passes 0.7 V with the gate at vss
 xsg vref nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it leaks fA into vref when off
+
+* Let Css hold vref through a supply dip. The core output falls while the mirror has lost its
+* headroom and overshoots for a few hundred us after the supply returns, so o is cut off meanwhile.
+xfr sr freeze o sr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on o, so it sees the full 0.7 V while the soft-start charges; well on the held side, so a fallen o cannot forward-bias it
 
 * derive the unit biases
 xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units take the 48 nA copy, 10 nA each at 0.9 V drain
@@ -82,10 +86,16 @@ x7 d g n6 b sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * NMOS device, 4 in series
 .subckt ldo_bandgap_nstack d g s b
-x1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 um2 a stack, lvt keeps 0.2 V under the pair at ff 70 C
+x1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 320 um2 a stack, lvt keeps 0.2 V under the pair at ff 70 C
 x2 n2 g n1 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x3 n3 g n2 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x4 d g n3 b sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+* Amplifier load, 2 in series
+.subckt ldo_bandgap_nload d g s b
+x1 n1 g s b sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the W/L of a sink stack, so d sits near x and the pair stays saturated at fs 70 C
+x2 d g n1 b sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
 * PMOS device, 15 in series
@@ -116,15 +126,15 @@ xin1 d inm t t sky130_fd_pr__pfet_01v8_lvt w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162
 xin2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 1600 um2
 
 * mirror the first-stage load
-xld d d sd vss ldo_bandgap_nstack $ 320 um2
-xlx x d sx vss ldo_bandgap_nstack
+xld d d sd vss ldo_bandgap_nload $ 240 um2, small so d charges quickly after the kick
+xlx x d sx vss ldo_bandgap_nload
 xrld sd vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={635*rscale} $ 2 MOhm, halves the load share of the offset
 xrlx sx vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={635*rscale} $ 2 MOhm
 
 * Sink the master current through a cascode on vbn, which comes up with the kick. Its
 * source sits near 0.12 V at every corner, which leaves the cascode 0.11 V at ss 0 C,
 * where g is only 0.24 V up.
-xn2a cs x vss vss ldo_bandgap_nstack $ twice the load, 48 nA at equal density so x sits at d
+xn2a cs x vss vss ldo_bandgap_nstack $ 48 nA at three times the load density, which the load sources make up, so x sits near d
 xn2b cs x vss vss ldo_bandgap_nstack
 xcas out vbn cs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low Vgs, shields the sink from the supply
 
@@ -169,13 +179,18 @@ xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 p
 .ends
 
 * Supply check on the mirror line
-.subckt ldo_bandgap_good vin vss g a vbn vbp p hold nogood
+.subckt ldo_bandgap_good vin vss g a vbn vbp p hold ready nogood freeze
 
 * Compare the mirror line with the floor of the amplifier's sink. A device at the unit gate
 * voltage with its source on g conducts ten units while g sits on the floor, and under a
 * twentieth of the 2 nA pull-up once g is 0.15 V up.
 xdet hs vbn g vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdh h hold hs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense only through the hold, so a later supply dip leaves vref released
+xdh h hold hc vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense only through the hold, so a later supply dip leaves vref released
+
+* Cut the sense path as soon as the check passes. At the trip point xdet still carries the
+* 2 nA of the pull-up into the mirror line, and on a slow ramp g is barely past the trip when
+* the hold ends, so cutting it there raised o by 1 % and vref followed. Only the kick re-arms it.
+xdc hc nogood hs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xpu h vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fifth of a unit, 2 nA
 xoff h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not good while the kick is on
 
@@ -191,6 +206,28 @@ xgp good nogood vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1
 xgn good nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xquiet p good q vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrun q a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt on the core node a, on while the core runs and off before it starts
+
+* Watch the mirror line with xdet once ready. A second detector on g moved vref by 0.4 mV
+* more on the line step, through its gate charge on vbn.
+xlh l ready hs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xlpu l vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA
+xlip lb l vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin lb l vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Keep the freeze for 400 to 500 us after the mirror line has left its floor, because the core
+* output overshoots by up to 25 % and settles over that time. Before ready the delay node is
+* held at vin, so the end of the hold never finds it low.
+xdis dl lb dr vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xdrd dr ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xdpu dl vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA
+xdpre dl ready vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, holds dl at vin until ready
+xcdl dl vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, about 2 nA crosses the gate threshold in 400 to 500 us
+
+* freeze vref while ready and the delay node is low
+xfp1 fa hold vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp2 freeze dl fa vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn1 freeze hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn2 freeze dl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * Start-up hold timer
@@ -214,7 +251,7 @@ xch14 ch14 g ch13 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2
 xch15 r g ch14 vin sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclr r p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restarts the count while the kick is on
 xclg r nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and while the supply holds the mirror line on its floor
-xct r vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, a count of 0.46 to 0.66 ms after the supply is flat, so the hold outlasts the soft-start charging current
+xct r vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, a count of 0.56 to 0.81 ms after the supply is flat, so the hold outlasts the soft-start and the output's rise behind it
 
 * Restart the count while the supply still rises faster than about 0.1 V/ms. The regulator
 * leaves its hold only on a flat supply, because Cc to vin turns a rising supply into an

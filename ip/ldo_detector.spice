@@ -3,10 +3,10 @@
 .subckt ldo_detector vin vss vout vbn vbp boost
 
 * couple the output slope into the FVF
-xccap vout b sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF trips near Ib / 2Ccap = 0.32 mV/us, a factor 2.6 under the 0.83 mV/us of 1 mA into 1.2 uF
+xccap vout b sky130_fd_pr__cap_mim_m3_1 w=51 l=51  $ 5.2 pF trips near Ib / 2Ccap, 0.37 mV/us at ff_hot, under the 0.41 mV/us of half a 1 mA step into 1.2 uF, and 5.4 pF fires on the dip after a supply step at ss_cold
 xmn1 c vbn b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt holds b near 0.14 V, so mn2 stays saturated
 xmn2 b c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of mn3, small load on c
-xmp11 s1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four units in series give 3.2 nA, half of Ccap times 1.25 mV/us
+xmp11 s1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four units in series give 3.3 nA at tt, 2.8 nA at ss_cold and 3.9 nA at ff_hot
 xmp12 s2 vbp s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp13 s3 vbp s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp14 c vbp s3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

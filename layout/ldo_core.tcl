@@ -67,7 +67,7 @@ set devices {
     {xmp5    pfet_01v8      1   0.5  1  7  1.0  boost    det_e    vin      vin}
     {xmn5    nfet_01v8      1   4    1  7  2.0  boost    vbn      vss      vss}
 
-    {xccap   cap_mim_m3_1   50  50   1  8  1.0  vout     det_b    -        -}
+    {xccap   cap_mim_m3_1   51  51   1  8  1.0  vout     det_b    -        -}
     {xc1     cap_mim_m3_1   31  31   1  8  3.0  boost    vss      -        -}
 }
 
