@@ -9,12 +9,13 @@ vsup vin 0 {vdd}
 xamp vin 0 a b amp gate x vbn t ldo_bandgap_amp rscale={rscale}
 vbreak gate amp dc 0 ac 1
 iinject 0 amp dc 0 ac 0
-xcore vin 0 gate a b vref vbn vbp gt o nogood ldo_bandgap_core rscale={rscale}
+xcore vin 0 gate a b vref vbn vbp gt o nogood freeze ldo_bandgap_core rscale={rscale}
 xstart vin 0 o ramp_in amp x t p ldo_bandgap_startup rscale={rscale}
 xtimer vin 0 gt vbp p nogood ready hold_out ramp_out ldo_bandgap_timer
 
-* hold the soft-start switch closed, as once the supply check has passed
+* hold the soft-start switches closed, as once the supply check has passed
 vgood nogood 0 0
+vthaw freeze 0 0
 
 * Drive the start-up ramp input from a source at the settled timer level, so that a second
 * run can switch the start-up pull-up on.

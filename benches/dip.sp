@@ -13,7 +13,8 @@ xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
 xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
 xcap vout 0 board_cap cout={cout} esr={esr}
 iload vout 0 pwl(0 0 10u {iload})
-.tran 2u {8m + tdip} 0 5u
+* Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.
+.tran 2u {8m + tdip} 0 5u uic
 
 .control
 set num_threads=1

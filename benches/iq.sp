@@ -4,8 +4,9 @@
 .include board.spice
 
 * start at 10 uA so the output settles from below, then take the load away over 3 ms
-* Read at 10 ms, while the pass still conducts. The output leaves regulation later at no load, because the Rc-Cc
-* junction winds up, and then coasts down at the divider's 100 nA (doc/failures.rst).
+* Read at 10 ms, while the pass still conducts and before the sink path acts. The Rc-Cc junction winds up after
+* the load is gone, so the output stays above the amplifier's balance until the pass falls to the sink's threshold
+* at 11 to 12 ms, and the sink then brings it back (doc/failures.rst).
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo

@@ -22,10 +22,15 @@ echo "op vref=$&v(xdut.xloop.vref) vout=$&v(vout) vgate=$&v(xdut.xloop.vgate) re
 if opgood
   ac dec 10 0.1 1meg
   let transfer = v(vout)/v(vin)
-  let rejection_db = -db(transfer)
-  wrdata psrr.dat rejection_db
   let opgood = 1
 end
 .endc
 .include measure/psrr.inc
+
+.control
+* write the rejection curve for the plot
+if opgood
+  wrdata psrr.dat rejection
+end
+.endc
 .end

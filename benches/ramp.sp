@@ -17,8 +17,9 @@ xcap vout 0 board_cap cout={cout} esr={esr}
 * ground while the supply is still too low for the regulator.
 rload vout 0 120k
 
-* The run ends 2.5 ms after the ramp, and the maximum step follows the ramp up to 5 us.
-.tran 2u {tramp + 2.5m} 0 {min(tramp/500, 5u)}
+* The run ends 2.5 ms after the ramp, and the maximum step follows the ramp up to 5 us. It starts from zero with
+* uic, because an operating point at zero supply can run away in the divider's poly resistors.
+.tran 2u {tramp + 2.5m} 0 {min(tramp/500, 5u)} uic
 
 .control
 set num_threads=1

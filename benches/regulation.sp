@@ -14,7 +14,8 @@ xcap vout 0 board_cap
 iload vout 0 pwl(0 0 10u 10u 4m 10u 4.001m 1m 10m 1m 10.001m 10u)
 
 .control
-tran 1u 14m 0 4u
+* Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.
+tran 1u 14m 0 4u uic
 let out = v(vout)
 let ends = vector(4)
 let ends[0] = 4e-3

@@ -12,7 +12,9 @@ xcap vout 0 board_cap cout={cout} esr={esr}
 iload vout 0 pwl(0 0 10u 10u)
 
 .control
-tran 1u 3m 0 1u
+* Start from zero with uic, as the supply does. The operating point at zero supply can run away
+* in the divider's poly resistors and start the run with vfb at -0.7 V and the output at the supply.
+tran 1u 3m 0 1u uic
 let out = v(vout)
 let ready = v(xdut.xloop.ready)
 let vsupply = v(vin)[length(time)-1]

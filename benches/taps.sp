@@ -39,6 +39,9 @@ vfb_copy vfb_copy 0 0.7
 
 .control
 
+* Find the operating point by a short transient from zero, because Newton on the poly string can run away.
+optran 0 0 0 0.1u 200u 0
+
 * step through the states
 tran 0.1u 1.28m 0 0.2u
 linearize v(vin) v(vout) v(vfb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) i(vsupply) i(vout)

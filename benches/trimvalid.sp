@@ -24,7 +24,8 @@ save v(vout) v(vin) v(trim_valid) v(xdut.xloop.vref) v(xdut.xloop.vgate) v(xdut.
 
 * run past the edge, 8 ms by default for a 64 mV fall at 12.6 mV/ms
 let tstop = tvalid + tafter
-tran 2u $&tstop 0 1u
+* Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.
+tran 2u $&tstop 0 1u uic
 let out = v(vout)
 
 * print the operating point at the end

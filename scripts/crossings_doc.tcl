@@ -343,20 +343,20 @@ the fall rate between a quarter and three quarters of the change.
 set unrun_text {
 The step bench with 1.2 uF runs with mismatch samples in CI (ten samples at tt), not here. Rows that the blocks
 judge at tt alone (the bandgap's idle current and the decoder's leakage) and the bandgap loop bench are not
-repeated at the crossings. signoff gives a row no value at any crossing once one of its runs has failed, so the
-start-up, overshoot and bandgap rows below read as not run, although only the runs at fs_cold_low failed.
-The figures of the other runs stand in their run logs.
+repeated at the crossings. signoff gives a row no value at any crossing once one of its runs has failed, so a
+row listed below as having no value may still have figures from its other runs in their run logs.
 }
 
 # Likely causes of the missed rows, read from the node voltages that the benches print
 set causes [dict create]
 dict set causes trim_down_overshoot {
-While the output coasts down at 12.6 mV/ms the pass device is off and the amplifier output stays at the
-supply, so the Rc-Cc junction charges towards it through Rc. In a tt run of this bench that also wrote out
-its waveforms, vamp sat at 1.77 V and the junction rose from 1.27 V to 1.74 V, 0.43 V above its level at the
-new output (1.31 V). When the output reaches the new level the junction has to return through Rc, so the loop
-lets the output fall 14 to 16 mV further and brings it back over about 6 ms. The end state printed by the
-bench (vref and vgate back at their settled values) shows that the loop does recover.
+While the output falls at 16 to 18 mV/ms, the load's 12.6 mV/ms and the sink path's few microamps, the pass
+device is nearly off and the amplifier output stays near the supply, so the Rc-Cc junction charges towards it
+through Rc. In a tt run of this bench without the sink path that also wrote out its waveforms, vamp sat at
+1.77 V and the junction rose from 1.27 V to 1.74 V, 0.43 V above its level at the new output (1.31 V). When the
+output reaches the new level the junction has to return through Rc, so the loop lets the output fall 14 to
+15 mV further and brings it back over several ms. The end state printed by the bench (vref and vgate back at
+their settled values) shows that the loop does recover.
 }
 dict set causes trim_down_settle {
 This is the same wind-up of the Rc-Cc junction as under trim_down_overshoot. The fall itself runs at the
@@ -364,7 +364,7 @@ stated rate (trim_down_fall is met), and the extra 3 to 4 ms after it is the rec
 new level.
 }
 dict set causes board_detect_time {
-The detector trips when Ccap times dV/dt takes half of its bias, at about 0.32 mV/us with the 5 pF Ccap, and
+The detector trips when Ccap times dV/dt takes half of its bias, at about 0.37 mV/us at ff_hot with the 5.2 pF Ccap, and
 1 mA into 1.2 uF slews the output at most 0.83 mV/us, two thirds of the rate at 0.8 uF, so the trip comes later.
 The step bench prints the output drop at detection (detect_drop_mv) beside the delay.
 }
@@ -373,8 +373,7 @@ The detector fires once, but after the detection budget. The step bench prints t
 (detect_drop_mv) beside the delay.
 }
 dict set causes bandgap_core_up {
-The same miss stands in signoff/pending for tt and ff_hot (113 and 203 us there). Its cause is not analysed
-yet. The regulator's start-up rows are judged on their own.
+The same miss stands in signoff/pending for the corners of CI. Its cause is not analysed yet. The regulator's start-up rows are judged on their own.
 }
 dict set causes bandgap_core_up_slow_ramp {
 The same start-up of the bandgap core as under bandgap_core_up, here with the 1 ms supply ramp.
@@ -402,23 +401,25 @@ The same miss stands in signoff/pending for the corners of CI. The release was s
 so that boost fires once a step, also in mismatch samples with 1.2 uF.
 }
 dict set causes detector_trip_end {
-The same miss stands in signoff/pending for the corners of CI. The 5 pF Ccap, chosen for a factor 2.6 of trip
-margin with 1.2 uF, holds the trip longer on the bench's 20 us fall.
+The same miss stands in signoff/pending for the corners of CI. The 5.2 pF Ccap, sized so that half the slope
+of a 1 mA step into 1.2 uF still fires it at ff_hot, holds the trip longer on the bench's 20 us fall.
 }
 dict set causes detector_boost_rest {
 The same miss stands in signoff/pending for the corners of CI. The bench reads boost at 390 us, where it is
 still fading from the pulse at power-up with the 2 pF C1. In the regulator boost rests low before the step.
 }
 dict set causes dip_recovery {
-The bandgap's mirror needs about 1.45 V, so a dip to 1.2 V pulls vref down, and the supply's return kicks the
-Rc-Cc junction towards vin through Cc, which holds the pass off for a while after the supply is back. The
+The bandgap's mirror needs about 1.45 V, so in a dip to 1.2 V the reference is held on its soft-start
+capacitor. At tt and ss_cold the output then recovers within a few us. At ff_hot boost fades after the dip
+and the boost pair drags the Rc-Cc junction below vamp, so the output stays high until Rc recharges it. The
 behaviour is stated in the README and listed in signoff/pending.
 }
 dict set causes dip_lowest {
-The same dip of vref and kick of the junction as under dip_recovery.
+With 1.2 V across the regulator and its gate at ground, the pass device carries only 0.15 to 0.27 mA, so the
+output falls at 1 mA whatever the loop does. At 10 uA the row is met.
 }
 dict set causes divider_flatness {
-The same miss stands in signoff/pending for the corners of CI. The 5 pF Cff makes the divider a lead network
+The same miss stands in signoff/pending for the corners of CI. The 5.7 pF Cff makes the divider a phase-advance network
 above a few kHz, and the loop margins are met with it.
 }
 
