@@ -61,8 +61,10 @@ Operating conditions
    * - output capacitor
      - 0.8 to 1.2 uF, ESR 10 to 100 mOhm (every row is judged at 0.8 uF and 10 mOhm)
 
-The regulator cannot sink current. An output above its target comes down only as fast as the load discharges the
-capacitor, which is 12.6 mV/ms at 10 uA and about 0.1 mV/ms at no load, where only the divider draws current.
+The regulator sinks only a few microamps. A small sink path pulls about 3.5 uA from the output while the pass
+device carries under about 23 nA, so an output above its target comes down at the load's rate plus that (about
+17 mV/ms at 10 uA). At no load, the output returns to its balance with the Rc-Cc time constant once the sink acts,
+about 16 to 18 ms after the load is removed.
 
 Electrical characteristics
 --------------------------
@@ -75,7 +77,7 @@ reason.
 
 .. rows begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit cedf92f.
+Figures from the clean-clone run of .ci/run on commit 9969c60.
 
 .. list-table::
    :header-rows: 1
@@ -89,77 +91,77 @@ Figures from the clean-clone run of .ci/run on commit cedf92f.
      - Status
    * - Quiescent current at no load, 27 C, typical
      - at most 1.6
-     - 0.54872
+     - 0.54865
      - uA
      - tt
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch
      - at most 15
-     - 9.6902
+     - 7.8098
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA
      - at most 2
-     - 0.4667
+     - 0.83
      - %
-     - ff_hot temp=0 vdd=1.98
+     - tt temp=70 vdd=1.62
      - extracted core, other blocks schematic
      - met on the schematic
    * - Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core
      - at most 50
-     - 14.118
+     - 13.919
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop at 10 uA and at 1 mA
      - at least 45
-     - 52.588
+     - 51.468
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - DC PSRR at 1 mA and 1.8 V
      - at least 40
-     - 69.582
+     - 69.619
      - dB
      - ff_hot vdd=1.8
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load
      - at most 1000
-     - 888.5
+     - 917.57
      - us
      - ss_cold
      - extracted core, other blocks schematic
      - met on the schematic
    * - Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread
      - at least 1185, at most 1215
-     - 1207.7
+     - 1204.3
      - mV
      - tt
      - extracted core, other blocks schematic
      - met on the schematic
    * - Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run
      - at most 12
-     - 6.035
+     - 6.755
      - mV
      - ss_cold
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the reference's own amplifier loop
      - at least 45
-     - 55.851
+     - 58.78
      - deg
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Real-number model undershoot against the transistors at the same corner
      - at most 20
-     - 11.687
+     - 10.013
      - %
      - tt
      - model, with the transistor step on the extracted core
@@ -201,28 +203,28 @@ Figures from the clean-clone run of .ci/run on commit cedf92f.
      - met
    * - Reference drift after trim, box method over 0-70 C
      - at most 50
-     - 42.14
+     - 51.67
      - ppm/C
      - ss_cold
      - extracted core, other blocks schematic
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - Overshoot on release from 1 mA to 10 uA in 1 us
      - at most 60
-     - 34.973
+     - 35.39
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic (stretch)
    * - Phase margin of the regulation loop with boost held on
      - at least 45
-     - 47.943
+     - 47.428
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop with only the divider as load
      - at least 45
-     - 41.573
+     - 41.53
      - deg
      - ff_hot iload=1e-05
      - extracted core, other blocks schematic
@@ -243,14 +245,14 @@ Figures from the clean-clone run of .ci/run on commit cedf92f.
      - met on the schematic
    * - Highest boost level in the 50 us before the load step, so a detector resting asserted fails
      - at most 50
-     - 0.011053
+     - 0.011116
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Undershoot with the detector over the plain loop's undershoot (boost held low)
      - at most 0.5
-     - 0.43928
+     - 0.45124
      - \ 
      - ss_cold
      - extracted core, other blocks schematic
@@ -264,91 +266,91 @@ Figures from the clean-clone run of .ci/run on commit cedf92f.
      - met on the schematic
    * - Undershoot in every mismatch sample, 1.2 uF with 100 mOhm
      - at most 50
-     - 13.817
+     - 14.257
      - mV
-     - tt cout=1.2u esr=100m sample 4
+     - tt cout=1.2u esr=100m sample 10
      - extracted core, other blocks schematic
      - met on the schematic
    * - Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step
      - at least 1, at most 1
-     - 0
+     - 1
      - \ 
-     - ff_hot cout=1.2u esr=100m istep=0.5m
+     - tt cout=1.2u esr=100m istep=0.5m
      - extracted core, other blocks schematic
-     - missed on the schematic
+     - met on the schematic
    * - Highest boost level at no load while the quiescent current is read, in every mismatch sample
      - at most 50
-     - 0.0077917
+     - 0.0079936
      - mV
-     - tt sample 8
+     - tt sample 1
      - extracted core, other blocks schematic
      - met on the schematic
    * - Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA
      - at least -25
-     - -48.793
+     - -48.328
      - nA
      - ff_hot
      - extracted core, other blocks schematic
      - missed on the schematic
    * - Start-up peak above the final output
      - at most 1
-     - 0.018601
+     - 0.013424
      - %
-     - tt
+     - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin
      - at least 1140, at most 1260
-     - 1219.7
+     - 1216.5
      - mV
      - ss_cold
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output slope at no load over the last 0.5 ms of the quiescent bench
      - at least -0.5, at most 0.5
-     - -0.06133
+     - -0.060364
      - mV/ms
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output
      - at most 1000
-     - 735.33
+     - 753.41
      - us
      - ss_cold tramp=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output peak above its final value during a slow supply ramp
      - at most 1
-     - 0.057823
+     - 0.039018
      - %
-     - ff_hot tramp=0.01
+     - tt tramp=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714
      - at most 6.1
-     - 5.345
+     - 4.5993
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714
      - at most 1.75
-     - 1.2527
+     - 1.08
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714
      - at most 0.0014
-     - 0.001574
+     - 0.00059184
      - \ 
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
-     - missed on the schematic
+     - met on the schematic
    * - Start of a 1.25 mV/us fall of vout to boost above vin/2, extracted core with its compensation and pass loads
      - at most 8
-     - 7.5811
+     - 7.4101
      - us
      - ff_hot
      - extracted core alone
@@ -361,7 +363,7 @@ Typical characteristics
 
 .. typical begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit cedf92f. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
+Figures from the clean-clone run of .ci/run on commit 9969c60. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
 passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
 
 .. list-table::
@@ -374,108 +376,108 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - Unit
    * - Quiescent current, no load
      - 0.5487
-     - 0.5133
-     - 0.6261
+     - 0.5152
+     - 0.6246
      - uA
    * - Output at no load, untrimmed
-     - 1216
-     - 1220
-     - 1214
+     - 1213
+     - 1217
+     - 1208
      - mV
    * - Supply rejection at DC, 1 mA
-     - 82.51
-     - 77.51
-     - 69.58
+     - 81.61
+     - 78.26
+     - 69.62
      - dB
    * - Supply rejection at 1 kHz, 1 mA
-     - 39.92
-     - 38.8
-     - 39.82
+     - 39.72
+     - 38.87
+     - 40.42
      - dB
    * - Supply rejection at 10 kHz, 1 mA
-     - 29.15
-     - 26.74
-     - 32.49
+     - 28.83
+     - 26.31
+     - 31.58
      - dB
    * - Load regulation, 10 uA to 1 mA
-     - 5.263
-     - 4.634
-     - 4.986
+     - 5.171
+     - 5.284
+     - 4.937
      - mV
    * - Line regulation, 1.62 to 1.98 V
-     - 0.709
-     - 0.428
+     - 0.719
+     - 0.744
      - 0.556
      - mV
    * - Undershoot, 10 uA to 1 mA in 1 us
-     - 12.34
-     - 11.52
-     - 14.12
+     - 12.59
+     - 12.19
+     - 13.92
      - mV
    * - Undershoot with boost held low
-     - 28.34
-     - 26.23
-     - 33.02
+     - 28.28
+     - 27.01
+     - 32.97
      - mV
    * - Overshoot, 1 mA to 10 uA in 1 us
-     - 23.24
-     - 17.15
-     - 34.97
+     - 23.67
+     - 17.59
+     - 35.39
      - mV
    * - Output 100 us after the step
-     - 1201
-     - 1203
-     - 1199
+     - 1197
+     - 1200
+     - 1192
      - mV
    * - Output 1 ms after the step
-     - 1210
-     - 1207
-     - 1217
+     - 1206
+     - 1204
+     - 1211
      - mV
    * - Boost asserted after the step start
-     - 7.491
-     - 7.613
-     - 7.375
+     - 7.04
+     - 7.54
+     - 7.026
      - us
    * - Start-up settling, 10 us ramp
-     - 688.9
-     - 888.5
-     - 473.5
+     - 694.6
+     - 917.6
+     - 483.1
      - us
    * - Start-up settling after 1.62 V, 1 ms ramp
-     - 514.5
-     - 735.3
-     - 358.3
+     - 522.7
+     - 753.4
+     - 380.4
      - us
    * - Start-up settling after 1.62 V, 10 ms ramp
-     - 4.751
-     - 256.3
+     - 20.06
+     - 266.3
      - 0
      - us
    * - Start-up peak, 10 ms ramp
-     - 0.03603
-     - 0.01022
-     - 0.05782
+     - 0.03197
+     - 0.01966
+     - 0.03559
      - %
    * - Phase margin, 10 uA
-     - 76.48
-     - 80.02
-     - 71.16
+     - 76.6
+     - 80.38
+     - 71.04
      - deg
    * - Phase margin, 1 mA
-     - 58.47
-     - 52.59
-     - 68.21
+     - 57.09
+     - 51.47
+     - 66.52
      - deg
    * - Crossover, 1 mA
-     - 18.8
-     - 18.11
-     - 18.2
+     - 18.35
+     - 17.59
+     - 17.9
      - kHz
    * - Phase margin, no load
-     - 45.62
-     - 51.6
-     - 41.57
+     - 45.42
+     - 50.7
+     - 41.53
      - deg
 
 .. typical end
@@ -505,48 +507,49 @@ rises through its RC soft-start, and the output follows it from below.
    :alt: vin, vout, vref and ready through a 10 us supply ramp with 10 uA
 
 The start-up rows in the tables above cover the 10 us ramp of the specification and supply ramps of 1 ms and
-10 ms. A 100 ms ramp is run only in ``make crossings`` (doc/crossings.rst): its output peak is 0.92 % at tt and
-1.40 % at ff_hot, over the 1 % that the faster ramps meet. On so slow a ramp the start-up hold ends with the supply
-near 1.47 V, and that moves the bandgap's core by about 1.2 % for 200 us, which the output follows and then sheds
-at only the load's rate.
+10 ms. A 100 ms ramp is run in ``make crossings`` (doc/crossings.rst), where the output's peak above its final
+value stays under the same 1 % at tt, ss_cold and ff_hot. The supply check stops drawing on the mirror line once
+it has passed, so the end of the hold no longer moves the reference on so slow a ramp.
 
 Trim
 ----
 
 The tap index is the code plus 8, so code 0000 selects tap 8, 1000 selects tap 0 (-64 mV) and 0111 selects tap 15
 (+56 mV). The segments of the divider are graded so that every code moves the output by about 8.0 mV. The divider
-bench of ``make blocks`` gave steps of 7.87 to 7.98 mV at tt, ss_cold and ff_hot, and the real-number model run
-through every code by the trim decoder's RTL (``make trims``, doc/model_records.rst) gives 8.05 to 8.09 mV a code
+bench of ``make blocks`` gave steps of 7.82 to 7.98 mV at tt, ss_cold and ff_hot, and the real-number model run
+through every code by the trim decoder's RTL (``make trims``, doc/model_records.rst) gives 8.03 to 8.07 mV a code
 at tt. Choose the code at 27 C, 1.8 V and 100 uA, then hold it.
 
 A code that raises the output is followed by the loop within a few hundred microseconds. A code that lowers it is
-followed only at the rate the load discharges the capacitor: the trim bench of ``make crossings`` measured
-12.6 mV/ms at 10 uA for code 1000 raised at 2 ms, at tt, ss_cold and ff_hot. After that fall the output overshoots
-its new level by 14 to 16 mV and settles within 8.1 to 9.3 ms, because the Rc-Cc junction winds up while the pass
-device is off (doc/failures.rst, "Output leaves regulation at no load").
+followed at the rate the load and the sink path discharge the capacitor: the trim bench of ``make crossings``
+measured 16.0 to 17.8 mV/ms at 10 uA for code 1000 raised at 2 ms, at tt, ss_cold and ff_hot. After that fall
+the output undershoots its new level by 14 to 15 mV and settles within 6.6 to 8.0 ms, because the Rc-Cc junction
+winds up while the pass device is nearly off (doc/failures.rst, "Sink path for the return at no load").
 
 Radio bursts
 ------------
 
 One second of 2 ms, 1 mA bursts every 100 ms on a 10 uA base load draws 30.4 uA from the supply on average, and
-the output stays between 1198.7 and 1233.4 mV. The release of each burst takes the output above the 2 % window
-for a short time, because the regulator cannot sink the excess charge. These figures come from the real-number
+the output stays between 1194.9 and 1230.1 mV. The release of each burst takes the output above the 2 % window
+for a short time, because the regulator sinks only a few microamps of the excess charge. These figures come from the real-number
 model at tt (``make burst``, doc/model_records.rst), with its parameters from block runs of the present circuit.
 
 Supply dips
 -----------
 
-The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about
-0.41 V, because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 935 mV at tt (912 mV at
-ss_cold and 984 mV at ff_hot) and is back within 2 % 366 us after the supply returns (482 and 717 us). At 10 uA it
-stays within 0.6 %. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of every
-block, outside CI (``make crossings``).
+The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
+its headroom, and the reference is held on its soft-start capacitor until about 0.4 ms after the mirror has
+recovered. At 1 mA the output falls to 1118 mV at tt (1108 mV at ss_cold and 1121 mV at ff_hot), because the pass
+device cannot carry 1 mA with so little across it. It is back within 2 % 1 us after the supply returns at tt and
+6 us at ss_cold, but 534 us at ff_hot, where the boost pair drags the Rc-Cc junction while boost fades. At 10 uA
+the output never leaves the 2 % window, and its lowest point is 1200.3 to 1201.2 mV. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of
+every block, outside CI (``make crossings``).
 
 Error budget
 ------------
 
 Before trim, the output spread is set by mismatch. The limit is 15 mV sigma at the output. The measured figures
-come from 30 fixed-seed samples at tt in the clean-clone run of commit cedf92f (rows reference_spread,
+come from 30 fixed-seed samples at tt in the clean-clone run of commit 9969c60 (rows reference_spread,
 amplifier_offset_spread, divider_ratio_spread and spread_untrimmed).
 
 .. list-table::
@@ -557,16 +560,16 @@ amplifier_offset_spread, divider_ratio_spread and spread_untrimmed).
      - Measured
    * - bandgap amplifier offset, mirror, pnp and resistor mismatch
      - 8, 6 and 3 mV (10.4 mV together)
-     - 9.16 mV together
+     - 7.88 mV together
    * - divider mismatch
      - 1 mV
-     - 1.10 mV (missed in this draw, listed)
+     - 0.41 mV
    * - error amplifier offset
      - 3 mV
-     - 2.15 mV
+     - 1.85 mV
    * - total
      - 10.9 mV
-     - 9.69 mV, against 15 mV
+     - 7.81 mV, against 15 mV
 
 After trim, with the code chosen at 27 C, 1.8 V and 100 uA and then held, the worst case over supply,
 temperature, load and process must stay within 2 % (24 mV).
@@ -582,18 +585,18 @@ temperature, load and process must stay within 2 % (24 mV).
      - 4.0 mV (``make blocks``)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.6 to 5.3 mV over the whole span (regulation bench)
+     - 4.9 to 5.3 mV over the whole span (regulation bench)
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.43 to 0.71 mV (regulation bench)
+     - 0.56 to 0.74 mV (regulation bench)
    * - reference drift, 0 to 70 C
      - 6 mV
-     - 0.4 to 2.8 mV (``make blocks``)
+     - 2.6 to 3.0 mV as ngspice models the resistors, 0.7 to 0.9 mV with their coefficient (``make blocks``)
    * - total
      - 21 mV
-     - 0.46 % (5.5 mV) at ff_hot, 70 C, 1.62 V (row error_trimmed)
+     - 0.83 % (10.0 mV) at tt, 70 C, 1.62 V (row error_trimmed)
 
-With a code chosen for each of 30 mismatch samples, the trimmed error was 0.31 to 0.64 % (``make mismatch``).
+With a code chosen for each of 30 mismatch samples, the trimmed error was 0.31 to 0.64 % (``make mismatch`` on commit cedf92f, not rerun on the present circuit).
 doc/error_budget.rst gives each line with the run that made it.
 
 Layout

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the plan found
 four more cases (C1 to C4). A review of the first landed circuit, by single runs at tt and a reading of the
-netlists and benches, found nine more (D1 to D9). The table gives each failing case, its severity, the fix in the
+netlists and benches, found nine more (D1 to D9), and the iq bench's no-load runs found D10. The table gives each failing case, its severity, the fix in the
 circuit and the run that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a
 corner) or minor.
 
@@ -40,7 +40,7 @@ corner) or minor.
    * - R5
      - the vfb pole and the follower pole close to a 50 kHz crossover cost 36 degrees
      - risk
-     - Cff across the upper string, now 5 pF (it also holds vfb against the boost pair's gate charge), so
+     - Cff across the upper string, now 5.7 pF (it also holds vfb against the boost pair's gate charge), so
        the vfb pole is far above the crossover near 18 kHz at 1 mA
      - loop bench, crossover_khz and pm_deg at every corner
    * - R6
@@ -143,9 +143,11 @@ corner) or minor.
      - a dip of vin to 1.2 V for 100 us at 1 mA pulls vref to about 0.4 V, and the supply's return kicks
        the junction to vin through Cc, so the pass stays off after the supply is back
      - risk
-     - none yet, because the bandgap mirror needs about 1.45 V of supply; the datasheet states the measured
-       behaviour: at 1 mA the output falls to 921 mV (tt), 897 mV (ss_cold) and 972 mV (ff_hot) and is back
-       within 2 % 344, 496 and 203 us after the supply returns; at 10 uA it stays within 0.7 %
+     - once ready, Css holds vref while the mirror line sits on its floor and for 400 to 500 us after it leaves
+       it, so vref stays within 16 mV and the output is back within 2 % 1.2 us (tt) and 5.6 us (ss_cold) after
+       the supply returns; at ff_hot the error amplifier's boost pair pulls the junction down as boost fades,
+       and recovery takes 538 us; at 1 mA the output still falls to 1108 to 1121 mV, because the pass cannot
+       carry 1 mA from 1.2 V with 24 mV across it; at 10 uA it stays within 0.9 %
      - dip bench at 10 uA and 1 mA at tt, ss_cold and ff_hot, outside CI
    * - D4
      - the detector cut the undershoot only from 30.8 to 26.0 mV, because the main pair's gm times Rc sets the
@@ -180,10 +182,11 @@ corner) or minor.
    * - D8
      - with 1.2 uF the step slews the output at most 0.83 mV/us, against a trip point near 0.64 mV/us
      - risk
-     - the coupling capacitor is 5 pF, so the detector trips near 0.32 mV/us
+     - the coupling capacitor is 5.2 pF, so the detector trips near 0.37 mV/us at ff_hot, where its bias is
+       highest, and a larger capacitor fires on the output dip after the regulation bench's supply step at ss_cold
      - project rows detector_mismatch_pulses and detector_mismatch_undershoot (10 mismatch samples at tt, 1.2 uF
-       and 100 mOhm) and detector_margin_pulses (a 0.5 mA step into 1.2 uF at every corner, met at tt and ss_cold and missed at
-       ff_hot on the extracted core, which signoff/pending lists)
+       and 100 mOhm) and detector_margin_pulses (a 0.5 mA step into 1.2 uF at every corner, met on the extracted
+       core with little margin, Design failures, "Detector margin at ff_hot on the extracted core")
    * - D9
      - with ready high, the hold follower's gates sat at vin and its lvt devices leaked around the header into
        the junction (junc 25 mV above vamp at ff_hot and 1 mA)
@@ -192,3 +195,12 @@ corner) or minor.
        regular-Vt header
      - loop bench operating points at ff_hot (junc within 0.4 mV of vamp at 1 mA), and an 8 ms settling run at
        10 uA (0.3 mV)
+   * - D10
+     - after the load is removed, the output stands 6.5 mV above its 10 uA level and coasts down at the divider's
+       0.1 mV/ms with the pass off, because the regulator cannot sink current
+     - blocking
+     - a sink block (ldo_sink) compares one pass finger with about 1 nA from vbn and pulls about 3.5 uA from the
+       output once the pass carries under 23 nA (tt), so the output returns to the amplifier's balance with the
+       Rc-Cc time constant; the iq bench reads before the sink acts, and the no-load row stays open at ff_hot
+     - iq bench (noload_regulating, noload_settled, quiescent) at every corner, 30 ms runs of its deck at tt and
+       ff_hot, and the trimvalid crossing bench at tt, ss_cold and ff_hot

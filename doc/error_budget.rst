@@ -19,9 +19,9 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - Run that gave it
    * - bandgap amplifier offset, times R2 over R0 and 1.71
      - 8 mV
-     - 9.16 mV for the three bandgap lines together (5.35 mV sigma of vref, times 1.714); not split by line
+     - 7.88 mV for the three bandgap lines together (4.60 mV sigma of vref, times 1.714); not split by line
      - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt, in the
-       clean-clone CI run of commit cedf92f
+       clean-clone CI run of commit 9969c60
    * - bandgap mirror mismatch
      - 6 mV
      - in the line above
@@ -32,16 +32,16 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - as above
    * - divider mismatch
      - 1 mV
-     - 1.10 mV (ratio sigma 0.00157 on 1.714, times 1.2 V), over the budget in this draw; earlier draws gave
-       0.74 and 0.83 mV
-     - project row divider_ratio_spread, same samples (missed, listed in signoff/pending)
+     - 0.41 mV (ratio sigma 0.000592 on 1.714, times 1.2 V), with resistors of 1.41 um width; 0.000617, 0.000752
+       and 0.000714 in three other draws
+     - project row divider_ratio_spread, same samples
    * - error amplifier offset, times 1.71
      - 3 mV
-     - 2.15 mV (1.25 mV sigma of vfb minus vref, times 1.714)
+     - 1.85 mV (1.08 mV sigma of vfb minus vref, times 1.714)
      - project row amplifier_offset_spread, same samples
    * - total, root sum of squares
      - 10.9 mV
-     - 9.69 mV
+     - 7.81 mV
      - locked row spread_untrimmed, same samples, ``signoff run signoff/ldo.toml``
 
 The reference carries most of the spread, as planned: 9.16 of the 9.69 mV. The loop also holds vfb 0.35 to 4.3 mV
@@ -65,37 +65,41 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - Run that gave it
    * - trim step, half of the largest step
      - 5 mV
-     - 4.0 mV (steps of 7.87 to 7.98 mV)
-     - taps bench of ``make blocks`` at tt, ss_cold and ff_hot (outside CI)
+     - 4.0 mV (steps of 7.82 to 7.98 mV)
+     - taps bench at tt, ss_cold and ff_hot, ``signoff sim benches/crossings.toml taps`` (outside CI)
    * - reference drift over 0 to 70 C, each process corner
      - 6 mV
-     - 0.4 to 2.3 mV as ngspice models the resistors, 0.4 to 2.8 mV with their coefficient
+     - 2.6 to 3.0 mV as ngspice models the resistors, 0.7 to 0.9 mV with their coefficient
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.6 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
+     - 4.9 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
        share about the 100 uA trim point is not measured separately
-     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit cedf92f
+     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit 9969c60
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.43 to 0.71 mV
-     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit cedf92f
+     - 0.56 to 0.74 mV
+     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit 9969c60
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated
      - included in the trimmed error row
    * - total
      - 21 mV
-     - 0.46 % (5.5 mV) at ff_hot, 70 C, 1.62 V, against 2 % (24 mV)
+     - 0.83 % (10.0 mV) at tt, 70 C, 1.62 V, against 2 % (24 mV)
      - locked row error_trimmed, trim bench, the worse of the plain and the resistor-coefficient runs
 
 The load line is over its budget: the amplifier's gain is about 42 dB rather than the planned 50 dB (see
-doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error still meets its row with 18.5 mV
-to spare. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the
+doc/failures.rst, "Error amplifier gain lower than planned"). The trimmed error still meets its row with 14 mV
+to spare. It rose from 0.46 % (clean-clone run of commit cedf92f) when the reference amplifier's load was widened
+in W/L: the amplifier's systematic offset, which had grown with temperature, is gone, and the reference's slope
+as ngspice models the resistors moved by about 9 ppm/C (drift bench at ss_cold, 42.9 against 51.7 ppm/C with the
+old and new load), while with the kit's coefficient it fell from 13 to 5 ppm/C. The curvature was not retuned. Figures without a project row come from ``signoff run signoff/ldo.toml`` at 3 corners, on the
 schematic of every block but the drawn core, which is simulated from its extraction.
 
 ``make mismatch`` runs 30 fixed-seed mismatch samples of the trimmed error, with the code chosen for each sample
 at 27 C, 1.8 V and 100 uA and held at 10 uA and 1 mA, and 30 samples of the step, at tt with the core's schematic
-(``signoff run benches/mismatch.toml -j 3`` on commit cedf92f, outside CI). The trimmed error was 0.31 to 0.64 %
+(``signoff run benches/mismatch.toml -j 3`` on commit cedf92f, outside CI, and not rerun on the present circuit).
+The trimmed error was 0.31 to 0.64 %
 against 2 %. Every step sample gave one boost pulse, with 12.4 to 23.9 mV of undershoot against 50 mV; the
 largest, sample 8, is about twice the others and was not analysed further.

@@ -181,8 +181,8 @@ Output leaves regulation at no load
   the amplifier keeps raising the gate until the pass is off, and the output can only come back at the
   divider's 0.1 mV/ms, which takes about 65 ms. A clamp on the amplifier output would not help, because the
   output is genuinely above its target. Only a larger minimum load or a path that sinks current from the
-  output can shorten the return, and neither is built. The open item noload_windup in signoff/pending gives
-  the figures.
+  output can shorten the return. The sink path that was built, and what it does to this case, is described
+  under "Sink path for the return at no load".
 
 Reference held at ground at fs, 0 C, 1.62 V
   At the crossing fs_cold_low the regulator did not start. The start-up bench settled at 471 mV, and the
@@ -209,7 +209,7 @@ Reference held at ground at fs, 0 C, 1.62 V
 No-load margin under 45 degrees at ff_hot on the extracted core
   With the core drawn, the loop's margin with only the divider as load fell to 41.6 degrees at ff_hot (48.1 at
   tt), because the no-load crossover (about 62 Hz) lies below the Rc-Cc zero, which rises with the resistors at
-  their low corner. Two attempts were made, each with the loop bench at ff_hot on the extracted core.
+  their low corner. Three attempts were made, each with the loop bench at ff_hot on the extracted core.
 
   1. Cc from 45 to 55 pF (two more plates). 42.7 degrees at ff_hot, so the zero moved too little.
   2. Rc from 32 to 40 MOhm (each section 1262 um long). 45.8 degrees at ff_hot, 51.0 at tt and 57.0 at ss_cold.
@@ -221,11 +221,36 @@ No-load margin under 45 degrees at ff_hot on the extracted core
      output stood 11 mV high when it was read 1 ms after the step (regulation bench at ss_cold with the nodes
      written out). With 32 MOhm the same step does not fire the detector at ss_cold.
 
-  Rc stays at 32 MOhm, because the second attempt brings a locked row to within 0.7 mV of its limit and fires the
-  detector on a line step. The no-load margin at ff_hot stays missed with its figure in signoff/pending. A third
-  attempt would have to keep the boost pair from moving the junction while boost fades, which is a change to the
-  drawn core.
+  3. Rc 36 MOhm (each section 1136 um long) with Cc 60 pF (twelve plates). Below the zero the no-load crossover
+     falls only as the square root of Cc while the zero falls in proportion, so Cc buys some of the margin
+     without raising the mid-band gain as much as attempt 2. The loop bench gave 46.0 degrees at ff_hot and 59.2
+     at ss_cold, with 50.1 degrees at ss_cold and 1 mA (47.9 with boost held on), and the iq bench's capacitor
+     current at ff_hot rose to -16.1 nA, which meets noload_regulating. The regulation bench at ss_cold gave
+     12.54 mV against 12, with the extracted core carrying the 5.2 pF coupling capacitor. The supply step again
+     fired the detector, the boost pair pulled the junction from 1.14 to 0.97 V while boost faded, and the output
+     stood 10.7 mV high 1 ms after the step (same bench with the junction written out).
 
+  Rc stays at 32 MOhm and Cc at 45 pF, because attempts 2 and 3 fire the detector on a line step and attempt 3
+  misses a locked row. The no-load margin at ff_hot stays missed with its figure in signoff/pending after three
+  attempts. What remains is to keep the boost pair from moving the junction while boost fades, which is a change
+  to the drawn core.
+
+
+Reference drift at fs, 70 C
+  At the crossings fs_cold_low and fs_hot_low the reference rose from 703.0 mV at 27 C to 717.8 mV at 70 C
+  (bandgap bench, 14.6 mV of drift against 3.5, and vref 717.4 mV against 690 to 710 at fs_hot_low). A run
+  with the amplifier's nodes printed (fs, 1.62 V) showed the core inputs 2.3 mV apart at 70 C against 0.3 mV at
+  27 C, while both pair devices carried the same 24 nA. The pair's source follows the core's Vbe down with
+  temperature (0.60 V at 70 C), but the load's diode held d at 0.52 V, so the pair device on d had only 81 mV
+  across it and left saturation. The load is now two lvt devices of 6 by 20 um in series, three times the W/L
+  of a sink stack at about the same gate area, which lowers d by about 60 mV to near x. The bandgap bench at
+  the eleven crossings then gives vref 697.3 to 700.8 mV and 1.4 to 2.3 mV of drift (1.1 mV at most with the
+  kit coefficient), and the core comes up in 144 us at tt, as before.
+
+  A first version kept the four-device stack and made it three times as wide. It cut the drift as well, but
+  its larger gate area slowed d after the start-up kick, and the core took 341 us to settle at tt. The
+  regulator's start-up at ss_cold moved from 888 to 912 us with the kept version (startup bench, schematic
+  blocks and extracted core, against 1000), because the reference there settles 1.8 mV lower.
 
 Kick repeating on a 1 ms ramp at fs, 0 C
   With the clamp in place, the bandgap bench's 1 ms ramp at fs_cold_low still gave no ready, as it had
@@ -252,13 +277,43 @@ Output peak on the 100 ms ramp
   the drawn core) showed the core settled when vref was released (o within 0.1 % of its final value). The end
   of the hold, about 0.5 ms later, raised o by 1.2 % for about 200 us, while the mirror line sat only 0.23 V
   above ground and left the amplifier's cascode little headroom. vref followed to 0.8 % above its final value,
-  and the output peaked at 1.24 %, from which it falls at only 12.6 mV/ms. The supply check was not the cause.
+  and the output peaked at 1.24 %, from which it falls at only 12.6 mV/ms. The check's trip was not the cause.
 
   1. xdet ten times as wide, which raises the check's trip on the mirror line by about 60 mV. vref was
      released and the hold ended 3.9 ms later, with the supply at 1.55 V, but the peak stayed at 1.27 % (same
      run), and the bandgap bench's line step grew from 1.2 to 4.6 mV at ff_hot. The change was taken back.
+  2. The check's sense path cut as soon as the check passes, by a switch on nogood in series with xdet, so
+     that only the kick re-arms the check. A run of the crossing ramp bench at ff_hot (100 ms) with the
+     bandgap's nodes saved showed where the rise of o came from. At the trip, xdet still carries the 2 nA of
+     the pull-up into the mirror line, about 4 % of the 48 nA master current. On the slow ramp g had moved
+     only 7 mV past the trip when the hold ended, 0.35 ms after vref was released, and xdh then removed those
+     2 nA at once (xdet from 1.1 nA to 8 pA within 0.1 ms, o 1.1 % high). With the change, vref peaks at
+     701.3 mV against 707.7 mV, and the crossing ramp bench (100 ms) gives peaks of 0.988 % at ff_hot (1.393 %
+     before, with the present divider), 0.767 % at tt and 0.628 % at ss_cold. The ramp rows at ff_hot give 360 us and 0.010 % (1 ms ramp) and 0 us and
+     0.033 % (10 ms ramp), the startup bench settles in 693, 892 and 478 us with peaks under 0.02 % (tt,
+     ss_cold, ff_hot), and the center bench at tt gives 1207.7 mV, so the change was kept.
 
-  The row stays open in signoff/pending.
+     What remains at ff_hot is wind-up of the Rc-Cc junction. The hold ends while the output still rises
+     behind the soft-start, so the follower leaves the junction at 0.85 V, the level of a fully driven pass,
+     against 1.14 V once settled. The output then runs high until the amplifier has charged Cc through Rc,
+     and only the 10 uA load brings it back. A run with the timer capacitor doubled (same bench, change not
+     kept) gave 0.60 % without the switch.
+  3. Attempt 2 with the timer capacitor raised from 12 to 15 pF (plates of 87 um), so that the hold ends further
+     behind the soft-start (0.45 ms after vref's release at ff_hot on the 100 ms ramp, against 0.35 ms), with
+     less of the wind-up above left. The bandgap bench gives a ready delay of 558, 686 and 810 us
+     at ff_hot, tt and ss_cold (457, 561 and 663 us with 12 pF), against 450 to 950 us. The crossing ramp bench
+     (100 ms) gives peaks of 0.709 % at ff_hot, 0.541 % at tt and 0.447 % at ss_cold. The ramp rows at ff_hot
+     give 360 us and 0.017 % (1 ms ramp) and 0 us and 0.032 % (10 ms ramp), and the center bench at tt gives
+     1207.7 mV. The startup bench settles in 692, 921 and 476 us (tt, ss_cold, ff_hot) with peaks under 0.05 %.
+     At ss_cold this is 29 us more than with 12 pF, and the final output read at 3 ms is 2.1 mV higher. The
+     step bench at ss_cold, where ready now comes 0.4 ms before the step, gives one pulse, 12.5 mV of
+     undershoot and a detector share of 0.464. At the 11 crossings of the bandgap and startup benches
+     (``signoff sim benches/crossings.toml bandgap startup``), the ready delay is 468 to 925 us, where 12 pF
+     gave 384 to 431 us at three of them, and the start-up takes at most 879 us. The loop bench gives 41.63
+     degrees at no load at ff_hot (41.58 with 12 pF) and 50.48 at ss_cold (51.49), where the later hold leaves
+     the 3 ms settling run less time, and every margin at 10 uA and 1 mA within 0.15 degrees of its figure
+     with 12 pF. The step bench at tt gives 12.41 mV of undershoot with one pulse, and the trim bench at tt
+     0.458 %. The change was kept, and the row is met at its three corners.
 
 Model undershoot high at tt and ss_cold
   With Rc at 40 MOhm the model bench gave 13.43 mV against 11.75 mV on the transistors at tt (14.3 %), 14.17
@@ -300,10 +355,59 @@ False operating point after a coarser settling run
 Divider ratio spread over its budget in one draw
   The project row divider_ratio_spread holds the sigma of the divider ratio over 30 mismatch samples to 0.0014
   (1 mV at the output). Three runs with different draw sequences gave 0.00106, 0.00118 and 0.00157 (the last in
-  the clean-clone run after the bandgap gained devices, which shifts every later draw), so the divider's sigma
-  lies near the budget and a 30-sample estimate can exceed it. The total spread row is met with 9.7 mV against
-  15. Resistors of twice the width and length would halve the divider's share, but the graded tap segments
-  and the loop margins would have to be checked again, and this is not done.
+  the clean-clone run after the bandgap gained devices, which shifts every later draw). The kit's models that the
+  benches load give res_xhigh_po a mismatch coefficient of 4.64 % um, so 1007 um2 above the taps and 1463 um2
+  below gave an expected ratio sigma of about 0.00136, nearly the whole budget. The spread bench at tt
+  (``signoff sim signoff/ldo.toml spread --corner tt --samples 30``, the draw of the clean-clone run) gave 0.00157
+  again before any change.
+
+  Both attempts below make every resistor 1.41 um wide, the kit's next width after 0.69 um, and scale each
+  length to keep its resistance, which gives 4397 um2 above the taps and 6383 um2 below them. The graded tap
+  segments are scaled in the same way, and the operating points at taps 0, 8 and 15 stay within 1 uV of the old
+  ones (taps bench at tt). The string's capacitance to substrate rises from about 0.25 to 1.2 pF.
+
+  1. Wider resistors with Cff at 5 pF. In the spread bench at tt, 29 of the 30 samples gave a ratio sigma of
+     0.00076, each with about half its old deviation. In sample 12 the Rc string of ldo_comp ran away 33 us into
+     the start-up (its inner nodes at -43 MV, in the region where the poly model's resistance turns negative), and
+     the output stayed at -237 mV, so the row read 0.00154 and spread_untrimmed 264 mV. The same sample settles
+     with the old divider, so the runaway follows the time steps, not the divider. The loop bench gave 41.554
+     degrees at no load at ff_hot against 41.573 before, because the string's capacitance takes some of the phase advance
+     that Cff gives. The other margins stayed above 48 degrees at ff_hot and ss_cold, and the step bench at tt
+     gave 12.67 mV of undershoot with one pulse. The change was carried into attempt 2.
+  2. Attempt 1 with the Cff plates at 53 um instead of 50 um (5.7 pF), which returns that phase advance at the no-load
+     crossover. The spread bench at tt gave a ratio sigma of 0.000752 over the 30 samples, with every sample
+     settled. A second draw (the same bench with ``--seed 2``) gave 0.000714, again with every sample settled.
+     The other figures are below, each against the same bench at the same corner before the change. Attempt 2
+     was kept, and the row is met. The bandgap's later change in "Output peak on the 100 ms ramp" added a
+     device, which shifts the draw, and the same bench then gave 0.000617.
+
+  ====================================== ============== ============= ==============================
+  Figure                                 Before         Attempt 2     Bench and corner
+  ====================================== ============== ============= ==============================
+  spread_untrimmed                       9.690 mV       9.705 mV      spread, tt, 30 samples
+  reference_spread                       5.345 mV       5.345 mV      spread, tt, 30 samples
+  amplifier_offset_spread                1.253 mV       1.255 mV      spread, tt, 30 samples
+  untrimmed output                       1207.7 mV      1207.7 mV     center, tt
+  trimmed error, worst point             0.455 %        0.455 %       trim, tt
+  tap steps (mV)                         7.94 to 7.97   7.91 to 7.97  taps, tt
+  flatness                               3.95 dB        3.51 dB       taps, tt
+  margin at 10 uA and 1 mA (deg)         71.2 and 68.2  71.2 and 66.5 loop, ff_hot
+  boost margin at 10 uA and 1 mA (deg)   66.0 and 54.5  66.0 and 53.6 loop, ff_hot
+  no-load margin (deg)                   41.573         41.576        loop, ff_hot
+  margin at 10 uA and 1 mA (deg)         80.0 and 52.6  80.3 and 51.5 loop, ss_cold
+  boost margin at 10 uA and 1 mA (deg)   69.8 and 47.9  69.8 and 47.5 loop, ss_cold
+  no-load margin (deg)                   51.60          51.49         loop, ss_cold
+  undershoot, boost pulses               12.34 mV, 1    12.70 mV, 1   step, tt
+  detector share                         0.436          0.450         step, tt
+  start-up settling                      688.9 us       689.6 us      startup, tt
+  start-up peak                          0.0186 %       0.0189 %      startup, tt
+  ====================================== ============== ============= ==============================
+
+  The tap steps are read at the end of the taps bench's 40 us dwell, and the string now settles more slowly there
+  (7.82 to 7.98 mV at tt, ss_cold and ff_hot). The no-load margin at ss_cold moved by +0.26 degrees in attempt 1
+  and by -0.11 in attempt 2, more than the divider's own phase at 75 Hz can explain, so it also carries how far the
+  loop bench's 3 ms settling run has gone. The Rc runaway of attempt 1 can return in any run whose time steps
+  change.
 
 Trim search diverging in a few mismatch samples
   ``make mismatch`` gave no figure in 3 of its 30 trim samples: the trimmed runs started from an operating
@@ -311,3 +415,204 @@ Trim search diverging in a few mismatch samples
   6e225 out of range). The trim bench now starts every run from zero with uic, as the other benches do. The
   first three samples then gave 0.45 to 0.51 % (``signoff sim benches/mismatch.toml trim --samples 3``), and the
   trim bench at tt gives the same figures as before within 0.01 %.
+
+Detector margin at ff_hot on the extracted core
+  Project row detector_margin_pulses runs a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the
+  full step. With a 5 pF coupling capacitor the extracted core gave no boost pulse at ff_hot (25.3 mV of
+  undershoot), and one pulse 14.6 us after the step at tt and 13.9 us at ss_cold (step_detector bench). The trip
+  slope Ib/2Ccap follows the FVF bias, which the bandgap sets at 2.76 nA at ss_cold, 3.26 nA at tt and 3.88 nA at
+  ff_hot (the FVF load's current, read through a 0 V source in a copy of the same bench). At ff_hot the half step
+  falls at 0.41 mV/us against a trip near 0.39 mV/us, and node d rose to only 0.28 V.
+
+  The regulation bench bounds the capacitor from above. When its supply step (1.62 to 1.98 V in 50 us) ends, the
+  output falls by about 5 mV at up to 0.27 mV/us for about 15 us. At ss_cold, with the lowest bias, this dip took d
+  to 0.38 V with 5 pF, where the inverter switches near 0.43 V. Measured against its own trip slope, the dip at
+  ss_cold is about as large as the half step at ff_hot, so a larger Ccap or a lower bias fires on both, and the
+  capacitor can only be placed in the narrow range between them. Two attempts were made, each drawn in the core.
+
+  1. Ccap 6.3 pF (56 by 56 um). The half step gave one pulse at every corner, 15.0 us after the step at ff_hot with
+     11.6 mV of undershoot, and 13.0 us at tt and ss_cold (step_detector bench, extracted core). The core
+     configuration passed with detection in 6.8 to 7.4 us. The regulation bench at ss_cold fired boost on the supply
+     step (boost to 2.02 V) and gave 11.9 mV of line shift against the 12 mV limit, where 5 pF gave 0.4 mV. This
+     attempt was taken back. Runs on the extracted netlist with only the capacitor edited fired on the same supply
+     step with 5.4 pF (11.6 mV), so the capacitor must lie between 5.0 and 5.4 pF. The same kind of run with 6.3 pF
+     and a regular-Vt device in place of the inverter's lvt input still fired on the supply step and slowed
+     core_detect to 8.0 us at ff_hot.
+  2. Ccap 5.2 pF (51 by 51 um). The half step gives one pulse at every corner: 20.9 us after the step at ff_hot with
+     11.8 mV of undershoot, 14.0 us at tt (9.9 mV) and 13.5 us at ss_cold (8.6 mV). A 0.45 mA step at ff_hot still
+     gives no pulse (24.3 mV). The regulation bench does not fire boost on the supply step (node d reaches 0.40 V at
+     ss_cold, boost stays under 0.3 mV, both read in a copy of the bench's deck) and gives 6.7 mV of shift at
+     ss_cold (6.0 mV with 5 pF) and 5.1 mV at ff_hot. The step bench gives one pulse with 12.3, 11.5 and 14.0 mV of
+     undershoot at tt, ss_cold and ff_hot, a detector share of 0.435, 0.437 and 0.425, and boost under 0.02 mV
+     before the step. The ten mismatch samples with 1.2 uF and 100 mOhm at tt give one pulse each with 11.5 to
+     13.6 mV. The iq bench at tt gives 0.548 uA and boost at 0.007 mV, as with 5 pF. core_detect gives 7.0, 7.0 and
+     7.4 us at tt, ss_cold and ff_hot, and the model bench at tt gives 11.3 % of undershoot error with one boost
+     pulse. The detector block bench still gives no trip on its 0.2 mV/us fall at any corner. The supply dip to
+     1.2 V with 1 mA at ff_hot (dip bench of the crossing configuration) now recovers in 825 us against 717 us with
+     5 pF, because boost fires again during the recovery and releases about 80 us later. That row was already missed
+     and stays in signoff/pending. This attempt is kept.
+
+  The row is met, but the margin is thin on both sides. The half step at ff_hot trips late, a step 10 % smaller does
+  not trip, and d stays only about 30 mV under the inverter's switching level on the supply step at ss_cold. A wider
+  range needs a detector bias that varies less over the corners than the bandgap's, or a smaller output dip after a
+  supply step. Neither is part of this change.
+
+
+Sink path for the return at no load
+  A new block, ldo_sink, gives the regulator a path that pulls current from the output while the pass is
+  nearly off. One pass finger (pfet_01v8, w=10, l=0.35, gate on vgate, source on vin) is compared with about
+  1 nA from vbn. While the pass carries more than 23 nA at tt (17 nA at ss_cold, 30 nA at ff_hot), the finger
+  holds its drain near vin and the sink is off. Below that, an inverter turns on two long nfet_01v8 devices in
+  series, which pull 3.5 uA from the output (2.7 uA at ss_cold, 4.1 uA at ff_hot). At rest the cell draws only
+  its 1 nA bias. The thresholds come from a DC sweep of the cell and the pass with vbn set by 48 nA (40 nA at
+  ss_cold, 57 nA at ff_hot) into five bias units, and the iq bench deck holds the pass at the same levels.
+
+  The sink does not simply discharge the output. When it pulls the output down, the amplifier's error falls with
+  it and the amplifier output drops at once through Rc, so the gate falls and the pass rises above the threshold
+  again. The sink therefore conducts in bursts that hold the pass at its threshold, while the Rc-Cc junction
+  closes on the amplifier output with the time constant Rc times Cc (about 1.4 ms), and the output comes back to
+  the amplifier's balance at that rate. Note that this balance lies 3 to 4 mV above the output at 10 uA, because
+  the amplifier's gain is finite and the gate moves by about 0.26 V between 10 uA and no load, so only 2 to 3 mV of
+  the 6.5 mV is an excursion.
+
+  The iq bench reads at 9.5 to 10 ms, before the pass falls to the threshold at every corner. At ff_hot the pass
+  falls through the divider current at 9 ms and still carries 59 nA at 10 ms, so in the read window the output is
+  leaving regulation through the loop's own lag and is not yet coasting with the pass off. A sink keyed on the
+  pass current can act earlier only by conducting at rest, and noload_regulating stays at -48.8 nA at ff_hot.
+  Three attempts were made.
+
+  1. A threshold of 51 nA at tt and 70 nA at ff_hot (one bias device of w=0.42, l=10). At ff_hot the pass falls
+     through 70 nA at 9.9 ms, inside the read window, so the iq bench gave -831.8 nA of capacitor current and a
+     slope of -1.04 mV/ms, which also misses noload_settled. The downward trim crossing at tt gave 7243 us of
+     settling and a 15.1 mV dip. Taken back.
+  2. A fixed minimum load instead of the sink, as an ideal current from the output in the iq bench deck at
+     ff_hot (run outside signoff, with the bench's own stimulus and measurement). 100 nA gave -131.8 nA in the
+     read window and 200 nA gave -211.1 nA, against -48.8 nA without it, because the pass falls further below
+     its load while the loop lags and the output discharges faster. The load would also add its own current to
+     the quiescent current. Not built.
+  3. A threshold of 23 nA at tt and 30 nA at ff_hot (two bias devices of w=0.42, l=13 in series). A threshold of
+     41 nA at tt and 55 nA at ff_hot also left the iq figures unchanged, but acted only 0.2 ms after the read
+     window at ff_hot, so the threshold was halved. Kept, with the figures below (extracted core, other blocks
+     schematic).
+
+  ======================================== ============ ============ ============ =======
+  Figure (bench)                           tt           ss_cold      ff_hot       Unit
+  ======================================== ============ ============ ============ =======
+  quiescent current (iq)                   0.5496       0.5143       0.6276       uA
+  capacitor current in the window (iq)     -22.0        +20.2        -48.8        nA
+  output at no load (iq)                   1216.4       1219.7       1214.0       mV
+  slope at no load (iq)                    -0.028       +0.026       -0.062       mV/ms
+  highest boost level at no load (iq)      0.0073       0.0059       0.0109       mV
+  phase margin, 10 uA and 1 mA (loop)      76.5, 58.4   80.3, 52.5   71.0, 68.1   deg
+  boosted margin, 10 uA and 1 mA (loop)    67.5, 49.9   69.8, 47.9   66.0, 54.4   deg
+  no-load margin (loop)                    45.6         51.7         41.6         deg
+  undershoot and overshoot (step)          12.3, 23.3   11.5, 17.1   14.2, 34.9   mV
+  boost pulses (step)                      1            1            1
+  start-up settling and peak (startup)     689, 0.014   896, 0.017   475, 0.011   us, %
+  ======================================== ============ ============ ============ =======
+
+  The ramp bench at ff_hot settles in 358 us with a 0.010 % peak on the 1 ms ramp and in 0 us with a 0.058 % peak
+  on the 10 ms ramp. The regulation bench gives a settled shift of 6.16 mV at ss_cold and 4.98 mV at ff_hot, the
+  psrr bench 69.6 dB at ff_hot, the center bench 1207.7 mV at tt, and the trim bench a worst error of 0.455 % at
+  tt. Where the datasheet gives the same figure from its run without the sink (clean-clone run of commit
+  cedf92f), the two agree within about 1 %. The quiescent current at tt is 0.9 nA above the datasheet's
+  0.5487 uA. The no-load margin is unchanged, because the sink is off at the no-load operating point. The model
+  bench at tt gives 10.86 mV for the model and 12.30 mV for the transistors (11.6 %), with one boost pulse. The
+  pass carries at least 10 uA throughout the model's step, so the sink does not act there.
+
+  30 ms runs of the iq bench deck were made outside signoff, with the pass and sink currents written out. The
+  output reaches the amplifier's balance at about 18 ms at tt and 16 ms at ff_hot, against about 23 and 19 ms
+  without the sink. The pass is then near its threshold rather than off, so the loop turns it back on sooner. At
+  30 ms the capacitor current is -36.7 nA at tt and -33.7 nA at ff_hot, against -96.9 and -92.9 nA without the
+  sink, and the output lies within 0.4 mV of the balance.
+
+  The downward trim crossing (trimvalid bench of the crossings, code 1000 raised at 2 ms) gave the figures below,
+  with the circuit without the sink run from the same bench. The sink speeds the fall, but the dip below the new
+  level comes from the junction's wind-up during the fall, which the sink does not remove, so trim_down_settle and
+  trim_down_overshoot stay open.
+
+  ========= ==================== ==================== ====================
+  Corner    Fall (mV/ms)         Settling (us)        Dip (mV)
+  ========= ==================== ==================== ====================
+  tt        17.1 (12.6 without)  7272 (8726 without)  15.0 (15.5 without)
+  ss_cold   16.0 (12.6 without)  8179 (9281 without)  14.8 (15.5 without)
+  ff_hot    17.8 (12.6 without)  6607 (8113 without)  14.1 (14.4 without)
+  ========= ==================== ==================== ====================
+
+  At ss_cold the output before the edge stood 2.2 mV higher with the sink (1218.1 against 1215.9 mV), because the
+  end of the start-up hold kicked the Rc-Cc junction down by 45 mV in that run. The same deck with a maximum time
+  step of 0.9 us instead of 1 us shows no kick with the sink and the same output at 2 ms as without it, so the
+  kick at the ready edge depends on the time step and not on the sink.
+
+Output after a supply dip
+  A dip of the supply from 1.8 V to 1.2 V for 100 us with 10 us edges took the output to 934 mV at tt with
+  1 mA, and the output came back within 2 % only 359 us after the supply returned (dip bench of the crossing
+  configuration, schematic blocks). A run at tt with the internal nodes written out showed the cause. Below
+  about 1.45 V the mirror line sits on its floor, the core output o falls to 0.34 V and vref follows it
+  through rss to 0.41 V. The loop then turns the pass off, and the output falls at the full load current.
+  When the supply returns, Cc lifts the junction to 1.79 V, and the output waits for vref to come back
+  through the soft-start. With vref held at 0.7 V by a source in a copy of the deck, the output recovers in
+  1.2 us. Its lowest point is then 1116 mV, because the pass carries only 0.21 mA at tt with its gate at
+  ground, 1.2 V of supply and 24 mV across it (0.15 mA at ss_cold, 0.27 mA at ff_hot, DC runs of the pass
+  alone). No change to the reference can meet dip_lowest at 1 mA.
+
+  The same runs showed that o, once cut off from Css, overshoots to 0.77 V at tt and 0.86 V at ff_hot about
+  100 us after the supply returns, and settles only 300 to 450 us later. vref must therefore be held well
+  past the moment the mirror line leaves its floor. Two attempts were made, each checked with the dip bench
+  at 10 uA and 1 mA.
+
+  1. A switch in series with rss, opened once ready while the supply check's detector saw the mirror line on
+     its floor or while the timer's rise detector saw the supply rising. The dip bench at tt with 1 mA gave
+     135 us and 1112 mV, with vref down to 635 mV. The rise detector does not fire after a dip, because the
+     falling edge drives its diode node below ground, so the switch closed as soon as g left its floor, with
+     o at 0.38 V. The change was taken back.
+  2. The switch opens on the floor as before and closes 400 to 500 us after the mirror line has left it. The
+     delay node has 1.6 pF and a 2 nA pull-up, and it is held at vin until ready. The switch sits between o
+     and rss with its well on the held side. A first sizing with 0.8 pF
+     and the switch's well on the rss side gave 551 us at ff_hot, because o at 0.28 V forward-biased the
+     well and vref sank by 7 mV in the dip, and the switch closed while o still undershot. A separate
+     detector device on g then moved vref on the bandgap bench's line step by 1.49 mV at tt against 1.07 mV
+     before, through its gate charge on vbn, so the check's own detector xdet now reaches the freeze
+     through a switch once ready. This attempt is kept, with the figures below.
+
+  ======== ======= =============== ============= ===========
+  Corner   Load    Lowest output   Recovery      Lowest vref
+  ======== ======= =============== ============= ===========
+  tt       10 uA   1200.9 mV       0 us          686.7 mV
+  tt       1 mA    1117.7 mV       1.2 us        685.5 mV
+  ss_cold  10 uA   1201.8 mV       0 us          688.8 mV
+  ss_cold  1 mA    1107.5 mV       5.6 us        687.1 mV
+  ff_hot   10 uA   1200.5 mV       0 us          686.6 mV
+  ff_hot   1 mA    1120.7 mV       537.9 us      684.5 mV
+  ======== ======= =============== ============= ===========
+
+  At ff_hot with 1 mA the output rises to about 1.226 V while boost fades, 2.4 % above its level before the dip,
+  and it returns only at the rate that Rc lets the junction recover. vref is then within 1 mV of its level,
+  and with vref held by a source the same run gives 594 us. A run with the error amplifier's currents
+  written out showed the cause. As boost falls through about 1.3 V, xm10 pulls d6 to vin and turns the boost
+  pair's load xm9 off, while xm7 on tail B still sinks 230 nA from the junction. The junction falls from
+  1.14 to 0.80 V, about 0.35 V under vamp, and the output stands high until Rc has charged it back. That
+  part lies in the error amplifier and is not changed here, so dip_recovery stays missed at ff_hot.
+
+  The other checks were run with the kept version, on the extracted core wherever signoff/ldo.toml simulates
+  it. The startup bench gives 681, 919 and 478 us at tt, ss_cold and ff_hot (691, 916 and 474 us before) with
+  peaks under 0.02 %, and 691 us at fs_cold_low (690 us before). The 1 ms and 10 ms ramps at ss_cold and
+  ff_hot settle in at most 745 us with peaks under 0.06 %. The bandgap bench gives vref 697.5 to 701.4 mV,
+  idle currents of 324.5, 290.1 and 380.2 nA, line steps of 1.11 to 1.25 mV (1.05 to 1.13 mV before) and
+  ready delays of 460 to 665 us. The bgloop bench gives 58.8 to 60.0 degrees and 60.2 dB of rejection to
+  100 Hz at ss_cold. The center bench gives 1204.3 mV at tt, the regulation bench 6.2 mV at ss_cold and
+  5.0 mV at ff_hot, the psrr bench 77.6 dB at ss_cold, and the iq bench 0.547 uA at tt. The planted fault
+  bandgap_startup_stuck still applies and fails center_untrimmed with 1795 mV at tt.
+
+Start-up bench on a false operating point
+  With the kept dip change, the startup bench at tt settled at 1.80 V and still reported its rows as met. Its
+  operating point at zero supply had run away in the divider's poly resistors, with divider nodes at 2.5 to
+  11.6 V, and the run started with vfb at -0.71 V, where it stayed. The bench now starts from zero with uic,
+  as the bandgap benches do. The figures above are from that version of the bench, on both circuits.
+
+Taps bench on a false operating point
+  After the divider's resistors were widened, the crossing run of the taps bench at ff_hot_passives_high gave tap
+  steps of -4042 and +4317 mV and 27.5 dB of flatness. Its operating point, found by Newton at the full supply,
+  had run away in the poly string. The bench now finds it by a 200 us transient from zero (optran), as the loop
+  and supply-rejection benches do, and the same corner gives steps of 7.82 to 7.96 mV (taps bench, tt and
+  ff_hot_passives_high, same figures as before at tt).

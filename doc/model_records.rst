@@ -14,11 +14,11 @@ The load is 10 uA with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one s
    * - Figure
      - Model
    * - average supply current
-     - 30.39 uA
+     - 30.40 uA
    * - lowest output
-     - 1198.68 mV
+     - 1194.94 mV
    * - highest output
-     - 1233.37 mV
+     - 1230.12 mV
    * - bursts
      - 10
 
@@ -36,67 +36,67 @@ Every code is applied in turn from -8 upwards at 100 uA, through rtl/ldo_trimdec
      - Step (mV)
    * - -8
      - 0
-     - 1143.363
+     - 1140.137
      - 
    * - -7
      - 1
-     - 1151.455
-     - 8.092
+     - 1148.208
+     - 8.071
    * - -6
      - 2
-     - 1159.517
-     - 8.062
+     - 1156.246
+     - 8.038
    * - -5
      - 3
-     - 1167.570
-     - 8.053
+     - 1164.276
+     - 8.03
    * - -4
      - 4
-     - 1175.623
-     - 8.052
+     - 1172.306
+     - 8.03
    * - -3
      - 5
-     - 1183.674
-     - 8.051
+     - 1180.336
+     - 8.03
    * - -2
      - 6
-     - 1191.725
-     - 8.051
+     - 1188.364
+     - 8.028
    * - -1
      - 7
-     - 1199.775
-     - 8.051
+     - 1196.392
+     - 8.028
    * - 0
      - 8
-     - 1207.828
-     - 8.053
+     - 1204.420
+     - 8.029
    * - 1
      - 9
-     - 1215.876
-     - 8.048
+     - 1212.446
+     - 8.025
    * - 2
      - 10
-     - 1223.926
-     - 8.05
+     - 1220.475
+     - 8.029
    * - 3
      - 11
-     - 1231.977
-     - 8.051
+     - 1228.501
+     - 8.027
    * - 4
      - 12
-     - 1240.026
-     - 8.049
+     - 1236.527
+     - 8.026
    * - 5
      - 13
-     - 1248.073
-     - 8.048
+     - 1244.552
+     - 8.025
    * - 6
      - 14
-     - 1256.122
-     - 8.048
+     - 1252.578
+     - 8.026
    * - 7
      - 15
-     - 1264.171
-     - 8.049
+     - 1260.604
+     - 8.026
 
-With trim_valid low the output is 1207.621 mV. The testbench reports 0 failures.
+With trim_valid low the output is 1204.215 mV. The testbench reports 0 failures.

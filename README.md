@@ -25,7 +25,7 @@ switches extra tail current into the error amplifier while a load step lasts.
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit cedf92f with an empty HOME; the whole .ci/run took 22.5 min on 8 cores, with a lower-priority mismatch run beside it. Every row simulates the drawn core (ldo_erramp,
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit 9969c60 with an empty HOME; the whole .ci/run took 29.0 min on 8 cores with nothing beside it. Every row simulates the drawn core (ldo_erramp,
 ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
 in ip/, which signoff's status words call "on the schematic". The model's rows come from the real-number model
 beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed
@@ -33,70 +33,79 @@ row stands in signoff/pending, and doc/datasheet.rst names the source of each ro
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54872 | uA | tt | 0.54872 | 0.54872 | met on the schematic |
-| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 9.6902 | mV | tt, sigma of 30 samples | 9.6902 | 9.6902 | met on the schematic |
-| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.4667 | % | ff_hot temp=0 vdd=1.98 | 0.2992 | 0.4667 | met on the schematic |
-| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 14.118 | mV | ff_hot | 11.522 | 14.118 | met on the schematic |
-| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 52.588 | deg | ss_cold iload=0.001 | 52.588 | 80.02 | met on the schematic |
-| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.582 | dB | ff_hot vdd=1.8 | 69.582 | 82.513 | met on the schematic |
-| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 888.5 | us | ss_cold | 473.47 | 888.5 | met on the schematic |
-| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1207.7 | mV | tt | 1207.7 | 1207.7 | met on the schematic |
-| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.035 | mV | ss_cold | 4.986 | 6.035 | met on the schematic |
-| Phase margin of the reference's own amplifier loop | at least 45 | 55.851 | deg | ff_hot | 55.851 | 57.283 | met on the schematic |
-| Real-number model undershoot against the transistors at the same corner | at most 20 | 11.687 | % | tt | 2.244 | 11.687 | met on the schematic |
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54865 | uA | tt | 0.54865 | 0.54865 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 7.8098 | mV | tt, sigma of 30 samples | 7.8098 | 7.8098 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.83 | % | tt temp=70 vdd=1.62 | 0.3508 | 0.83 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 13.919 | mV | ff_hot | 12.188 | 13.919 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 51.468 | deg | ss_cold iload=0.001 | 51.468 | 80.377 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.619 | dB | ff_hot vdd=1.8 | 69.619 | 81.61 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 917.57 | us | ss_cold | 483.12 | 917.57 | met on the schematic |
+| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1204.3 | mV | tt | 1204.3 | 1204.3 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.755 | mV | ss_cold | 4.937 | 6.755 | met on the schematic |
+| Phase margin of the reference's own amplifier loop | at least 45 | 58.78 | deg | ff_hot | 58.78 | 60.028 | met on the schematic |
+| Real-number model undershoot against the transistors at the same corner | at most 20 | 10.013 | % | tt | 5.394 | 10.013 | met on the schematic |
 | Self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reset test in Icarus, failing on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 10.558 | ns | tt | 10.558 | 10.558 | met |
 | Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 8.0967 | ns | tt | 8.0967 | 8.0967 | met |
 | Detailed-route violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Reference drift after trim, box method over 0-70 C | at most 50 | 42.14 | ppm/C | ss_cold | 32.14 | 42.14 | met on the schematic (stretch) |
-| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 34.973 | mV | ff_hot | 17.152 | 34.973 | met on the schematic (stretch) |
-| Phase margin of the regulation loop with boost held on | at least 45 | 47.943 | deg | ss_cold iload=0.001 | 47.943 | 69.832 | met on the schematic |
-| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.573 | deg | ff_hot iload=1e-05 | 41.573 | 51.596 | missed on the schematic |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 51.67 | ppm/C | ss_cold | 44.88 | 51.67 | missed on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 35.39 | mV | ff_hot | 17.587 | 35.39 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 47.428 | deg | ss_cold iload=0.001 | 47.428 | 69.749 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.53 | deg | ff_hot iload=1e-05 | 41.53 | 50.705 | missed on the schematic |
 | Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Boost pulses of the real-number model for one load step and its release, with the detector taken from its block run | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011053 | mV | ff_hot | 0.0067596 | 0.011053 | met on the schematic |
-| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.43928 |  | ss_cold | 0.42753 | 0.43928 | met on the schematic (stretch) |
+| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011116 | mV | ff_hot | 0.0068589 | 0.011116 | met on the schematic |
+| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.45124 |  | ss_cold | 0.42213 | 0.45124 | met on the schematic (stretch) |
 | Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m sample 1 | 1 | 1 | met on the schematic |
-| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 13.817 | mV | tt cout=1.2u esr=100m sample 4 | 11.395 | 13.817 | met on the schematic |
-| Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 0 |  | ff_hot cout=1.2u esr=100m istep=0.5m | 0 | 1 | missed on the schematic |
-| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0077917 | mV | tt sample 8 | 0.0067548 | 0.0077917 | met on the schematic |
-| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.793 | nA | ff_hot | -48.793 | 20.252 | missed on the schematic |
-| Start-up peak above the final output | at most 1 | 0.018601 | % | tt | 0.012042 | 0.018601 | met on the schematic |
-| Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1219.7 | mV | ss_cold | 1214 | 1219.7 | met on the schematic |
-| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.06133 | mV/ms | ff_hot | -0.06133 | 0.025831 | met on the schematic |
-| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 735.33 | us | ss_cold tramp=0.001 | 0 | 735.33 | met on the schematic |
-| Output peak above its final value during a slow supply ramp | at most 1 | 0.057823 | % | ff_hot tramp=0.01 | 0.0051896 | 0.057823 | met on the schematic |
-| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.345 | mV | tt, sigma of 30 samples | 5.345 | 5.345 | met on the schematic |
-| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.2527 | mV | tt, sigma of 30 samples | 1.2527 | 1.2527 | met on the schematic |
-| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.001574 |  | tt, sigma of 30 samples | 0.001574 | 0.001574 | missed on the schematic |
+| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 14.257 | mV | tt cout=1.2u esr=100m sample 10 | 11.519 | 14.257 | met on the schematic |
+| Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m istep=0.5m | 1 | 1 | met on the schematic |
+| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0079936 | mV | tt sample 1 | 0.0069842 | 0.0079936 | met on the schematic |
+| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.328 | nA | ff_hot | -48.328 | 22.249 | missed on the schematic |
+| Start-up peak above the final output | at most 1 | 0.013424 | % | ff_hot | 0.0018282 | 0.013424 | met on the schematic |
+| Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1216.5 | mV | ss_cold | 1207.8 | 1216.5 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.060364 | mV/ms | ff_hot | -0.060364 | 0.027461 | met on the schematic |
+| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 753.41 | us | ss_cold tramp=0.001 | 0 | 753.41 | met on the schematic |
+| Output peak above its final value during a slow supply ramp | at most 1 | 0.039018 | % | tt tramp=0.001 | 0.00016094 | 0.039018 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 4.5993 | mV | tt, sigma of 30 samples | 4.5993 | 4.5993 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.08 | mV | tt, sigma of 30 samples | 1.08 | 1.08 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00059184 |  | tt, sigma of 30 samples | 0.00059184 | 0.00059184 | met on the schematic |
 <!-- results end -->
 
 ![vout with the detector and with boost held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, with the extracted core and the other blocks on the schematic), which writes the waveforms in the same run that prints the figures.
 
-In that run `signoff run signoff/ldo.toml` took 841 s for the rows and 504 s for the six planted faults, every
-fault was caught, and it ended SIGNOFF OPEN: the four rows it missed (no-load margin, detector margin pulses and
-no-load capacitor current at ff_hot, and the divider ratio spread) stand in signoff/pending with their figures.
-`signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at
-three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source and the
-typical characteristics at each corner from the same run. A second clean-clone run of commit 58c9021, which changes
-only documents and the list of open items, took 21.0 min with nothing beside it and ended the same way.
+In that run `signoff run signoff/ldo.toml` took 1242 s for the rows and 494 s for the six planted faults, every
+fault was caught, and it ended SIGNOFF OPEN: the two rows it missed (the no-load margin and the no-load capacitor
+current, both at ff_hot) stand in signoff/pending with their figures. The stretch row drift_trimmed was missed at
+ss_cold with 51.7 ppm/C as ngspice models the resistors (4.8 ppm/C with the kit's coefficient), see
+doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS,
+extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every
+row with its source and the typical characteristics at each corner from the same run. The run took 29.0 min
+against 21.0 min for commit 58c9021. The ramp bench's 1 ms ramp at ff_hot alone took 592 s against 43 s before
+the sink path, the supply-dip freeze and the wider divider were added. A run of it without the start from zero was
+still running after 8 min, so uic is not the cause, and which block slows it was not found. A second clean-clone
+run, of commit 3be8134, which changes only documents and open-item reasons, took 30.0 min and ended the same
+way, and a third, of commit 9b92633 in a mktemp folder without ../shared beside it (lock not compared), took
+30.7 min, so CI now runs just over its 30-minute aim.
 
 ## Open items
 
 signoff/pending lists every row and part that is not met, with its figure. The ones a user must know about:
 
-- On a 100 ms supply ramp the output peaks 1.40 % above its final value at ff_hot (0.92 % at tt), because the
-  end of the start-up hold, near 1.47 V, moves the bandgap's core.
-- When the load falls to zero, the output ends a few millivolts above its regulated level, because the amplifier
-  moves the Rc-Cc junction only at its small-signal current, and it then returns only at the divider's 0.1 mV/ms.
-  A downward trim code shows the same wind-up (14 to 16 mV below its new level).
-- A supply dip to 1.2 V at 1 mA takes the output down to about 0.91 V (see the datasheet).
-- At ff_hot on the extracted core, the no-load phase margin is 41.6 degrees and the detector does not fire for a
-  0.5 mA step into 1.2 uF.
-- The reference is 717 mV at fs, 70 C, 1.62 V, against 690 to 710 mV for the bandgap alone.
+- At ff_hot on the extracted core, the phase margin with only the divider as load is 41.6 degrees against 45.
+  Three recorded attempts on Rc and Cc reached the margin but fired the detector on a fast supply step, and the
+  last of them missed the locked regulation row.
+- When the load falls to zero, the loop lags and the output ends a few millivolts above its no-load level. The
+  sink path brings it back within about 16 to 18 ms, but the quiescent bench's read window at 10 ms still sees
+  the capacitor discharging at ff_hot. A downward trim code shows the same wind-up (14 to 15 mV below its new
+  level).
+- A supply dip to 1.2 V for 100 us at 1 mA takes the output down to about 1.11 V, because the pass device cannot
+  carry 1 mA with 1.2 V across the regulator. The output recovers within 6 us at tt and ss_cold, but takes about
+  530 us at ff_hot (see the datasheet).
+- The release of a 1 mA step overshoots by up to about 35 mV at ff_hot and 50 mV at the ff_hot_passives_high
+  crossing, which is within the 60 mV stretch row but above the 2 % window.
 
 ## Drawn core
 
@@ -118,7 +127,7 @@ Compensation, divider, bandgap and pass device stay schematic.
 | Area | 24,217 um2 (131 x 185 um) |
 | DRC | 0 errors in Magic and 0 in KLayout |
 | LVS | netgen match, 46 devices and 12 ports |
-| Wiring capacitance (pex, capacitance only) | 1.00 pF, of which 268 fF is the coupling capacitor's bottom plate |
+| Wiring capacitance (pex, capacitance only) | 1.00 pF, of which 268 fF is the coupling capacitor's bottom plate, counted with the 5 pF coupling capacitor and not recounted for 5.2 pF |
 
 `signoff run signoff/ldo_core.toml` checks the layout and runs the core's own row (the detector's delay for a
 1.25 mV/us fall of vout, with the compensation and pass device as loads). Its planted fault swaps two gates of the
@@ -210,9 +219,12 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | ldo_core | ports `vin vss vref vfb vbn vbp vamp vgate vout junc ready boost` | carries junc and ready to the amplifier, and brings boost out for the benches |
 | ldo_bandgap | ports `vin vss vref vbn vbp ready`, parameter `rscale` | the bandgap generates ready, the end of the start-up hold, once its supply check has passed, the supply has stopped rising and its timer has run; rscale applies the kit's resistor coefficient as a length scale (1 by default) |
 | ldo_buffer | pull-down raised from 80 to 160 nA while boost lasts, not more | a 2 uA boost shifted the follower's Vgs at release and fired the detector again |
-| ldo_detector | Ccap 5 pF, not about 1 pF | trips near 0.32 mV/us, a factor 2.6 under the slope of a 1 mA step into 1.2 uF |
-| ldo_divider | Cff 5 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches |
+| ldo_detector | Ccap 5.2 pF, not about 1 pF | trips near 0.37 mV/us at ff_hot, so half the slope of a 1 mA step into 1.2 uF still fires it, while 5.4 pF already fires on the output's dip after a fast supply step at ss_cold |
+| ldo_divider | resistors 1.41 um wide, 4397 um2 above the taps and 6383 um2 below, not 1000 um2 a side | the kit's models give res_xhigh_po a mismatch coefficient of 4.64 % um, so 1000 um2 a side spent nearly the whole 1 mV of the budget |
+| ldo_divider | Cff 5.7 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches, and returns the phase advance that the 1.2 pF of the string takes at the no-load crossover |
 | ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there (41.6 degrees at ff_hot, listed) |
+| ldo_sink | a block the architecture does not have, ports `vin vss vgate vout vbn` | compares one pass finger with about 1 nA from vbn and pulls about 3.5 uA from the output while the pass carries under about 23 nA, so an output left high at no load or by a downward trim code returns sooner; it draws about 1 nA at rest |
+| ldo_bandgap | reference amplifier load of three times the W/L of its sink, supply check cut once it passes, 15 pF timer capacitor, and a freeze that holds vref on its capacitor while the mirror has lost its headroom | keeps the input pair saturated at fs 70 C, keeps the end of the hold from lifting the reference on a 100 ms ramp, and keeps the reference through a supply dip |
 | ldo (top) | `ldo` is `ldo_loop` with its two vfb ports joined | `ldo_loop` splits vfb and brings boost out, so the loop bench can break the loop at vfb and hold boost on |
 
 ## Ports
@@ -225,13 +237,15 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | trim3..trim0 | input | 1.8 V logic | output trim, two's complement, 8 mV a step, 0000 nominal, 1000 is -64 mV, 0111 is +56 mV |
 | trim_valid | input | 1.8 V logic | low selects the nominal tap whatever trim holds |
 
-A downward trim change is followed only as fast as the load discharges the capacitor (12.6 mV/ms at 10 uA), because
-the regulator cannot sink current.
+A downward trim change is followed at about 16 to 18 mV/ms at 10 uA, the load's 12.6 mV/ms and the sink path's
+few microamps together. The regulator sinks no more than that.
 
-The regulator is specified from 1.62 V. A dip of the supply to 1.2 V for 100 us pulls the reference to about 0.41 V,
-because the bandgap's mirror needs about 1.45 V. At 1 mA the output then falls to 935 mV at tt (912 mV at ss_cold,
-984 mV at ff_hot) and is back within 2 % 366 us after the supply returns (482 and 717 us). At 10 uA it stays within
-0.6 %. These figures come from the dip bench in `make crossings`, on the schematic, outside CI.
+The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
+its headroom, and the reference is held on its soft-start capacitor (684 to 688 mV at its lowest). At 1 mA the
+output falls to 1108 to 1121 mV, because the pass device cannot carry 1 mA with its gate at ground and so little
+across it. It is back within 2 % 1 us after the supply returns at tt and 6 us at ss_cold, but 534 us at ff_hot,
+where the boost pair drags the Rc-Cc junction while boost fades. These figures come from the dip bench of
+`make crossings`, on the schematic, outside CI.
 
 ## Files
 
