@@ -616,3 +616,16 @@ Taps bench on a false operating point
   had run away in the poly string. The bench now finds it by a 200 us transient from zero (optran), as the loop
   and supply-rejection benches do, and the same corner gives steps of 7.82 to 7.96 mV (taps bench, tt and
   ff_hot_passives_high, same figures as before at tt).
+
+Floating node in the sink's stack
+  The clean-clone CI run after the sink was added took 1840 s, over the 30-minute budget. One ramp run, ff_hot
+  with a 1 ms supply ramp, took 592 to 789 s against 43 s before. The same run with the sink's instance taken
+  out of ip/ldo.spice took 24 s, and with the earlier bandgap it stayed as slow (700 s), so the sink was
+  the cause. The run with the sink's nodes saved showed the sink off (its output
+  current in fA) and the node between its two series devices moving by microvolts from step to step while
+  the output rose: with both gates on the inverter's output near ground, that node was held by leakage alone,
+  and the time step fell to about a nanosecond from 0.58 ms onwards. The lower device's gate now sits on vin,
+  so it is always on and holds the node at vss while the upper device is off; with the gate of the upper at
+  vin the pair carries the same current as before. The ramp bench at ff_hot now runs both ramps in 27 s and
+  gives the same figures (382.4 us and 0.036 % at most), and the iq bench at ff_hot gives the same figures as
+  before (0.625 uA, -48.4 nA, 1207.8 mV).
