@@ -77,7 +77,7 @@ reason.
 
 .. rows begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit 9969c60.
+Figures from the clean-clone run of .ci/run on commit 22fad4b.
 
 .. list-table::
    :header-rows: 1
@@ -91,63 +91,63 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - Status
    * - Quiescent current at no load, 27 C, typical
      - at most 1.6
-     - 0.54865
+     - 0.54863
      - uA
      - tt
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch
      - at most 15
-     - 7.8098
+     - 7.8096
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA
      - at most 2
-     - 0.83
+     - 0.8292
      - %
      - tt temp=70 vdd=1.62
      - extracted core, other blocks schematic
      - met on the schematic
    * - Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core
      - at most 50
-     - 13.919
+     - 13.925
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop at 10 uA and at 1 mA
      - at least 45
-     - 51.468
+     - 51.469
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - DC PSRR at 1 mA and 1.8 V
      - at least 40
-     - 69.619
+     - 69.662
      - dB
      - ff_hot vdd=1.8
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load
      - at most 1000
-     - 917.57
+     - 914.78
      - us
      - ss_cold
      - extracted core, other blocks schematic
      - met on the schematic
    * - Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread
      - at least 1185, at most 1215
-     - 1204.3
+     - 1204.2
      - mV
      - tt
      - extracted core, other blocks schematic
      - met on the schematic
    * - Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run
      - at most 12
-     - 6.755
+     - 6.753
      - mV
      - ss_cold
      - extracted core, other blocks schematic
@@ -161,7 +161,7 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met on the schematic
    * - Real-number model undershoot against the transistors at the same corner
      - at most 20
-     - 10.013
+     - 10.114
      - %
      - tt
      - model, with the transistor step on the extracted core
@@ -203,28 +203,28 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met
    * - Reference drift after trim, box method over 0-70 C
      - at most 50
-     - 51.67
+     - 51.43
      - ppm/C
      - ss_cold
      - extracted core, other blocks schematic
      - missed on the schematic (stretch)
    * - Overshoot on release from 1 mA to 10 uA in 1 us
      - at most 60
-     - 35.39
+     - 35.381
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic (stretch)
    * - Phase margin of the regulation loop with boost held on
      - at least 45
-     - 47.428
+     - 47.433
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop with only the divider as load
      - at least 45
-     - 41.53
+     - 41.532
      - deg
      - ff_hot iload=1e-05
      - extracted core, other blocks schematic
@@ -252,7 +252,7 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met on the schematic
    * - Undershoot with the detector over the plain loop's undershoot (boost held low)
      - at most 0.5
-     - 0.45124
+     - 0.45201
      - \ 
      - ss_cold
      - extracted core, other blocks schematic
@@ -266,7 +266,7 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met on the schematic
    * - Undershoot in every mismatch sample, 1.2 uF with 100 mOhm
      - at most 50
-     - 14.257
+     - 14.274
      - mV
      - tt cout=1.2u esr=100m sample 10
      - extracted core, other blocks schematic
@@ -280,21 +280,21 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met on the schematic
    * - Highest boost level at no load while the quiescent current is read, in every mismatch sample
      - at most 50
-     - 0.0079936
+     - 0.0079938
      - mV
      - tt sample 1
      - extracted core, other blocks schematic
      - met on the schematic
    * - Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA
      - at least -25
-     - -48.328
+     - -48.352
      - nA
      - ff_hot
      - extracted core, other blocks schematic
      - missed on the schematic
    * - Start-up peak above the final output
      - at most 1
-     - 0.013424
+     - 0.011679
      - %
      - ff_hot
      - extracted core, other blocks schematic
@@ -308,42 +308,42 @@ Figures from the clean-clone run of .ci/run on commit 9969c60.
      - met on the schematic
    * - Output slope at no load over the last 0.5 ms of the quiescent bench
      - at least -0.5, at most 0.5
-     - -0.060364
+     - -0.061217
      - mV/ms
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output
      - at most 1000
-     - 753.41
+     - 748.98
      - us
      - ss_cold tramp=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output peak above its final value during a slow supply ramp
      - at most 1
-     - 0.039018
+     - 0.035529
      - %
-     - tt tramp=0.001
+     - ff_hot tramp=0.01
      - extracted core, other blocks schematic
      - met on the schematic
    * - Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714
      - at most 6.1
-     - 4.5993
+     - 4.5991
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714
      - at most 1.75
-     - 1.08
+     - 1.0979
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714
      - at most 0.0014
-     - 0.00059184
+     - 0.00059159
      - \ 
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
@@ -363,7 +363,7 @@ Typical characteristics
 
 .. typical begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit 9969c60. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
+Figures from the clean-clone run of .ci/run on commit 22fad4b. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
 passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
 
 .. list-table::
@@ -375,9 +375,9 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - ff_hot
      - Unit
    * - Quiescent current, no load
-     - 0.5487
-     - 0.5152
-     - 0.6246
+     - 0.5486
+     - 0.5145
+     - 0.6245
      - uA
    * - Output at no load, untrimmed
      - 1213
@@ -385,44 +385,44 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - 1208
      - mV
    * - Supply rejection at DC, 1 mA
-     - 81.61
-     - 78.26
-     - 69.62
+     - 82.46
+     - 77.57
+     - 69.66
      - dB
    * - Supply rejection at 1 kHz, 1 mA
-     - 39.72
-     - 38.87
-     - 40.42
+     - 39.92
+     - 38.84
+     - 40.6
      - dB
    * - Supply rejection at 10 kHz, 1 mA
-     - 28.83
+     - 28.84
      - 26.31
-     - 31.58
+     - 31.59
      - dB
    * - Load regulation, 10 uA to 1 mA
-     - 5.171
-     - 5.284
-     - 4.937
+     - 5.168
+     - 5.322
+     - 5.113
      - mV
    * - Line regulation, 1.62 to 1.98 V
      - 0.719
-     - 0.744
-     - 0.556
+     - 0.743
+     - 0.661
      - mV
    * - Undershoot, 10 uA to 1 mA in 1 us
      - 12.59
      - 12.19
-     - 13.92
+     - 13.93
      - mV
    * - Undershoot with boost held low
      - 28.28
-     - 27.01
+     - 26.97
      - 32.97
      - mV
    * - Overshoot, 1 mA to 10 uA in 1 us
-     - 23.67
-     - 17.59
-     - 35.39
+     - 23.66
+     - 17.58
+     - 35.38
      - mV
    * - Output 100 us after the step
      - 1197
@@ -440,29 +440,29 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - 7.026
      - us
    * - Start-up settling, 10 us ramp
-     - 694.6
-     - 917.6
+     - 691.4
+     - 914.8
      - 483.1
      - us
    * - Start-up settling after 1.62 V, 1 ms ramp
-     - 522.7
-     - 753.4
-     - 380.4
+     - 524.7
+     - 749
+     - 382.4
      - us
    * - Start-up settling after 1.62 V, 10 ms ramp
-     - 20.06
+     - 19.54
      - 266.3
      - 0
      - us
    * - Start-up peak, 10 ms ramp
-     - 0.03197
-     - 0.01966
-     - 0.03559
+     - 0.03388
+     - 0.01967
+     - 0.03553
      - %
    * - Phase margin, 10 uA
-     - 76.6
-     - 80.38
-     - 71.04
+     - 76.71
+     - 80.16
+     - 71.07
      - deg
    * - Phase margin, 1 mA
      - 57.09
@@ -475,8 +475,8 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - 17.9
      - kHz
    * - Phase margin, no load
-     - 45.42
-     - 50.7
+     - 45.34
+     - 50.76
      - 41.53
      - deg
 
@@ -549,7 +549,7 @@ Error budget
 ------------
 
 Before trim, the output spread is set by mismatch. The limit is 15 mV sigma at the output. The measured figures
-come from 30 fixed-seed samples at tt in the clean-clone run of commit 9969c60 (rows reference_spread,
+come from 30 fixed-seed samples at tt in the clean-clone run of commit 22fad4b (rows reference_spread,
 amplifier_offset_spread, divider_ratio_spread and spread_untrimmed).
 
 .. list-table::
@@ -566,7 +566,7 @@ amplifier_offset_spread, divider_ratio_spread and spread_untrimmed).
      - 0.41 mV
    * - error amplifier offset
      - 3 mV
-     - 1.85 mV
+     - 1.88 mV
    * - total
      - 10.9 mV
      - 7.81 mV, against 15 mV
@@ -585,10 +585,10 @@ temperature, load and process must stay within 2 % (24 mV).
      - 4.0 mV (``make blocks``)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.9 to 5.3 mV over the whole span (regulation bench)
+     - 5.1 to 5.3 mV over the whole span (regulation bench)
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.56 to 0.74 mV (regulation bench)
+     - 0.66 to 0.74 mV (regulation bench)
    * - reference drift, 0 to 70 C
      - 6 mV
      - 2.6 to 3.0 mV as ngspice models the resistors, 0.7 to 0.9 mV with their coefficient (``make blocks``)

@@ -81,8 +81,8 @@ corner) or minor.
      - at no load the loop crosses below the zero with 16 to 34 degrees and rings
      - risk
      - the amplifier's moderate DC gain keeps the lag region short, and Rc of 32 MOhm puts the zero near 110 Hz,
-       close to the 60 to 70 Hz no-load crossover; with the drawn core the no-load margin is 45.6 degrees at tt but
-       41.6 at ff_hot, under its 45 degree row (listed in signoff/pending)
+       close to the 60 to 70 Hz no-load crossover; with the drawn core the no-load margin is 45.3 degrees at tt but
+       41.5 at ff_hot, under its 45 degree row (listed in signoff/pending)
      - loop bench pm_noload_deg (project row), iq bench slope_mv_per_ms
    * - R13
      - a late trim_valid lowering the target is followed only at 12.6 mV/ms
@@ -155,7 +155,7 @@ corner) or minor.
      - risk
      - the boost level now also switches 120 nA more into the main pair's tail and 80 nA more into the
        follower's pull-down, and C1 is 2 pF so that boost fades over about 180 us; the attempts are recorded in
-       doc/failures.rst, and the ratio is 0.43 to 0.44 against the 0.5 of the stretch row
+       doc/failures.rst, and the ratio is 0.42 to 0.45 against the 0.5 of the stretch row
      - step bench, undershoot_plain_mv, overshoot_plain_mv and detector_ratio (stretch row detector_share) at
        every corner
    * - D5
@@ -164,8 +164,9 @@ corner) or minor.
      - risk
      - the no-load margin row shares the phase margin's points, and the trim bench no longer runs the trim point
        again after the search; the search itself must run in each point, because benches share no results
-     - CI wall time, stated in the README: 51 min with the drawn core and the new rows, over the 30-minute aim
-       (open item ci_time)
+     - CI wall time, stated in the README: 23.7 min for the clean-clone run of commit 22fad4b with the drawn core
+       and the new rows, within the 30-minute budget, after the floating node in the no-load sink's stack was
+       tied (doc/failures.rst)
    * - D6
      - ``make sim`` ran the step deck a second time to plot it
      - minor

@@ -21,7 +21,7 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - 8 mV
      - 7.88 mV for the three bandgap lines together (4.60 mV sigma of vref, times 1.714); not split by line
      - project row reference_spread (at most 6.1 mV at vref), spread bench, 30 fixed-seed samples at tt, in the
-       clean-clone CI run of commit 9969c60
+       clean-clone CI run of commit 22fad4b
    * - bandgap mirror mismatch
      - 6 mV
      - in the line above
@@ -37,15 +37,16 @@ The limit is 15 mV sigma at the output (45 mV at 3 sigma). Contributions are sig
      - project row divider_ratio_spread, same samples
    * - error amplifier offset, times 1.71
      - 3 mV
-     - 1.85 mV (1.08 mV sigma of vfb minus vref, times 1.714)
+     - 1.88 mV (1.10 mV sigma of vfb minus vref, times 1.714)
      - project row amplifier_offset_spread, same samples
    * - total, root sum of squares
      - 10.9 mV
      - 7.81 mV
      - locked row spread_untrimmed, same samples, ``signoff run signoff/ldo.toml``
 
-The reference carries most of the spread, as planned: 9.16 of the 9.69 mV. The loop also holds vfb 0.35 to 4.3 mV
-above vref (mean about 2.4 mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
+The reference carries most of the spread, as planned: its 7.88 mV alone is about the 7.81 mV of the output in the
+same 30 samples, whose sigmas do not add exactly. The loop also holds vfb -0.33 to 4.12 mV above vref (mean 2.47
+mV) in these samples, a systematic offset of the mirror-loaded pair that the trim takes
 out; it is not in the sigma. An earlier amplifier revision (800 um2 input pairs) gave 8.1, 4.7 and about 1.5 mV
 for the three bandgap lines in a 10-sample block run split by simulated sensitivity; that run was not repeated on
 the current bandgap amplifier, so the split by line is not known for it.
@@ -73,13 +74,13 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.9 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
+     - 5.1 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
        share about the 100 uA trim point is not measured separately
-     - regulation bench, load_mv, at tt, ss_cold and ff_hot, CI run of commit 9969c60
+     - regulation bench, load_mv, at tt, ss_cold and ff_hot, clean-clone CI run of commit 22fad4b
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.56 to 0.74 mV
-     - regulation bench, line_mv, at tt, ss_cold and ff_hot, CI run of commit 9969c60
+     - 0.66 to 0.74 mV
+     - regulation bench, line_mv, at tt, ss_cold and ff_hot, clean-clone CI run of commit 22fad4b
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated

@@ -25,7 +25,7 @@ switches extra tail current into the error amplifier while a load step lasts.
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit 9969c60 with an empty HOME; the whole .ci/run took 29.0 min on 8 cores with nothing beside it. Every row simulates the drawn core (ldo_erramp,
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit 22fad4b with an empty HOME; the whole .ci/run took 23.7 min on 8 cores with nothing beside it. Every row simulates the drawn core (ldo_erramp,
 ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
 in ip/, which signoff's status words call "on the schematic". The model's rows come from the real-number model
 beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed
@@ -33,68 +33,66 @@ row stands in signoff/pending, and doc/datasheet.rst names the source of each ro
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54865 | uA | tt | 0.54865 | 0.54865 | met on the schematic |
-| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 7.8098 | mV | tt, sigma of 30 samples | 7.8098 | 7.8098 | met on the schematic |
-| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.83 | % | tt temp=70 vdd=1.62 | 0.3508 | 0.83 | met on the schematic |
-| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 13.919 | mV | ff_hot | 12.188 | 13.919 | met on the schematic |
-| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 51.468 | deg | ss_cold iload=0.001 | 51.468 | 80.377 | met on the schematic |
-| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.619 | dB | ff_hot vdd=1.8 | 69.619 | 81.61 | met on the schematic |
-| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 917.57 | us | ss_cold | 483.12 | 917.57 | met on the schematic |
-| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1204.3 | mV | tt | 1204.3 | 1204.3 | met on the schematic |
-| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.755 | mV | ss_cold | 4.937 | 6.755 | met on the schematic |
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54863 | uA | tt | 0.54863 | 0.54863 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 7.8096 | mV | tt, sigma of 30 samples | 7.8096 | 7.8096 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.8292 | % | tt temp=70 vdd=1.62 | 0.3117 | 0.8292 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 13.925 | mV | ff_hot | 12.189 | 13.925 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 51.469 | deg | ss_cold iload=0.001 | 51.469 | 80.157 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.662 | dB | ff_hot vdd=1.8 | 69.662 | 82.464 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 914.78 | us | ss_cold | 483.11 | 914.78 | met on the schematic |
+| Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1204.2 | mV | tt | 1204.2 | 1204.2 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.753 | mV | ss_cold | 5.113 | 6.753 | met on the schematic |
 | Phase margin of the reference's own amplifier loop | at least 45 | 58.78 | deg | ff_hot | 58.78 | 60.028 | met on the schematic |
-| Real-number model undershoot against the transistors at the same corner | at most 20 | 10.013 | % | tt | 5.394 | 10.013 | met on the schematic |
+| Real-number model undershoot against the transistors at the same corner | at most 20 | 10.114 | % | tt | 5.382 | 10.114 | met on the schematic |
 | Self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reset test in Icarus, failing on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 10.558 | ns | tt | 10.558 | 10.558 | met |
 | Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 8.0967 | ns | tt | 8.0967 | 8.0967 | met |
 | Detailed-route violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Reference drift after trim, box method over 0-70 C | at most 50 | 51.67 | ppm/C | ss_cold | 44.88 | 51.67 | missed on the schematic (stretch) |
-| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 35.39 | mV | ff_hot | 17.587 | 35.39 | met on the schematic (stretch) |
-| Phase margin of the regulation loop with boost held on | at least 45 | 47.428 | deg | ss_cold iload=0.001 | 47.428 | 69.749 | met on the schematic |
-| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.53 | deg | ff_hot iload=1e-05 | 41.53 | 50.705 | missed on the schematic |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 51.43 | ppm/C | ss_cold | 44.64 | 51.43 | missed on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 35.381 | mV | ff_hot | 17.584 | 35.381 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 47.433 | deg | ss_cold iload=0.001 | 47.433 | 69.743 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.532 | deg | ff_hot iload=1e-05 | 41.532 | 50.76 | missed on the schematic |
 | Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Boost pulses of the real-number model for one load step and its release, with the detector taken from its block run | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011116 | mV | ff_hot | 0.0068589 | 0.011116 | met on the schematic |
-| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.45124 |  | ss_cold | 0.42213 | 0.45124 | met on the schematic (stretch) |
+| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011116 | mV | ff_hot | 0.0068529 | 0.011116 | met on the schematic |
+| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.45201 |  | ss_cold | 0.42233 | 0.45201 | met on the schematic (stretch) |
 | Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m sample 1 | 1 | 1 | met on the schematic |
-| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 14.257 | mV | tt cout=1.2u esr=100m sample 10 | 11.519 | 14.257 | met on the schematic |
+| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 14.274 | mV | tt cout=1.2u esr=100m sample 10 | 11.547 | 14.274 | met on the schematic |
 | Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m istep=0.5m | 1 | 1 | met on the schematic |
-| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0079936 | mV | tt sample 1 | 0.0069842 | 0.0079936 | met on the schematic |
-| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.328 | nA | ff_hot | -48.328 | 22.249 | missed on the schematic |
-| Start-up peak above the final output | at most 1 | 0.013424 | % | ff_hot | 0.0018282 | 0.013424 | met on the schematic |
+| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0079938 | mV | tt sample 1 | 0.0069847 | 0.0079938 | met on the schematic |
+| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.352 | nA | ff_hot | -48.352 | 21.596 | missed on the schematic |
+| Start-up peak above the final output | at most 1 | 0.011679 | % | ff_hot | 0.0047716 | 0.011679 | met on the schematic |
 | Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1216.5 | mV | ss_cold | 1207.8 | 1216.5 | met on the schematic |
-| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.060364 | mV/ms | ff_hot | -0.060364 | 0.027461 | met on the schematic |
-| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 753.41 | us | ss_cold tramp=0.001 | 0 | 753.41 | met on the schematic |
-| Output peak above its final value during a slow supply ramp | at most 1 | 0.039018 | % | tt tramp=0.001 | 0.00016094 | 0.039018 | met on the schematic |
-| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 4.5993 | mV | tt, sigma of 30 samples | 4.5993 | 4.5993 | met on the schematic |
-| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.08 | mV | tt, sigma of 30 samples | 1.08 | 1.08 | met on the schematic |
-| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00059184 |  | tt, sigma of 30 samples | 0.00059184 | 0.00059184 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.061217 | mV/ms | ff_hot | -0.061217 | 0.026225 | met on the schematic |
+| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 748.98 | us | ss_cold tramp=0.001 | 0 | 748.98 | met on the schematic |
+| Output peak above its final value during a slow supply ramp | at most 1 | 0.035529 | % | ff_hot tramp=0.01 | 0.0048327 | 0.035529 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 4.5991 | mV | tt, sigma of 30 samples | 4.5991 | 4.5991 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.0979 | mV | tt, sigma of 30 samples | 1.0979 | 1.0979 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00059159 |  | tt, sigma of 30 samples | 0.00059159 | 0.00059159 | met on the schematic |
 <!-- results end -->
 
 ![vout with the detector and with boost held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, with the extracted core and the other blocks on the schematic), which writes the waveforms in the same run that prints the figures.
 
-In that run `signoff run signoff/ldo.toml` took 1242 s for the rows and 494 s for the six planted faults, every
+In the clean-clone run of the table, `signoff run signoff/ldo.toml` took 782 s for the rows and 626 s for the six planted faults, every
 fault was caught, and it ended SIGNOFF OPEN: the two rows it missed (the no-load margin and the no-load capacitor
 current, both at ff_hot) stand in signoff/pending with their figures. The stretch row drift_trimmed was missed at
-ss_cold with 51.7 ppm/C as ngspice models the resistors (4.8 ppm/C with the kit's coefficient), see
+ss_cold with 51.4 ppm/C as ngspice models the resistors (1.5 ppm/C with the kit's coefficient), see
 doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS,
 extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every
-row with its source and the typical characteristics at each corner from the same run. The run took 29.0 min
-against 21.0 min for commit 58c9021. The ramp bench's 1 ms ramp at ff_hot alone took 592 s against 43 s before
-the sink path, the supply-dip freeze and the wider divider were added. A run of it without the start from zero was
-still running after 8 min, so uic is not the cause, and which block slows it was not found. A second clean-clone
-run, of commit 3be8134, which changes only documents and open-item reasons, took 30.0 min and ended the same
-way, and a third, of commit 9b92633 in a mktemp folder without ../shared beside it (lock not compared), took
-30.7 min, so CI now runs just over its 30-minute aim.
+row with its source and the typical characteristics at each corner from the same run. The whole .ci/run took
+23.7 min (1423 s), within its 30-minute budget and its 25-minute aim. The clean-clone runs before it, of commits 9969c60, 3be8134
+and 9b92633, took 29.0 to 30.7 min: in the no-load sink the node between its two series devices floated while the sink was off, and the
+ramp bench's 1 ms ramp at ff_hot took 592 s for it (27 s since the lower device's gate sits on vin; see
+doc/failures.rst, "Floating node in the sink's stack").
 
 ## Open items
 
 signoff/pending lists every row and part that is not met, with its figure. The ones a user must know about:
 
-- At ff_hot on the extracted core, the phase margin with only the divider as load is 41.6 degrees against 45.
+- At ff_hot on the extracted core, the phase margin with only the divider as load is 41.5 degrees against 45.
   Three recorded attempts on Rc and Cc reached the margin but fired the detector on a fast supply step, and the
   last of them missed the locked regulation row.
 - When the load falls to zero, the loop lags and the output ends a few millivolts above its no-load level. The
@@ -222,7 +220,7 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | ldo_detector | Ccap 5.2 pF, not about 1 pF | trips near 0.37 mV/us at ff_hot, so half the slope of a 1 mA step into 1.2 uF still fires it, while 5.4 pF already fires on the output's dip after a fast supply step at ss_cold |
 | ldo_divider | resistors 1.41 um wide, 4397 um2 above the taps and 6383 um2 below, not 1000 um2 a side | the kit's models give res_xhigh_po a mismatch coefficient of 4.64 % um, so 1000 um2 a side spent nearly the whole 1 mV of the budget |
 | ldo_divider | Cff 5.7 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches, and returns the phase advance that the 1.2 pF of the string takes at the no-load crossover |
-| ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there (41.6 degrees at ff_hot, listed) |
+| ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there (41.5 degrees at ff_hot, listed) |
 | ldo_sink | a block the architecture does not have, ports `vin vss vgate vout vbn` | compares one pass finger with about 1 nA from vbn and pulls about 3.5 uA from the output while the pass carries under about 23 nA, so an output left high at no load or by a downward trim code returns sooner; it draws about 1 nA at rest |
 | ldo_bandgap | reference amplifier load of three times the W/L of its sink, supply check cut once it passes, 15 pF timer capacitor, and a freeze that holds vref on its capacitor while the mirror has lost its headroom | keeps the input pair saturated at fs 70 C, keeps the end of the hold from lifting the reference on a 100 ms ramp, and keeps the reference through a supply dip |
 | ldo (top) | `ldo` is `ldo_loop` with its two vfb ports joined | `ldo_loop` splits vfb and brings boost out, so the loop bench can break the loop at vfb and hold boost on |
