@@ -77,7 +77,7 @@ clean:
 blocks:
 	signoff run benches/blocks.toml
 
-# each block's shortest bench at the crossings, outside CI, about 1.6 core-hours (JOBS runs at once)
+# each block's shortest bench at the crossings, outside CI, 7.3 min with JOBS=7 on 8 cores
 # The page is written even when rows are missed, and the run's status is kept.
 crossings:
 	signoff run benches/crossings.toml -j $(JOBS); status=$$?; \

@@ -540,9 +540,9 @@ Supply dips
 The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
 its headroom, and the reference is held on its soft-start capacitor until about 0.4 ms after the mirror has
 recovered. At 1 mA the output falls to 1118 mV at tt (1108 mV at ss_cold and 1121 mV at ff_hot), because the pass
-device cannot carry 1 mA with so little across it. It is back within 2 % 1 us after the supply returns at tt and
-6 us at ss_cold, but 534 us at ff_hot, where the boost pair drags the Rc-Cc junction while boost fades. At 10 uA
-the output never leaves the 2 % window, and its lowest point is 1200.3 to 1201.2 mV. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of
+device cannot carry 1 mA with so little across it. It is back within 2 % 1.4 us after the supply returns at tt and
+5.5 us at ss_cold, but 557 us at ff_hot, where the boost pair drags the Rc-Cc junction while boost fades. At 10 uA
+the output never leaves the 2 % window, and its lowest point is 1200.4 to 1202.2 mV. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of
 every block, outside CI (``make crossings``).
 
 Error budget

@@ -101,7 +101,7 @@ signoff/pending lists every row and part that is not met, with its figure. The o
   level).
 - A supply dip to 1.2 V for 100 us at 1 mA takes the output down to about 1.11 V, because the pass device cannot
   carry 1 mA with 1.2 V across the regulator. The output recovers within 6 us at tt and ss_cold, but takes about
-  530 us at ff_hot (see the datasheet).
+  560 us at ff_hot (see the datasheet).
 - The release of a 1 mA step overshoots by up to about 35 mV at ff_hot and 50 mV at the ff_hot_passives_high
   crossing, which is within the 60 mV stretch row but above the 2 % window.
 
@@ -203,7 +203,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make burst`, `make trims` | the model's records in doc/model_records.rst |
 | `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
-| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (about 1.6 core-hours, `JOBS=N` runs at once); writes doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (7.3 min with `JOBS=7` on 8 cores, `JOBS=N` runs N at once); writes doc/crossings.rst |
 | `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step, outside CI |
 
 ## Changes from the architecture
@@ -241,7 +241,7 @@ few microamps together. The regulator sinks no more than that.
 The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
 its headroom, and the reference is held on its soft-start capacitor (684 to 688 mV at its lowest). At 1 mA the
 output falls to 1108 to 1121 mV, because the pass device cannot carry 1 mA with its gate at ground and so little
-across it. It is back within 2 % 1 us after the supply returns at tt and 6 us at ss_cold, but 534 us at ff_hot,
+across it. It is back within 2 % 1.4 us after the supply returns at tt and 5.5 us at ss_cold, but 557 us at ff_hot,
 where the boost pair drags the Rc-Cc junction while boost fades. These figures come from the dip bench of
 `make crossings`, on the schematic, outside CI.
 
