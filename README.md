@@ -83,7 +83,9 @@ ss_cold with 51.4 ppm/C as ngspice models the resistors (1.5 ppm/C with the kit'
 doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS,
 extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every
 row with its source and the typical characteristics at each corner from the same run. The whole .ci/run took
-23.7 min (1423 s), within its 30-minute budget and its 25-minute aim. The clean-clone runs before it, of commits 9969c60, 3be8134
+23.7 min (1423 s), within its 30-minute budget and its 25-minute aim. The final clean-clone run, of commit
+5aa30ee, which changes only documents, open-item reasons and a Makefile comment, took 22.2 min (1331 s) and gave
+the same table and the same two sign-off results. The clean-clone runs before it, of commits 9969c60, 3be8134
 and 9b92633, took 29.0 to 30.7 min: in the no-load sink the node between its two series devices floated while the sink was off, and the
 ramp bench's 1 ms ramp at ff_hot took 592 s for it (27 s since the lower device's gate sits on vin; see
 doc/failures.rst, "Floating node in the sink's stack").
