@@ -144,9 +144,9 @@ corner) or minor.
        the junction to vin through Cc, so the pass stays off after the supply is back
      - risk
      - once ready, Css holds vref while the mirror line sits on its floor and for 400 to 500 us after it leaves
-       it, so vref stays within 16 mV and the output is back within 2 % 1.2 us (tt) and 5.6 us (ss_cold) after
+       it, so vref stays within 16 mV and the output is back within 2 % 1.4 us (tt) and 5.5 us (ss_cold) after
        the supply returns; at ff_hot the error amplifier's boost pair pulls the junction down as boost fades,
-       and recovery takes 538 us; at 1 mA the output still falls to 1108 to 1121 mV, because the pass cannot
+       and recovery takes 557 us; at 1 mA the output still falls to 1108 to 1121 mV, because the pass cannot
        carry 1 mA from 1.2 V with 24 mV across it; at 10 uA it stays within 0.9 %
      - dip bench at 10 uA and 1 mA at tt, ss_cold and ff_hot, outside CI
    * - D4
