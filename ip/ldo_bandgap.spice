@@ -5,6 +5,25 @@ xcore vin vss g a b vref vbn vbp gt o nogood freeze ldo_bandgap_core rscale={rsc
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
 xgood vin vss g a vbn vbp p hold ready nogood freeze ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
+
+* wire load estimate, removed once drawn
+* Output lines run across the IP to the core and the sink, inner nodes stay inside the cell.
+cw_vref vref vss 40f
+cw_vbn vbn vss 40f
+cw_vbp vbp vss 40f
+cw_ready ready vss 40f
+cw_a a vss 10f
+cw_b b vss 10f
+cw_g g vss 10f
+cw_x x vss 10f
+cw_t t vss 10f
+cw_o o vss 10f
+cw_p p vss 10f
+cw_gt gt vss 10f
+cw_ramp ramp vss 10f
+cw_nogood nogood vss 10f
+cw_freeze freeze vss 10f
+cw_hold hold vss 10f
 .ends
 
 * Helpers

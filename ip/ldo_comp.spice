@@ -24,4 +24,17 @@ xc6 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc7 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc8 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc9 junc vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire load estimate, removed once drawn
+cw_vamp vamp vss 20f  $ route from the core
+cw_junc junc vss 30f  $ route from the core and the plate bus
+cw_n1 n1 vss 5f
+cw_n2 n2 vss 5f
+cw_n3 n3 vss 5f
+cw_n4 n4 vss 5f
+cw_n5 n5 vss 5f
+cw_n6 n6 vss 5f
+cw_n7 n7 vss 5f
+cw_n8 n8 vss 5f
+cw_n9 n9 vss 5f
 .ends ldo_comp

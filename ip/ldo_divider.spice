@@ -62,4 +62,31 @@ xsw15 tap15 sel15 vfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * The string's own 1.2 pF to substrate takes some of that phase advance back, and the plates are 53 um rather than 50 um to return it at the no-load crossover.
 * The m3 plate (c1) is on vout, so its capacitance to substrate loads the driven node.
 xcff tap8 vout sky130_fd_pr__cap_mim_m3_1 w=53 l=53  $ 5.7 pF holds vfb against the charge that the boost pair injects when tail B switches
+
+* wire load estimate, removed once drawn
+cw_vfb vfb vss 30f  $ switch bus and the route to the core
+cw_upper1 upper1 vss 5f
+cw_upper2 upper2 vss 5f
+cw_upper3 upper3 vss 5f
+cw_tap0 tap0 vss 5f
+cw_tap1 tap1 vss 5f
+cw_tap2 tap2 vss 5f
+cw_tap3 tap3 vss 5f
+cw_tap4 tap4 vss 5f
+cw_tap5 tap5 vss 5f
+cw_tap6 tap6 vss 5f
+cw_tap7 tap7 vss 5f
+cw_tap8 tap8 vss 5f
+cw_tap9 tap9 vss 5f
+cw_tap10 tap10 vss 5f
+cw_tap11 tap11 vss 5f
+cw_tap12 tap12 vss 5f
+cw_tap13 tap13 vss 5f
+cw_tap14 tap14 vss 5f
+cw_tap15 tap15 vss 5f
+cw_lower1 lower1 vss 5f
+cw_lower2 lower2 vss 5f
+cw_lower3 lower3 vss 5f
+cw_lower4 lower4 vss 5f
+cw_lower5 lower5 vss 5f
 .ends ldo_divider

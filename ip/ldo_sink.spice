@@ -14,4 +14,11 @@ xm4 on vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 * pull the output down
 xm5 vout on tail vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two long devices in series, 3.5 uA at tt with the gate at vin (2.7 at ss_cold, 4.1 at ff_hot); w=0.42 at this L has no valid model at ss
 xm6 tail vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate on vin, always on, so tail is held at vss while the sink is off instead of floating between two off devices
+
+* wire load estimate, removed once drawn
+cw_sense sense vss 5f
+cw_bias bias vss 5f
+cw_on on vss 5f
+cw_tail tail vss 5f
+cw_vgate vgate vss 10f  $ branch of the pass gate bus
 .ends ldo_sink

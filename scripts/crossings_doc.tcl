@@ -542,7 +542,7 @@ lappend page ""
 lappend page "Results"
 lappend page "-------"
 lappend page ""
-lappend page "The figures below were made by \`\`$command\`\`. All are on the schematic, with estimated wire loads."
+lappend page "The figures below were made by \`\`$command\`\`. All are on the schematic, with the wire-load estimates that the undrawn blocks in ip/ held at that commit."
 lappend page "Of the [llength $results] figures that the rows ask for, [dict get $counts met] are met and [dict get $counts missed] missed,\
     [dict get $counts stretch] belong to stretch rows, and [dict get $counts unrun] have no value."
 lappend page ""
