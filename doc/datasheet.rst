@@ -606,5 +606,5 @@ Layout
    :alt: layout of the drawn core
 
 The core is drawn by layout/ldo_core.tcl from the kit's device generators, with the main input pair as a
-common-centroid cross-quad with dummies. ``signoff run signoff/ldo_core.toml`` checks it with zero DRC errors in
+common-centroid cross-quad with dummies and the boost pair interdigitated between dummies. ``signoff run signoff/ldo_core.toml`` checks it with zero DRC errors in
 Magic and KLayout, an LVS match in netgen and its own detector-delay row.

@@ -2,8 +2,9 @@
 
 # Each device is one line: instance, kit generator, total W, L, fingers, row, then the drain, gate, source and
 # body nets (top and bottom plate for a capacitor). A device split into units (xm1a, xm1b) is merged back by
-# the LVS match, which adds the widths of parallel devices of equal length. Rows are packed left to right in
-# the order given, and the space column is the gap before the device in um.
+# the LVS match, which adds the widths of parallel devices of equal length. A dummy has every terminal on vss
+# (vin for PMOS), and the LVS match drops it as a shorted device. Rows are packed left to right in the order
+# given, and the space column is the gap before the device in um.
 set devices {
     {xm1     nfet_01v8_lvt  8   0.5  2  0  1.0  vin      vamp     vgate    vgate}
     {xm2     nfet_01v8      8   4    8  0  1.0  vgate    vbn      vss      vss}
@@ -16,8 +17,12 @@ set devices {
     {xm23    nfet_01v8      1   0.5  1  1  1.0  amp_tail boost    amp_tailm vss}
     {xm24    nfet_01v8      12  4    12 1  1.0  amp_tailm vbn     vss      vss}
 
-    {xm6     nfet_01v8_lvt  10  0.5  2  2  1.0  amp_d6   vfb      amp_tailx vss}
-    {xm7     nfet_01v8_lvt  10  0.5  2  2  1.0  junc     vref     amp_tailx vss}
+    {xdum7   nfet_01v8_lvt  5   0.5  1  2  1.0  vss      vss      vss      vss}
+    {xm6a    nfet_01v8_lvt  5   0.5  1  2  1.0  amp_d6   vfb      amp_tailx vss}
+    {xm7a    nfet_01v8_lvt  5   0.5  1  2  1.0  junc     vref     amp_tailx vss}
+    {xm7b    nfet_01v8_lvt  5   0.5  1  2  1.0  junc     vref     amp_tailx vss}
+    {xm6b    nfet_01v8_lvt  5   0.5  1  2  1.0  amp_d6   vfb      amp_tailx vss}
+    {xdum8   nfet_01v8_lvt  5   0.5  1  2  1.0  vss      vss      vss      vss}
     {xm12    nfet_01v8      1   0.5  1  2  1.0  amp_tailb ready   vss      vss}
     {xm13    nfet_01v8_lvt  2   1    1  2  1.0  amp_d13  vamp     amp_tail2 vss}
     {xm14    nfet_01v8_lvt  2   1    1  2  1.0  junc     junc     amp_tail2 vss}

@@ -118,16 +118,23 @@ their devices to keep their wiring capacitance small.
 
 The main input pair is split into four units placed as a common-centroid cross-quad over two rows (dummy, vfb,
 vref, dummy above, and dummy, vref, vfb, dummy below). The PMOS mirror is interdigitated with dummies in the row
-above it. The follower of the buffer sits in its own p-well over deep n-well with its body tied to its source.
-Every well and guard ring is tied inside the cell, and every port is labelled on metal in the top cell.
-Compensation, divider, bandgap and pass device stay schematic.
+above it. The boost pair is split into four 5 um units placed as vfb, vref, vref, vfb between two dummies at the
+start of its row, so neither side sits beside an unlike device. The follower of the buffer sits in its own p-well
+over deep n-well with its body tied to its source. Every well and guard ring is tied inside the cell, and every
+port is labelled on metal in the top cell. Compensation, divider, bandgap and pass device stay schematic.
+
+To add a device, add its line to the table. Rows are placed bottom up by number, and the channels, tracks and
+trunks follow from the nets. The capacitors must stay in the top row, because the trunks and their top plates are
+both on metal4, so a new row of transistors takes the capacitors' number and theirs goes up by one. Units of one
+device need equal lengths and the same four nets, and a dummy has all four on vss (vin for PMOS), so the
+schematic keeps one line for each device.
 
 | Result | Value |
 |---|---|
-| Area | 24,217 um2 (131 x 185 um) |
+| Area | 24,453 um2 (131 x 186 um) |
 | DRC | 0 errors in Magic and 0 in KLayout |
-| LVS | netgen match, 46 devices and 12 ports |
-| Wiring capacitance (pex, capacitance only) | 1.00 pF, of which 268 fF is the coupling capacitor's bottom plate, counted with the 5 pF coupling capacitor and not recounted for 5.2 pF |
+| LVS | netgen match, 46 devices and 12 ports (dummies dropped, units merged) |
+| Wiring capacitance (pex, capacitance only) | 1.06 pF, of which 278 fF is on the coupling capacitor's bottom plate, counted with the 5 pF coupling capacitor and not recounted for 5.2 pF |
 
 `signoff run signoff/ldo_core.toml` checks the layout and runs the core's own row (the detector's delay for a
 1.25 mV/us fall of vout, with the compensation and pass device as loads). Its planted fault swaps two gates of the
