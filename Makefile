@@ -84,8 +84,8 @@ crossings:
 	tclsh scripts/crossings_doc.tcl "signoff run benches/crossings.toml -j $(JOBS)" build/signoff/crossings || exit $$?; \
 	exit $$status
 
-# mismatch samples of the trimmed error and the step, outside CI
-mismatch:
+# mismatch samples of the trimmed error and the step at tt, and of the detector at ss_cold and ff_hot, outside CI
+mismatch: layout
 	signoff run benches/mismatch.toml
 
 # model records at tt, written to doc/model_records.rst whether or not their rows are met
