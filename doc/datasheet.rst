@@ -599,6 +599,118 @@ temperature, load and process must stay within 2 % (24 mV).
 With a code chosen for each of 30 mismatch samples, the trimmed error was 0.31 to 0.64 % (``make mismatch`` on commit cedf92f, not rerun on the present circuit).
 doc/error_budget.rst gives each line with the run that made it.
 
+Mismatch
+--------
+
+The detector's trip point and the boost pair's offset move with mismatch. Ten fixed-seed samples of the step
+into 1.2 uF with 100 mOhm and of the quiescent bench run at tt in CI (rows detector_mismatch_pulses,
+detector_mismatch_undershoot and detector_mismatch_idle). The same rows at ss_cold and ff_hot are in
+benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on commit 295f9a5, with the
+extracted core and the other blocks on the schematic, two simulations at a time:
+
+.. code-block:: text
+
+   signoff sim benches/mismatch.toml step_detector iq --corner ss_cold -j 2
+   signoff sim benches/mismatch.toml step_detector iq --corner ff_hot -j 2
+   signoff sim benches/mismatch.toml step_detector iq --corner tt -j 2
+
+Every sample gave exactly one boost pulse, and boost rose 7.5 to 10.5 us after the step. The undershoot was 11.3
+to 17.9 mV against 50 mV, the largest in sample 10 at ss_cold. At no load the highest boost level was 0.0052 to
+0.0113 mV against 50 mV. The release overshoot is listed because the boost pair's offset shows in it. It is
+largest in sample 8 at every corner (41.1 mV at ff_hot), the sample whose output before the step is highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Boost pulses, tt, ss_cold, ff_hot
+     - Undershoot at tt (mV)
+     - at ss_cold
+     - at ff_hot
+     - Release overshoot at tt (mV)
+     - at ss_cold
+     - at ff_hot
+   * - 1
+     - 1, 1, 1
+     - 12.7
+     - 12.0
+     - 14.4
+     - 24.2
+     - 18.3
+     - 35.4
+   * - 2
+     - 1, 1, 1
+     - 12.0
+     - 11.3
+     - 13.6
+     - 23.7
+     - 18.7
+     - 33.0
+   * - 3
+     - 1, 1, 1
+     - 12.8
+     - 12.0
+     - 14.6
+     - 21.5
+     - 16.1
+     - 31.8
+   * - 4
+     - 1, 1, 1
+     - 12.5
+     - 11.8
+     - 14.1
+     - 24.3
+     - 18.8
+     - 35.1
+   * - 5
+     - 1, 1, 1
+     - 12.4
+     - 11.7
+     - 14.0
+     - 24.9
+     - 19.2
+     - 35.9
+   * - 6
+     - 1, 1, 1
+     - 12.0
+     - 11.4
+     - 13.5
+     - 24.7
+     - 19.2
+     - 34.8
+   * - 7
+     - 1, 1, 1
+     - 12.7
+     - 12.0
+     - 14.3
+     - 25.1
+     - 18.9
+     - 36.8
+   * - 8
+     - 1, 1, 1
+     - 12.0
+     - 11.4
+     - 13.3
+     - 30.9
+     - 25.6
+     - 41.1
+   * - 9
+     - 1, 1, 1
+     - 13.8
+     - 13.8
+     - 15.8
+     - 16.0
+     - 10.7
+     - 27.4
+   * - 10
+     - 1, 1, 1
+     - 13.6
+     - 17.9
+     - 15.6
+     - 14.2
+     - 8.0
+     - 26.7
+
 Layout
 ------
 
@@ -606,5 +718,6 @@ Layout
    :alt: layout of the drawn core
 
 The core is drawn by layout/ldo_core.tcl from the kit's device generators, with the main input pair as a
-common-centroid cross-quad with dummies and the boost pair interdigitated between dummies. ``signoff run signoff/ldo_core.toml`` checks it with zero DRC errors in
-Magic and KLayout, an LVS match in netgen and its own detector-delay row.
+common-centroid cross-quad with dummies and the boost pair interdigitated between dummies.
+``signoff run signoff/ldo_core.toml`` checks it with zero DRC errors in Magic and KLayout, an LVS match in netgen
+and its own detector-delay row.

@@ -99,8 +99,9 @@ old and new load), while with the kit's coefficient it fell from 13 to 5 ppm/C. 
 schematic of every block but the drawn core, which is simulated from its extraction.
 
 ``make mismatch`` runs 30 fixed-seed mismatch samples of the trimmed error, with the code chosen for each sample
-at 27 C, 1.8 V and 100 uA and held at 10 uA and 1 mA, and 30 samples of the step, at tt with the core's schematic
-(``signoff run benches/mismatch.toml -j 3`` on commit cedf92f, outside CI, and not rerun on the present circuit).
+at 27 C, 1.8 V and 100 uA and held at 10 uA and 1 mA, and 30 samples of the step, at tt. Its last whole run
+simulated the core's schematic (``signoff run benches/mismatch.toml -j 3`` on commit cedf92f, outside CI, and not
+rerun on the present circuit), and it now simulates the extracted core.
 The trimmed error was 0.31 to 0.64 %
 against 2 %. Every step sample gave one boost pulse, with 12.4 to 23.9 mV of undershoot against 50 mV; the
 largest, sample 8, is about twice the others and was not analysed further.

@@ -629,3 +629,12 @@ Floating node in the sink's stack
   vin the pair carries the same current as before. The ramp bench at ff_hot now runs both ramps in 27 s and
   gives the same figures (382.4 us and 0.036 % at most), and the iq bench at ff_hot gives the same figures as
   before (0.625 uA, -48.4 nA, 1207.8 mV).
+
+Boost pair drawn unmatched
+  The boost pair (xm6 and xm7 of ldo_erramp) was drawn as two two-finger devices side by side at the start of a
+  row of unlike devices, with no dummies, so an edge or a gradient along the row would add to the pair's offset.
+  That offset shifts the output while boost is held and drives the junction as boost fades, which fired the
+  detector again in an earlier mismatch sample. Each device is now two 5 um units placed as xm6, xm7, xm7, xm6
+  between two dummies of the same size. The layout keeps zero DRC errors and its LVS match, and the core trips
+  in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
+  each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
