@@ -18,7 +18,7 @@ vhold hold 0 pwl(0 0 60u 0 61u {vdd})
 rhold hold ready 10k
 
 * load the core with the compensation network and the pass device
-xdut vin 0 vref vfb vbn vbp vamp vgate vout junc ready boost ldo_core
+xdut vin 0 vref vfb vbn vbp vamp vgate vout junc ready boost rise ldo_core
 xcomp vamp junc vin 0 ldo_comp
 xpass vin vgate vout ldo_pass
 

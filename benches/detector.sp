@@ -22,7 +22,7 @@ vreg reg 0 pwl(
 + 700u {vhold} 800u {vhold-20e-3} 850u {vhold-20e-3} 870u {vhold} )
 rreg reg vout 10
 
-xdut vin 0 vout vbn vbp boost ldo_detector
+xdut vin 0 vout vbn vbp boost rise ldo_detector
 cboost boost 0 40f
 
 .save v(vin) v(vout) v(boost) i(vsense) v(xdut.b) v(xdut.c) v(xdut.d) v(xdut.e)

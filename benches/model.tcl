@@ -485,7 +485,7 @@ vfb vfb 0 $vref
 vamp vamp 0 dc $vamp ac 0
 vjunc junc 0 $vamp
 vboost boost 0 0
-xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost rise ldo_core
 vinp vinp 0 $vdd
 xpass vinp vgate vout ldo_pass
 vgsrc gsrc 0 0
@@ -588,7 +588,7 @@ vout vout 0 pwl([join $points])
 vfb vfb 0 [value $bias vref]
 vamp vamp 0 $vamp
 vjunc junc 0 $vamp
-xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost rise ldo_core
 xpass vin vgate vout ldo_pass
 .save v(vout) v(boost)
 .control
@@ -621,7 +621,7 @@ vamp vamp 0 $vamp
 vjunc junc 0 $vamp
 vgate vgate 0 $gate
 vboost boost 0 pwl(0 0 $tedge 0 [expr {$tedge + $ramp}] $vdd)
-xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost ldo_core
+xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost rise ldo_core
 xpass vin vgate vout ldo_pass
 .save i(vamp) i(vjunc) i(vgate) i(vfbm) v(vref) v(boost) v(ready)
 .control

@@ -8,9 +8,4 @@ xm1 vin in out out sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd
 * pull-down
 xm2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 80 nA slews 0.8 pF of pass gate at 0.1 V/us and puts the vgate pole near 400 kHz
 
-* boosted pull-down
-* Keep the boosted share equal to the idle one. A 2 uA boost shifted the follower's Vgs by 0.1 V at release and
-* the sag tripped the detector again; doubling the current moves it about 25 mV, and the boost level fades slowly.
-xm3 out boost pulled vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
-xm4 pulled vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 80 nA more, doubles the slew of vgate
 .ends ldo_buffer

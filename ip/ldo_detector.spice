@@ -1,6 +1,6 @@
 * Load transient detector
 
-.subckt ldo_detector vin vss vout vbn vbp boost
+.subckt ldo_detector vin vss vout vbn vbp boost rise
 
 * couple the output slope into the FVF
 xccap vout b sky130_fd_pr__cap_mim_m3_1 w=51 l=51  $ 5.2 pF trips near Ib / 2Ccap, 0.37 mV/us at ff_hot, under the 0.41 mV/us of half a 1 mA step into 1.2 uF, and 5.4 pF fires on the dip after a supply step at ss_cold
@@ -31,4 +31,21 @@ xmn4 e d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xmp5 boost e vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges the 2 pF of C1 within about 1 us
 xc1 boost vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF, with Idis boost takes about 180 us to fall to vin/2, so the tails fade slowly enough that the release sag does not trip the detector again
 xmn5 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, Idis = 10 nA
+
+* compare c with twice its rest level for a rising output
+xmn6 f6 c vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit of mn2, trips once the coupled current exceeds the FVF current
+xmn6c f vbn f6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of mn1, holds f6 at the level of b so mn6 and mn2 see the same drain voltage
+xmp61 f1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two stacks of the FVF load in parallel, because a w=2 stack carries little more than one
+xmp62 f2 vbp f1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp63 f3 vbp f2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp64 f vbp f3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp65 g1 vbp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp66 g2 vbp g1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp67 g3 vbp g2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp68 f vbp g3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* drive rise and shape its release
+xmp7 rise f vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2 rise vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, rise falls to vin/2 in about 90 us
+xmn7 rise vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 10 nA
 .ends

@@ -1,6 +1,6 @@
 * Error amplifier
 
-.subckt ldo_erramp vin vss inp inn out junc vbn boost ready
+.subckt ldo_erramp vin vss inp inn out junc vbn boost rise ready
 
 * input pair, vfb on the diode side
 xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ 100 um2 each keeps the offset near 1 mV; longer L gains nothing in this model
@@ -14,10 +14,18 @@ xm4 out d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 60 nA, 0.8 uS per side
 
 * main pair's boosted tail
-* The boost level switches 120 nA more into the main pair, so its gm and the mid-band gain gm times Rc rise about
-* threefold while a step lasts. Cff holds vfb against the pair's gate charge when this tail switches.
-xm23 tail boost tailm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
-xm24 tailm vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ twice tail A, 120 nA
+* A long device on boost (and one on rise) sets a leg current that follows the gate level over most of its swing,
+* and the tail takes a fortieth of it through two mirrors, so the boosted tail fades with boost instead of
+* switching at a threshold.
+xm23 pg boost lb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, a few uA at full boost
+xm24 lb boost vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm25 pg rise lr1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the same leg on rise
+xm26 lr1 rise lr2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm27 lr2 ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold
+xm28 pg pg vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm29 bt pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a fortieth of the leg
+xm32 bt bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm33 tail bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost pair on tail B, into the compensation junction
 * Tail B runs a second pair whose output drives junc, so Cc moves at the boosted current and the junction reaches
@@ -28,9 +36,10 @@ xm6 d6 inp tailx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 xm7 junc inn tailx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8 d6 d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt, because an idle lvt load leaks 2 nA into junc at ff 70 C
 xm9 junc d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 d6 boost vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the idle load off
 xm11 tailx boost tails vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, a few uA at full boost, fading with the boost level so the zero comes down smoothly; w=0.42 at this L has no valid model at ss
 xm22 tails boost tailb vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm30 tailx rise tailr vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail B on rise, as on boost
+xm31 tailr rise tailb vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12 tailb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold
 
 * junction follower for the start-up hold

@@ -8,14 +8,14 @@
 set devices {
     {xm1     nfet_01v8_lvt  8   0.5  2  0  1.0  vin      vamp     vgate    vgate}
     {xm2     nfet_01v8      8   4    8  0  1.0  vgate    vbn      vss      vss}
-    {xm3     nfet_01v8      1   0.5  1  0  1.0  vgate    boost    buf_pulled vss}
-    {xm4     nfet_01v8      8   4    8  0  1.0  buf_pulled vbn    vss      vss}
 
     {xm5     nfet_01v8      6   4    6  1  1.0  amp_tail vbn      vss      vss}
     {xm11    nfet_01v8      1   20   1  1  1.0  amp_tailx boost   amp_tails vss}
     {xm22    nfet_01v8      1   20   1  1  1.0  amp_tails boost   amp_tailb vss}
-    {xm23    nfet_01v8      1   0.5  1  1  1.0  amp_tail boost    amp_tailm vss}
-    {xm24    nfet_01v8      12  4    12 1  1.0  amp_tailm vbn     vss      vss}
+    {xm30    nfet_01v8      4   20   1  1  1.0  amp_tailx rise    amp_tailr vss}
+    {xm31    nfet_01v8      4   20   1  1  1.0  amp_tailr rise    amp_tailb vss}
+    {xm32    nfet_01v8      1   4    1  1  1.0  amp_bt   amp_bt   vss      vss}
+    {xm33    nfet_01v8      1   4    1  1  1.0  amp_tail amp_bt   vss      vss}
 
     {xdum7   nfet_01v8_lvt  5   0.5  1  2  1.0  vss      vss      vss      vss}
     {xm6a    nfet_01v8_lvt  5   0.5  1  2  1.0  amp_d6   vfb      amp_tailx vss}
@@ -48,7 +48,8 @@ set devices {
 
     {xm8     pfet_01v8      2   1    1  6  1.0  amp_d6   amp_d6   vin      vin}
     {xm9     pfet_01v8      2   1    1  6  1.0  junc     amp_d6   vin      vin}
-    {xm10    pfet_01v8      0.42 0.5 1  6  1.0  amp_d6   boost    vin      vin}
+    {xm28    pfet_01v8      4   1    1  6  1.0  amp_pg   amp_pg   vin      vin}
+    {xm29    pfet_01v8      1   10   1  6  1.0  amp_bt   amp_pg   vin      vin}
     {xm15    pfet_01v8_lvt  4   1    1  6  1.0  amp_d13  amp_d13  amp_head vin}
     {xm16    pfet_01v8_lvt  4   1    1  6  1.0  junc     amp_d13  amp_head vin}
     {xm18    pfet_01v8      4   0.5  1  6  1.0  amp_head ready    vin      vin}
@@ -62,7 +63,9 @@ set devices {
     {xmn1    nfet_01v8_lvt  1   1    1  7  2.0  det_c    vbn      det_b    vss}
     {xmd     nfet_01v8      2   0.5  2  7  1.0  det_b    det_c    det_c    vss}
     {xmn2    nfet_01v8      1   1    1  7  1.0  det_b    det_c    vss      vss}
+    {xmn6    nfet_01v8      1   1    1  7  1.0  det_f6   det_c    vss      vss}
     {xmn3    nfet_01v8      2   1    2  7  1.0  vss      det_c    det_d    vss}
+    {xmn6c   nfet_01v8_lvt  1   1    1  7  1.0  det_f    vbn      det_f6   vss}
     {xmn4    nfet_01v8_lvt  0.42 0.5 1  7  1.0  det_e    det_d    vss      vss}
     {xmp34   pfet_01v8      1   4    1  7  2.0  det_d    vbp      det_t3   vin}
     {xmp33   pfet_01v8      1   4    1  7  1.0  det_t3   vbp      det_t2   vin}
@@ -72,19 +75,37 @@ set devices {
     {xmp5    pfet_01v8      1   0.5  1  7  1.0  boost    det_e    vin      vin}
     {xmn5    nfet_01v8      1   4    1  7  2.0  boost    vbn      vss      vss}
 
-    {xccap   cap_mim_m3_1   51  51   1  8  1.0  vout     det_b    -        -}
-    {xc1     cap_mim_m3_1   31  31   1  8  3.0  boost    vss      -        -}
+    {xm23    nfet_01v8_lvt  1   20   1  8  1.0  amp_pg   boost    amp_lb   vss}
+    {xm24    nfet_01v8_lvt  1   20   1  8  1.0  amp_lb   boost    vss      vss}
+    {xm25    nfet_01v8_lvt  1   20   1  8  1.0  amp_pg   rise     amp_lr1  vss}
+    {xm26    nfet_01v8_lvt  1   20   1  8  1.0  amp_lr1  rise     amp_lr2  vss}
+    {xm27    nfet_01v8      1   0.5  1  8  1.0  amp_lr2  ready    vss      vss}
+
+    {xmp61   pfet_01v8      1   4    1  9  1.0  det_f1   vbp      vin      vin}
+    {xmp62   pfet_01v8      1   4    1  9  1.0  det_f2   vbp      det_f1   vin}
+    {xmp63   pfet_01v8      1   4    1  9  1.0  det_f3   vbp      det_f2   vin}
+    {xmp64   pfet_01v8      1   4    1  9  1.0  det_f    vbp      det_f3   vin}
+    {xmp68   pfet_01v8      1   4    1  9  1.0  det_f    vbp      det_g3   vin}
+    {xmp67   pfet_01v8      1   4    1  9  1.0  det_g3   vbp      det_g2   vin}
+    {xmp66   pfet_01v8      1   4    1  9  1.0  det_g2   vbp      det_g1   vin}
+    {xmp65   pfet_01v8      1   4    1  9  1.0  det_g1   vbp      vin      vin}
+    {xmp7    pfet_01v8      1   0.5  1  9  1.0  rise     det_f    vin      vin}
+    {xmn7    nfet_01v8      1   4    1  9  2.0  rise     vbn      vss      vss}
+
+    {xccap   cap_mim_m3_1   51  51   1  10 1.0  vout     det_b    -        -}
+    {xc1     cap_mim_m3_1   31  31   1  10 3.0  boost    vss      -        -}
+    {xc2     cap_mim_m3_1   22  22   1  10 3.0  rise     vss      -        -}
 }
 
 # Devices in their own p-well over deep n-well, with the n-well ring on vin
 set isolated {xm1}
 
-set ports {vin vss vref vfb vbn vbp vamp vgate vout junc ready boost}
+set ports {vin vss vref vfb vbn vbp vamp vgate vout junc ready boost rise}
 
 # Nets with narrow tracks next to their devices
 # The detector's inner nodes move on a few nA, so every fF of wiring on them delays boost. For the same
 # reason xmd and xmn3 list them as source, which puts them on the middle stripe of the two fingers.
-set quiet {det_c det_d det_e}
+set quiet {det_c det_d det_e det_f}
 set output build/layout/ldo_core.gds
 
 # Convert um to the internal grid of 5 nm
