@@ -3,6 +3,7 @@
 
 set tstep 2e-3
 set ilow 10e-6
+set release_length 8e-3
 
 source [file join [file dirname [file normalize [info script]]] ngspice_values.tcl]
 
@@ -290,6 +291,104 @@ proc kick_tables {times boost currents reference tedge step length} {
     return $tables
 }
 
+# sink threshold and current from a sweep of the pass gate: the pass current at which the sink reaches half of
+# the current it pulls with the pass off
+proc sink_parameters {gates pass sink} {
+    set count [llength $gates]
+    if {$count < 3 || [llength $pass] != $count || [llength $sink] != $count} {
+        error "sink sweep of [llength $gates], [llength $pass] and [llength $sink] points"
+    }
+    if {[lindex $gates 0] > [lindex $gates end]} {
+        set gates [lreverse $gates]
+        set pass [lreverse $pass]
+        set sink [lreverse $sink]
+    }
+    set full [lindex $sink end]
+    if {$full <= 0} {
+        error "the sink pulls [format %.3g $full] A with the pass off"
+    }
+    if {[lindex $sink 0] > 0.1 * $full} {
+        error "the sink still pulls [format %.3g [lindex $sink 0]] A at the lowest gate of the sweep"
+    }
+    set half [expr {0.5 * $full}]
+    for {set index 1} {$index < $count} {incr index} {
+        set s0 [lindex $sink [expr {$index - 1}]]
+        set s1 [lindex $sink $index]
+        if {$s0 < $half && $s1 >= $half} {
+            set fraction [expr {($half - $s0) / ($s1 - $s0)}]
+            set p0 [lindex $pass [expr {$index - 1}]]
+            set p1 [lindex $pass $index]
+            set threshold [expr {$p0 + $fraction * ($p1 - $p0)}]
+            if {$threshold <= 0} {
+                error "the sink turns on with the pass at [format %.3g $threshold] A"
+            }
+            return [dict create threshold $threshold current $full]
+        }
+    }
+    error "the sink never reaches half its current"
+}
+
+# output through one burst: the level before it, the lowest point during it, the highest after its release, the
+# time spent above top after the release, and the time from the release until the output stays within band of its
+# level before the burst (-1 when it is not back by the end of length)
+proc burst_figures {times values tburst trelease length top band} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "burst_figures needs two waveforms of equal length"
+    }
+    set stop [expr {$trelease + $length}]
+    if {[lindex $times 0] > $tburst - 50e-6 || [lindex $times end] < $stop - 1e-9} {
+        error "the waveform does not cover [format %.3g [expr {$tburst - 50e-6}]] to [format %.3g $stop] s"
+    }
+    set before [window $times $values [expr {$tburst - 50e-6}] $tburst mean]
+    set lowest [window $times $values $tburst $trelease min]
+    set highest [window $times $values $trelease $stop max]
+    set above 0.0
+    set back $trelease
+    set previous {}
+    foreach t $times v $values {
+        if {$t > $trelease && $t <= $stop && $previous ne ""} {
+            lassign $previous t0 v0
+            set dt [expr {$t - $t0}]
+            if {$v0 > $top && $v > $top} {
+                set above [expr {$above + $dt}]
+            } elseif {$v0 > $top || $v > $top} {
+                set part [expr {$dt * (max($v0, $v) - $top) / abs($v - $v0)}]
+                set above [expr {$above + $part}]
+            }
+            set outside0 [expr {abs($v0 - $before) > $band}]
+            set outside [expr {abs($v - $before) > $band}]
+            if {$outside0 && !$outside} {
+                set edge [expr {$v0 > $before ? $before + $band : $before - $band}]
+                set back [expr {$t0 + ($edge - $v0) / ($v - $v0) * $dt}]
+            } elseif {$outside} {
+                set back -1
+            }
+        }
+        set previous [list $t $v]
+    }
+    set settle [expr {$back < 0 ? -1 : $back - $trelease}]
+    return [dict create before $before lowest $lowest highest $highest above $above settle $settle]
+}
+
+# rising crossings of level from start on
+proc pulses {times values level start} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "pulses needs two waveforms of equal length"
+    }
+    set count 0
+    set previous {}
+    foreach t $times v $values {
+        if {![string is double -strict $v]} {
+            error "pulses: not a number: $v"
+        }
+        if {$t >= $start && $previous ne "" && $previous < $level && $v >= $level} {
+            incr count
+        }
+        set previous $v
+    }
+    return $count
+}
+
 proc error_pct {model transistor} {
     if {![string is double -strict $model] || ![string is double -strict $transistor] || $transistor <= 0} {
         error "undershoots must be numbers and the transistors' positive: $model, $transistor"
@@ -356,9 +455,10 @@ echo \"ready = \$&ready\"
 echo \"iq = \$&iq\"
 .endc
 .end"]
+    # Allow 10 mV beyond the rails, because ready can end a fraction of a millivolt above vin.
     foreach name {vref vbn vbp ready} {
         set v [value $values $name]
-        if {$v < 0 || $v > $vdd} {
+        if {$v < -0.01 || $v > $vdd + 0.01} {
             error "bandgap $name = $v is outside the supply"
         }
     }
@@ -468,6 +568,29 @@ echo \"pass_done = 1\"
     return [dict create gates $gates currents $currents levels $levels charge $charge slope [expr {$vdd / $ramp}]]
 }
 
+# sink against the pass current, with the output at its regulated level and the bandgap's own bias
+proc extract_sink {work vdd bias vout} {
+    puts "model: sink run"
+    set values [run_ngspice $work sink "* Model parameters, sink
+[circuit_header]
+vin vin 0 $vdd
+vbn vbn 0 [value $bias vbn]
+vg gate 0 $vdd
+vpo pout 0 $vout
+vso sout 0 $vout
+xpass vin gate pout ldo_pass
+xsink vin 0 gate sout vbn ldo_sink
+.control
+dc vg [expr {$vdd - 1.2}] $vdd 0.002
+wrdata sink_dc.dat i(vpo) i(vso)
+echo \"sink_done = 1\"
+.endc
+.end"]
+    value $values sink_done
+    lassign [read_columns $work/sink_dc.dat 2] gates pass sink
+    return [sink_parameters $gates $pass [lmap current $sink {expr {-$current}}]]
+}
+
 # follower and amplifier tables of the drawn core, and its supply current
 proc extract_core {work vdd bias vout vamp} {
     puts "model: core run"
@@ -485,6 +608,7 @@ vfb vfb 0 $vref
 vamp vamp 0 dc $vamp ac 0
 vjunc junc 0 $vamp
 vboost boost 0 0
+vrise rise 0 0
 xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost rise ldo_core
 vinp vinp 0 $vdd
 xpass vinp vgate vout ldo_pass
@@ -501,15 +625,28 @@ alter vboost dc = $vdd
 op
 let iq = -i(vin)
 echo \"iq_boost = \$&iq\"
+alter vboost dc = 0
+alter vrise dc = $vdd
+op
+let iq = -i(vin)
+echo \"iq_rise = \$&iq\"
+alter vrise dc = 0
 dc vfb [expr {$vref - 0.06}] [expr {$vref + 0.06}] 0.0025 vboost 0 $vdd [expr {$vdd / 12}]
 wrdata core_amp.dat i(vamp) i(vjunc)
 alter vboost dc = 0
+dc vfb [expr {$vref - 0.06}] [expr {$vref + 0.06}] 0.0025 vrise 0 $vdd [expr {$vdd / 12}]
+wrdata core_amp_rise.dat i(vamp) i(vjunc)
+alter vrise dc = 0
 dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
 wrdata core_ro_idle.dat i(vamp)
 alter vboost dc = $vdd
 dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
 wrdata core_ro_boost.dat i(vamp)
 alter vboost dc = 0
+alter vrise dc = $vdd
+dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
+wrdata core_ro_rise.dat i(vamp)
+alter vrise dc = 0
 alter vamp ac = 1
 ac lin 1 10k 10k
 let camp = -imag(i(vamp))/(2*pi*10k)
@@ -525,7 +662,7 @@ dc vgsrc [expr {$vamp - $vgs_high}] [expr {$vamp - $vgs_low}] 0.01
 wrdata core_follower_boost.dat i(vgsrc)
 .endc
 .end"]
-    foreach name {iq_idle iq_boost camp} {
+    foreach name {iq_idle iq_boost iq_rise camp} {
         if {[value $values $name] <= 0} {
             error "core $name = [value $values $name] must be positive"
         }
@@ -533,12 +670,13 @@ wrdata core_follower_boost.dat i(vgsrc)
 
     # amplifier currents into vamp and junc; rows of the table are boost levels
     lassign [read_columns $work/core_amp.dat 2] sweep amp junc
+    lassign [read_columns $work/core_amp_rise.dat 2] sweep_rise amp_rise junc_rise
     set points [expr {int(round(0.12 / 0.0025)) + 1}]
-    if {[llength $sweep] != 13 * $points} {
-        error "amplifier table holds [llength $sweep] points against [expr {13 * $points}]"
+    if {[llength $sweep] != 13 * $points || [llength $sweep_rise] != 13 * $points} {
+        error "amplifier tables hold [llength $sweep] and [llength $sweep_rise] points against [expr {13 * $points}]"
     }
     set ro {}
-    foreach mode {idle boost} {
+    foreach mode {idle boost rise} {
         lassign [read_columns $work/core_ro_$mode.dat 1] levels currents
         set conductance [expr {-[slope_at $levels $currents $vamp]}]
         if {$conductance <= 0} {
@@ -556,29 +694,32 @@ wrdata core_follower_boost.dat i(vgsrc)
     set vgs_points [llength [lindex $follower 0]]
     set vgs_start [expr {$vamp - [lindex $gates end]}]
     return [dict create amp_vd [list -0.06 0.0025 $points] amp_boost [list 0 [expr {$vdd / 12.0}] 13] \
-        amp_current $amp junc_current $junc \
+        amp_current $amp junc_current $junc amp_rise_current $amp_rise junc_rise_current $junc_rise \
         ro $ro camp [value $values camp] follower_vgs [list $vgs_start 0.01 $vgs_points] \
         follower_idle [lindex $follower 0] follower_boosted [lindex $follower 1] \
-        iq [list [value $values iq_idle] [value $values iq_boost]] vgs_idle [value $values vgs_idle]]
+        iq [list [value $values iq_idle] [value $values iq_boost] [value $values iq_rise]] vgs_idle [value $values vgs_idle]]
 }
 
-# detector on the drawn core: rest, a fall at the step's own slope, then a fall whose slope grows
-proc extract_detector {work vdd bias vout vamp slope} {
-    puts "model: detector run"
+# detector on the drawn core: rest, a ramp at the step's own slope, then a ramp whose slope grows; a falling
+# output is read on boost, a rising one on rise
+proc extract_detector {work vdd bias vout vamp slope direction} {
+    puts "model: detector run, $direction"
     set trest 1e-3
     set fall_length 20e-6
     set tramp 1.6e-3
     set ramp_length 200e-6
+    set sign [dict get {fall -1 rise 1} $direction]
+    set node [dict get {fall boost rise rise} $direction]
     set acceleration [expr {2 * $slope / $ramp_length}]
     set points [list 0 0 10e-6 $vout $trest $vout]
-    set level [expr {$vout - $slope * $fall_length}]
+    set level [expr {$vout + $sign * $slope * $fall_length}]
     lappend points [expr {$trest + $fall_length}] $level $tramp $level
     for {set index 1} {$index <= 40} {incr index} {
         set t [expr {$ramp_length * $index / 40.0}]
-        lappend points [expr {$tramp + $t}] [expr {$level - 0.5 * $acceleration * $t * $t}]
+        lappend points [expr {$tramp + $t}] [expr {$level + $sign * 0.5 * $acceleration * $t * $t}]
     }
     set stop [expr {$tramp + $ramp_length + 20e-6}]
-    set values [run_ngspice $work detector "* Model parameters, detector
+    set values [run_ngspice $work detector_$direction "* Model parameters, detector
 [circuit_header]
 vsup vin 0 pwl(0 0 10u $vdd)
 vrefs vref 0 [value $bias vref]
@@ -590,16 +731,16 @@ vamp vamp 0 $vamp
 vjunc junc 0 $vamp
 xcore vin 0 vref vfb vbn vbp vamp vgate vout junc vin boost rise ldo_core
 xpass vin vgate vout ldo_pass
-.save v(vout) v(boost)
+.save v(vout) v($node)
 .control
 tran 0.1u $stop 0 0.1u
-wrdata detector.dat v(vout) v(boost)
+wrdata detector_$direction.dat v(vout) v($node)
 echo \"detector_done = 1\"
 .endc
 .end"]
     value $values detector_done
-    lassign [read_columns $work/detector.dat 2] times outputs boosts
-    return [detector_parameters $times $outputs $boosts $vdd \
+    lassign [read_columns $work/detector_$direction.dat 2] times outputs levels
+    return [detector_parameters $times $outputs $levels $vdd \
         [list $trest $trest $fall_length $tramp $ramp_length $slope $acceleration]]
 }
 
@@ -662,6 +803,38 @@ echo \"transistors_done = 1\"
     set before [window $times $outputs [expr {$tstep - 50e-6}] $tstep mean]
     set lowest [window $times $outputs $tstep [expr {$tstep + 300e-6}] min]
     return [expr {($before - $lowest) * 1e3}]
+}
+
+# one burst on the transistors: 10 uA, 1 mA from tburst to trelease with 1 us edges, through a load resistor
+# whose conductance follows the burst, as the model's burst testbench draws it
+proc transistor_burst {work tburst trelease stop} {
+    global env
+    puts "model: transistor burst run"
+    set root [pwd]
+    set vdd $env(SIGNOFF_VDD)
+    set board [read_board [read_text benches/board.spice] [read_text benches/step_circuit.inc]]
+    set low [expr {10e-6 / 1.2}]
+    set high [expr {1e-3 / 1.2}]
+    set values [run_ngspice $work transistor_burst "* Load burst on transistors
+[circuit_header]
+.include $root/ip/ldo.spice
+.include $root/benches/board.spice
+vsup sup 0 pwl(0 0 10u $vdd)
+rsup sup vin 0.5
+xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
+xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
+xcap vout 0 board_cap cout=[dict get $board cout] esr=[dict get $board esr]
+vgload gload 0 pwl(0 $low $tburst $low [expr {$tburst + 1e-6}] $high $trelease $high [expr {$trelease + 1e-6}] $low)
+rload vout 0 r={1/v(gload)}
+.save v(vout) v(xdut.boost) v(xdut.rise)
+.control
+tran 0.2u $stop 0 0.5u uic
+wrdata transistor_burst.dat v(vout) v(xdut.boost) v(xdut.rise)
+echo \"transistor_burst_done = 1\"
+.endc
+.end"]
+    value $values transistor_burst_done
+    return [read_columns $work/transistor_burst.dat 3]
 }
 
 # build the model and its testbench into the run folder
@@ -733,15 +906,18 @@ proc extract {work} {
     set vamp [expr {$rest_gate + [dict get $core vgs_idle]}]
     set core [extract_core $work $vdd $bias $vout $vamp]
 
+    set sink [extract_sink $work $vdd $bias $vout]
+
     set slope [expr {$istep / [dict get $board cout]}]
-    set detector [extract_detector $work $vdd $bias $vout $vamp $slope]
+    set detector [extract_detector $work $vdd $bias $vout $vamp $slope fall]
+    set rising [extract_detector $work $vdd $bias $vout $vamp $slope rise]
     set kick [extract_kick $work $vdd $vout $vamp $rest_gate [dict get $detector rise]]
 
     set parameters [dict create vin $vdd vref $vref]
     foreach name {ratio rdiv rupper rlower cff ctap} {
         dict set parameters $name [dict get $passives $name]
     }
-    foreach name {amp_vd amp_boost amp_current junc_current} {
+    foreach name {amp_vd amp_boost amp_current junc_current amp_rise_current junc_rise_current} {
         dict set parameters $name [dict get $core $name]
     }
     dict set parameters vamp_rest $vamp
@@ -755,13 +931,16 @@ proc extract {work} {
     dict set parameters pass_vgate [list [lindex $gates 0] [expr {[lindex $gates 1] - [lindex $gates 0]}] [llength $gates]]
     dict set parameters pass_current $currents
     dict set parameters cgate $cgate
+    dict set parameters sink [list [dict get $sink threshold] [dict get $sink current]]
     dict set parameters board [list [dict get $board cout] [dict get $board esr]]
     dict set parameters detector [list [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold]]
     dict set parameters boost [list [dict get $detector rise] [dict get $detector release] [dict get $detector high] [dict get $detector rest]]
+    dict set parameters rise_detector [list [dict get $rising threshold] [dict get $rising delay] [dict get $rising hold]]
+    dict set parameters rise [list [dict get $rising rise] [dict get $rising release] [dict get $rising high] [dict get $rising rest]]
     dict for {name values} $kick {
         dict set parameters $name $values
     }
-    dict set parameters iq [list [expr {[lindex [dict get $core iq] 0] + [value $bias iq]}] [expr {[lindex [dict get $core iq] 1] + [value $bias iq]}]]
+    dict set parameters iq [lmap current [dict get $core iq] {expr {$current + [value $bias iq]}}]
     write_parameters $work/model_params.txt $parameters
 
     # report the parameters that the loop rests on
@@ -770,17 +949,32 @@ proc extract {work} {
         [dict get $passives cff] [dict get $core ro]]
     puts [format "model: gates %.3f to %.3f V, vamp %.3f V, detector threshold %.3g V/s, delay %.3g s, hold %.3g s, boost rest %.3g V" \
         $rest_gate $full_gate $vamp [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold] [dict get $detector rest]]
+    puts [format "model: rise threshold %.3g V/s, delay %.3g s, hold %.3g s, rise rest %.3g V, release %.3g V/s" \
+        [dict get $rising threshold] [dict get $rising delay] [dict get $rising hold] [dict get $rising rest] [dict get $rising release]]
+    puts [format "model: sink on under %.3g A of pass current, pulling %.3g A" [dict get $sink threshold] [dict get $sink current]]
     return $parameters
 }
 
+# the commit the run is made on, and whether the circuit, the model or this bench differ from it
+proc source_state {} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        return "outside a git checkout"
+    }
+    if {[catch {exec git status --porcelain -- ip model benches/model.tcl} changes]} {
+        return "commit $commit"
+    }
+    return [expr {$changes eq "" ? "commit $commit" : "commit $commit with local changes"}]
+}
+
 proc main {mode} {
-    global env tstep
+    global env tstep release_length
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
     set work $env(SIGNOFF_DIR)
+    puts "model: run on [source_state]"
     extract $work
 
     switch $mode {
@@ -794,6 +988,8 @@ proc main {mode} {
             puts "transistor_undershoot_mv = [format %.3f $transistors]"
             puts "undershoot_error_pct = [format %.3f [error_pct $undershoot $transistors]]"
             puts "boost_pulses = [format %d [value $model model_boost_pulses]]"
+            puts "model_overshoot_mv = [format %.3f [value $model model_overshoot_mv]]"
+            puts "rise_pulses = [format %d [value $model model_rise_pulses]]"
         }
         logic {
             set binary [build_model $work ldo_trim_tb {rtl/ldo_trimdec.sv model/ldo_model.sv model/ldo_trim_tb.sv}]
@@ -805,9 +1001,31 @@ proc main {mode} {
         }
         burst {
             set binary [build_model $work ldo_burst_tb {model/ldo_model.sv model/ldo_burst_tb.sv}]
-            set log [run_model $work $binary ""]
+            set log [run_model $work $binary "+wave=model_burst.dat +wave_end=[expr {3.1e-3 + $release_length}]"]
             foreach name {isupply_avg_ua vout_min_mv vout_max_mv bursts} {
                 puts "$name = [value $log $name]"
+            }
+
+            # the model's first burst beside one burst on the transistors, with the detector's pulses from 50 us
+            # before each burst
+            set half [expr {$env(SIGNOFF_VDD) / 2}]
+            lassign [read_columns $work/model_burst.dat 3] times outputs boosts rises
+            set model [burst_figures $times $outputs 1e-3 3e-3 $release_length 1.224 1e-3]
+            dict set model boost_pulses [pulses $times $boosts $half 0.95e-3]
+            dict set model rise_pulses [pulses $times $rises $half 0.95e-3]
+            lassign [transistor_burst $work 3e-3 5e-3 [expr {5e-3 + $release_length}]] times outputs boosts rises
+            set transistors [burst_figures $times $outputs 3e-3 5e-3 $release_length 1.224 1e-3]
+            dict set transistors boost_pulses [pulses $times $boosts $half 2.95e-3]
+            dict set transistors rise_pulses [pulses $times $rises $half 2.95e-3]
+            foreach {source figures} [list model $model transistor $transistors] {
+                puts "${source}_boost_pulses = [dict get $figures boost_pulses]"
+                puts "${source}_rise_pulses = [dict get $figures rise_pulses]"
+                puts "${source}_before_mv = [format %.3f [expr {[dict get $figures before] * 1e3}]]"
+                puts "${source}_burst_low_mv = [format %.3f [expr {[dict get $figures lowest] * 1e3}]]"
+                puts "${source}_release_peak_mv = [format %.3f [expr {[dict get $figures highest] * 1e3}]]"
+                puts "${source}_above_us = [format %.1f [expr {[dict get $figures above] * 1e6}]]"
+                set settle [dict get $figures settle]
+                puts "${source}_return_us = [format %.1f [expr {$settle < 0 ? -1 : $settle * 1e6}]]"
             }
         }
     }

@@ -22,8 +22,8 @@ module ldo_model #(
     real rdiv, rupper, rlower, cff, ctap;
     real gmtab_vd0, gmtab_vd_step, gmtab_boost0, gmtab_boost_step;
     int  gmtab_vd_points, gmtab_boost_points;
-    real amp_current[], junc_current[];
-    real vamp_rest, ro_idle, ro_boost, camp;
+    real amp_current[], junc_current[], amp_rise_current[], junc_rise_current[];
+    real vamp_rest, ro_idle, ro_boost, ro_rise, camp;
     real rc, cc;
     real follower_vgs0, follower_vgs_step;
     int  follower_vgs_points;
@@ -32,19 +32,22 @@ module ldo_model #(
     int  pass_points;
     real pass_current[];
     real cgate;
+    real sink_threshold = -1.0, sink_current = -1.0;
     real cout, esr;
     real slope_threshold, detector_delay, detector_hold;
     real boost_rise, boost_release, boost_high, boost_rest;
-    real iq_idle, iq_boost;
+    real rise_threshold, rise_delay, rise_hold;
+    real rise_rise, rise_release, rise_high, rise_rest;
+    real iq_idle, iq_boost, iq_rise;
     real kick_time0, kick_time_step;
     int  kick_points;
     real kick_amp[], kick_gate[], kick_junc[], kick_fb[], kick_ref[];
     real kick_ref_tau;
 
     // internal states
-    real vcap, vtap, vout_last;
-    logic tripped, drive;
-    real trip_timer;
+    real vcap, vtap, vout_last, rise;
+    logic tripped, drive, rise_tripped, rise_drive;
+    real trip_timer, rise_timer;
     int  tap;
     real kick_age, kick_scale;
 
@@ -74,10 +77,18 @@ module ldo_model #(
         return low + (pb - ib) * (high - low);
     endfunction
 
-    function automatic real amplifier(input real vd, input real level, input real out);
-        real ro;
-        ro = 1.0 / ((1.0 - level / boost_high) / ro_idle + (level / boost_high) / ro_boost);
-        return table_2d(amp_current, vd, level) + (vamp_rest - out) / ro;
+    // boost and rise each add their own share to the idle amplifier, taken from a table over their level
+    function automatic real amplifier(input real vd, input real level, input real rising, input real out);
+        real conductance;
+        conductance = 1.0 / ro_idle + (level / boost_high) * (1.0 / ro_boost - 1.0 / ro_idle)
+            + (rising / rise_high) * (1.0 / ro_rise - 1.0 / ro_idle);
+        return table_2d(amp_current, vd, level) + table_2d(amp_rise_current, vd, rising)
+            - table_2d(amp_rise_current, vd, 0.0) + (vamp_rest - out) * conductance;
+    endfunction
+
+    function automatic real junction(input real vd, input real level, input real rising);
+        return table_2d(junc_current, vd, level) + table_2d(junc_rise_current, vd, rising)
+            - table_2d(junc_rise_current, vd, 0.0);
     endfunction
 
     // net current into the gate node, follower source less its pull-down; rows are idle and boosted
@@ -123,8 +134,10 @@ module ldo_model #(
                 "amp_boost": begin gmtab_boost0 = values[0]; gmtab_boost_step = values[1]; gmtab_boost_points = int'(values[2]); end
                 "amp_current": begin amp_current = new[count]; foreach (values[i]) amp_current[i] = values[i]; end
                 "junc_current": begin junc_current = new[count]; foreach (values[i]) junc_current[i] = values[i]; end
+                "amp_rise_current": begin amp_rise_current = new[count]; foreach (values[i]) amp_rise_current[i] = values[i]; end
+                "junc_rise_current": begin junc_rise_current = new[count]; foreach (values[i]) junc_rise_current[i] = values[i]; end
                 "vamp_rest": vamp_rest = values[0];
-                "ro": begin ro_idle = values[0]; ro_boost = values[1]; end
+                "ro": begin ro_idle = values[0]; ro_boost = values[1]; ro_rise = values[2]; end
                 "camp": camp = values[0];
                 "rc": rc = values[0];
                 "cc": cc = values[0];
@@ -134,10 +147,13 @@ module ldo_model #(
                 "pass_vgate": begin pass_vgate0 = values[0]; pass_vgate_step = values[1]; pass_points = int'(values[2]); end
                 "pass_current": begin pass_current = new[count]; foreach (values[i]) pass_current[i] = values[i]; end
                 "cgate": cgate = values[0];
+                "sink": begin sink_threshold = values[0]; sink_current = values[1]; end
                 "board": begin cout = values[0]; esr = values[1]; end
                 "detector": begin slope_threshold = values[0]; detector_delay = values[1]; detector_hold = values[2]; end
                 "boost": begin boost_rise = values[0]; boost_release = values[1]; boost_high = values[2]; boost_rest = values[3]; end
-                "iq": begin iq_idle = values[0]; iq_boost = values[1]; end
+                "rise_detector": begin rise_threshold = values[0]; rise_delay = values[1]; rise_hold = values[2]; end
+                "rise": begin rise_rise = values[0]; rise_release = values[1]; rise_high = values[2]; rise_rest = values[3]; end
+                "iq": begin iq_idle = values[0]; iq_boost = values[1]; iq_rise = values[2]; end
                 "kick_time": begin kick_time0 = values[0]; kick_time_step = values[1]; kick_points = int'(values[2]); end
                 "kick_amp": begin kick_amp = new[count]; foreach (values[i]) kick_amp[i] = values[i]; end
                 "kick_gate": begin kick_gate = new[count]; foreach (values[i]) kick_gate[i] = values[i]; end
@@ -151,10 +167,11 @@ module ldo_model #(
         $fclose(file);
         if (pass_points < 2 || pass_current.size() != pass_points || follower_idle.size() != follower_vgs_points
                 || follower_boosted.size() != follower_vgs_points || amp_current.size() != gmtab_vd_points * gmtab_boost_points
-                || junc_current.size() != amp_current.size() || rc <= 0.0 || cc <= 0.0 || cout <= 0.0
+                || junc_current.size() != amp_current.size() || amp_rise_current.size() != amp_current.size()
+                || junc_rise_current.size() != amp_current.size() || ro_rise <= 0.0 || rise_high <= 0.0 || rc <= 0.0 || cc <= 0.0 || cout <= 0.0
                 || kick_points < 2 || kick_time_step <= 0.0 || kick_amp.size() != kick_points
                 || kick_gate.size() != kick_points || kick_junc.size() != kick_points || kick_fb.size() != kick_points
-                || kick_ref.size() != kick_points || kick_ref_tau <= 0.0)
+                || kick_ref.size() != kick_points || kick_ref_tau <= 0.0 || sink_threshold <= 0.0 || sink_current < 0.0)
             $fatal(1, "incomplete parameters in %s", PARAMETERS);
     endtask
 
@@ -177,11 +194,11 @@ module ldo_model #(
         return middle;
     endfunction
 
-    function automatic real amplifier_vd(input real level, input real out);
+    function automatic real amplifier_vd(input real level, input real rising, input real out);
         real low = gmtab_vd0, high = gmtab_vd0 + gmtab_vd_step * (gmtab_vd_points - 1), middle;
         for (int i = 0; i < 50; i++) begin
             middle = 0.5 * (low + high);
-            if (amplifier(middle, level, out) < 0.0) low = middle; else high = middle;
+            if (amplifier(middle, level, rising, out) < 0.0) low = middle; else high = middle;
         end
         return middle;
     endfunction
@@ -213,6 +230,7 @@ module ldo_model #(
         real fraction, vd, ipass;
         read_parameters();
         boost = boost_rest;
+        rise = rise_rest;
         fraction = selected_ratio(sel);
         if (fraction <= 0.0) fraction = ratio[8];
         vout = vref / fraction;
@@ -221,7 +239,7 @@ module ldo_model #(
             ipass = iload + vout / rdiv;
             vgate = pass_gate(ipass);
             vamp = vgate + follower_vgs(boost);
-            vd = amplifier_vd(boost, vamp);
+            vd = amplifier_vd(boost, rise, vamp);
             vout = (vref + vd) / fraction;
         end
         junc = vamp;
@@ -232,16 +250,20 @@ module ldo_model #(
         tripped = 1'b0;
         trip_timer = 0.0;
         drive = 1'b0;
+        rise_tripped = 1'b0;
+        rise_timer = 0.0;
+        rise_drive = 1'b0;
         kick_age = -1.0;
         kick_scale = 0.0;
-        isupply = ipass + iq_idle;
+        isupply = ipass + iq_idle + (iq_boost - iq_idle) * boost / boost_high + (iq_rise - iq_idle) * rise / rise_high;
     endtask
 
     always @(posedge clk) begin
-        real fraction, level, vd, iamp, irc, ipass, icap, slope, next_gate;
+        real fraction, level, rising, vd, iamp, irc, ipass, isink, icap, slope, next_gate;
         real kick_into_amp, kick_into_gate, kick_into_junc, kick_into_fb, kick_end, reference;
         logic raw;
         level = boost;
+        rising = rise;
 
         // kick of a rising boost edge through the bias lines and the pair's gates, scaled by the swing still to
         // come; the reference keeps its slow return after the table
@@ -271,10 +293,10 @@ module ldo_model #(
 
         // amplifier output and the Rc-Cc junction
         vd = vfb - reference;
-        iamp = amplifier(vd, level, vamp) + kick_into_amp;
+        iamp = amplifier(vd, level, rising, vamp) + kick_into_amp;
         irc = (vamp - junc) / rc;
         vamp = vamp + TIMESTEP * (iamp - irc) / camp;
-        junc = junc + TIMESTEP * (irc + table_2d(junc_current, vd, level) + kick_into_junc) / cc;
+        junc = junc + TIMESTEP * (irc + junction(vd, level, rising) + kick_into_junc) / cc;
 
         // follower into the pass gate
         next_gate = gate_step(vgate, vamp, level, kick_into_gate);
@@ -282,7 +304,11 @@ module ldo_model #(
 
         // pass device into the board capacitor and its ESR
         ipass = pass(vgate);
-        icap = ipass - iload - vout / rdiv;
+
+        // sink: one pass finger against its bias, so the output is pulled down while the pass carries under the
+        // threshold
+        isink = ipass < sink_threshold ? sink_current : 0.0;
+        icap = ipass - isink - iload - vout / rdiv;
         vcap = vcap + TIMESTEP * icap / cout;
         vout_last = vout;
         vout = vcap + esr * icap;
@@ -307,6 +333,19 @@ module ldo_model #(
         boost = drive ? boost + boost_rise * TIMESTEP : boost - boost_release * TIMESTEP;
         boost = boost < 0.0 ? 0.0 : (boost > boost_high ? boost_high : boost);
 
-        isupply = ipass + iq_idle + (iq_boost - iq_idle) * boost / boost_high;
+        // rise: rising slope against its own threshold, then C2's pull-up and discharge as for boost
+        raw = -slope > rise_threshold;
+        if (raw != rise_tripped) begin
+            rise_timer = rise_timer + TIMESTEP;
+            if (rise_timer >= (raw ? rise_delay : rise_hold)) begin
+                rise_tripped = raw;
+                rise_timer = 0.0;
+            end
+        end else rise_timer = 0.0;
+        rise_drive = rise_tripped ^ (rise_rest > 0.5 * rise_high);
+        rise = rise_drive ? rise + rise_rise * TIMESTEP : rise - rise_release * TIMESTEP;
+        rise = rise < 0.0 ? 0.0 : (rise > rise_high ? rise_high : rise);
+
+        isupply = ipass + iq_idle + (iq_boost - iq_idle) * boost / boost_high + (iq_rise - iq_idle) * rise / rise_high;
     end
 endmodule

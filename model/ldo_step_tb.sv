@@ -23,9 +23,9 @@ module ldo_step_tb;
 
     initial begin
         real t, sum, vpre, vlow, vhigh, tlow, lowest_gate, highest_junc;
-        int  samples, pulses, steps, wave;
+        int  samples, pulses, rise_pulses, steps, wave;
         string wave_path;
-        logic high, was_high;
+        logic high, was_high, rising, was_rising;
 
         // read the step from the command line
         void'($value$plusargs("istep=%f", ihigh));
@@ -45,7 +45,9 @@ module ldo_step_tb;
         vlow = 1e9;
         vhigh = -1e9;
         pulses = 0;
+        rise_pulses = 0;
         was_high = 1'b0;
+        was_rising = 1'b0;
         steps = int'(tend / TIMESTEP);
         for (int n = 0; n < steps; n++) begin
             t = n * TIMESTEP;
@@ -54,8 +56,8 @@ module ldo_step_tb;
             #1 clk = 1'b0;
 
             // waveforms through the step
-            if (wave != 0 && t >= tstep - 20e-6 && t < tstep + 300e-6)
-                $fwrite(wave, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", t, vout, vgate, vamp, junc, boost, model.pass(vgate));
+            if (wave != 0 && ((t >= tstep - 20e-6 && t < tstep + 300e-6) || (t >= trelease - 20e-6 && t < trelease + 300e-6)))
+                $fwrite(wave, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", t, vout, vgate, vamp, junc, boost, model.pass(vgate), model.rise);
 
             // settled output, extremes and boost edges after tpre
             if (t >= tstep - 50e-6 && t < tstep) begin
@@ -72,6 +74,9 @@ module ldo_step_tb;
                 if (t > tstep - 50e-6 && high && !was_high) pulses++;
             end
             was_high = high;
+            rising = model.rise > 0.5 * model.vin;
+            if (t > tstep - 50e-6 && rising && !was_rising) rise_pulses++;
+            was_rising = rising;
             if (vout != vout || vout < 0.0 || vout > 2.0 * model.vin) $fatal(1, "model output left its range at %g s: %g V", t, vout);
         end
         if (wave != 0) $fclose(wave);
@@ -81,6 +86,7 @@ module ldo_step_tb;
         $display("model_low_us = %.3f", (tlow - tstep) * 1e6);
         $display("model_overshoot_mv = %.4f", (vhigh - vpre) * 1e3);
         $display("model_boost_pulses = %0d", pulses);
+        $display("model_rise_pulses = %0d", rise_pulses);
         $finish;
     end
 endmodule

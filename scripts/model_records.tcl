@@ -17,6 +17,14 @@ proc read_log {folder} {
     return $text
 }
 
+# commit named by the run's log
+proc source_of {log} {
+    if {[regexp -line {^model: run on (.+)$} $log -> source]} {
+        return "Run on $source."
+    }
+    return "The run's log names no commit."
+}
+
 proc figure {log name} {
     if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
         fail "$name is missing from the run's log"
@@ -40,19 +48,40 @@ lappend lines "Radio burst" "-----------" ""
 if {$burst eq ""} {
     lappend lines "Not run yet. Run it with \`\`make burst\`\`." ""
 } else {
-    lappend lines "The load is 10 uA with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one second into 0.8 uF with 10 mOhm. Made by \`\`make burst\`\` (\`\`signoff sim benches/records.toml burst --corner tt\`\`)." ""
+    lappend lines "The load is a resistor whose conductance draws 10 uA at 1.2 V, with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one second into 0.8 uF with 10 mOhm. Made by \`\`make burst\`\` (\`\`signoff sim benches/records.toml burst --corner tt\`\`). [source_of $burst]" ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - Model" \
         "   * - average supply current" "     - [format %.2f [figure $burst isupply_avg_ua]] uA" \
         "   * - lowest output" "     - [format %.2f [figure $burst vout_min_mv]] mV" \
         "   * - highest output" "     - [format %.2f [figure $burst vout_max_mv]] mV" \
         "   * - bursts" "     - [format %d [figure $burst bursts]]" ""
+
+    lappend lines "The same command runs one such burst on the transistors at tt, with the drawn core from its extraction and the other blocks from their schematics, started from a 10 us supply ramp and settled for 3 ms before the burst. The table sets the model's first burst beside it. Both runs end 8 ms after the release, and the return is the time from the release until the output stays within 1 mV of its level before the burst." ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - Model" "     - Transistors"
+    foreach {label name unit digits} {
+        "output before the burst" before_mv mV 2
+        "lowest output during the burst" burst_low_mv mV 2
+        "highest output after the release" release_peak_mv mV 2
+        "time above 1224 mV after the release" above_us us 0
+        "return to within 1 mV" return_us us 0
+    } {
+        lappend lines "   * - $label"
+        foreach source {model transistor} {
+            set value [figure $burst ${source}_$name]
+            if {$name eq "return_us" && $value < 0} {
+                lappend lines "     - not within 8 ms"
+            } else {
+                lappend lines "     - [format %.${digits}f $value] $unit"
+            }
+        }
+    }
+    lappend lines ""
 }
 
 lappend lines "Trim codes" "----------" ""
 if {$trims eq ""} {
     lappend lines "Not run yet. Run it with \`\`make trims\`\`." ""
 } else {
-    lappend lines "Every code is applied in turn from -8 upwards at 100 uA, through rtl/ldo_trimdec.sv, and the output is read after 2 ms. Then trim_valid is taken low. Made by \`\`make trims\`\` (\`\`signoff sim benches/records.toml trims --corner tt\`\`)." ""
+    lappend lines "Every code is applied in turn from -8 upwards at 100 uA, through rtl/ldo_trimdec.sv, and the output is read after 2 ms. Then trim_valid is taken low. Made by \`\`make trims\`\` (\`\`signoff sim benches/records.toml trims --corner tt\`\`). [source_of $trims]" ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Code" "     - Tap" "     - Output (mV)" "     - Step (mV)"
     set rows 0
     foreach {all code tap vout step} [regexp -all -inline -line {^code\s+(-?\d+)\s+tap\s+(\d+)\s+vout\s+(\S+) mV\s+step\s+(\S+) mV$} $trims] {

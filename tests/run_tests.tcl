@@ -297,6 +297,72 @@ check model_kick_no_return [catch {modelbench::kick_tables $times $boosts [dict 
     "a reference that moves away must fail"
 check model_kick_window [catch {modelbench::bin_average $times $amp 10e-6 1e-6 200}] "bins past the waveform must fail"
 
+# sink: a pass current falling 10x every 60 mV of gate, a sink of 3.5 uA that turns on around 23 nA
+set gates {}
+set pass {}
+set sink {}
+for {set step 0} {$step <= 600} {incr step} {
+    set gate [expr {0.6 + $step * 0.002}]
+    set current [expr {1e-5 * 10 ** (-($gate - 0.6) / 0.06)}]
+    lappend gates $gate
+    lappend pass $current
+    lappend sink [expr {3.5e-6 / (1 + ($current / 23e-9) ** 4)}]
+}
+set found [modelbench::sink_parameters $gates $pass $sink]
+check model_sink_known [expr {abs([dict get $found threshold] / 23e-9 - 1) < 0.02 && abs([dict get $found current] / 3.5e-6 - 1) < 0.01}] \
+    "threshold [dict get $found threshold], current [dict get $found current]"
+set found [modelbench::sink_parameters [lreverse $gates] [lreverse $pass] [lreverse $sink]]
+check model_sink_falling_sweep [expr {abs([dict get $found threshold] / 23e-9 - 1) < 0.02}] "threshold [dict get $found threshold] from a falling sweep"
+check model_sink_sign [catch {modelbench::sink_parameters $gates $pass [lmap current $sink {expr {-$current}}]}] \
+    "a sink current of the wrong sign must fail"
+check model_sink_never_off [catch {modelbench::sink_parameters $gates $pass [lmap current $sink {expr {3.5e-6}}]}] \
+    "a sink that never turns off must fail"
+check model_sink_short [catch {modelbench::sink_parameters $gates [lrange $pass 0 end-1] $sink}] "a short sweep must fail"
+
+# burst: 1.2 V, 10 mV low through the burst from 1 to 3 ms, 1.23 V 20 us after the release, then a straight fall
+# back to 1.2 V over 1.98 ms
+proc burst_wave {stop} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= int(round($stop / 1e-6))} {incr step} {
+        set t [expr {$step * 1e-6}]
+        if {$t < 1e-3} {
+            set v 1.2
+        } elseif {$t < 3e-3} {
+            set v [expr {1.2 - 0.01 * min(1.0, ($t - 1e-3) / 100e-6)}]
+        } elseif {$t < 3.02e-3} {
+            set v [expr {1.19 + 0.04 * ($t - 3e-3) / 20e-6}]
+        } else {
+            set v [expr {max(1.2, 1.23 - 0.03 * ($t - 3.02e-3) / 1.98e-3)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+lassign [burst_wave 8e-3] times values
+set figures [modelbench::burst_figures $times $values 1e-3 3e-3 5e-3 1.224 1e-3]
+check model_burst_levels [expr {abs([dict get $figures before] - 1.2) < 1e-9 && abs([dict get $figures lowest] - 1.19) < 1e-9 \
+    && abs([dict get $figures highest] - 1.23) < 1e-9}] "levels $figures"
+check model_burst_above [expr {abs([dict get $figures above] / 399e-6 - 1) < 0.005}] "time above [dict get $figures above]"
+check model_burst_return [expr {abs([dict get $figures settle] / 1.934e-3 - 1) < 0.005}] "return [dict get $figures settle]"
+set late [lmap t $times v $values {expr {$t > 6e-3 ? 1.195 : $v}}]
+set figures [modelbench::burst_figures $times $late 1e-3 3e-3 5e-3 1.224 1e-3]
+check model_burst_not_back [expr {[dict get $figures settle] < 0}] "an output that ends outside the band gave [dict get $figures settle]"
+check model_burst_short [catch {modelbench::burst_figures $times $values 1e-3 3e-3 6e-3 1.224 1e-3}] "a waveform that ends early must fail"
+check model_burst_unequal [catch {modelbench::burst_figures $times [lrange $values 0 end-1] 1e-3 3e-3 5e-3 1.224 1e-3}] "unequal waveforms must fail"
+
+# pulses: two rising crossings of 0.9 V after 1 ms and one before it, three in the inverted waveform
+set times {0 1 2 3 4 5 6 7 8}
+set times [lmap t $times {expr {$t * 0.5e-3}}]
+set levels {0 1.8 0 0 1.8 1.8 0 1.8 0.5}
+check model_pulses_known [expr {[modelbench::pulses $times $levels 0.9 1e-3] == 2}] "counted [modelbench::pulses $times $levels 0.9 1e-3]"
+check model_pulses_all [expr {[modelbench::pulses $times $levels 0.9 0] == 3}] "counted [modelbench::pulses $times $levels 0.9 0]"
+check model_pulses_falling [expr {[modelbench::pulses $times [lmap v $levels {expr {1.8 - $v}}] 0.9 1e-3] == 3}] \
+    "an inverted waveform counted [modelbench::pulses $times [lmap v $levels {expr {1.8 - $v}}] 0.9 1e-3]"
+check model_pulses_unequal [catch {modelbench::pulses $times [lrange $levels 0 end-1] 0.9 0}] "unequal waveforms must fail"
+check model_pulses_garbled [catch {modelbench::pulses $times [lreplace $levels 3 3 x] 0.9 0}] "a garbled sample must fail"
+
 check model_parameters_garbled [catch {modelbench::write_parameters $root/build/model_params_test.txt [dict create vref 0.7x]}] "a garbled parameter must fail"
 
 # summary

@@ -179,20 +179,26 @@ off tap 8. Given a netlist path, it runs that gate-level netlist with the kit's 
 ## Real-number model
 
 `model/ldo_model.sv` is a SystemVerilog model of the whole regulator with real-valued states for vout (the board
-capacitor behind its ESR), vgate, vamp, the Rc-Cc junction, the divider's tap node and boost. The pass device, the
-amplifier's and the follower's currents and the boosted tail come from tables, and the detector is a threshold on
-the output's falling slope with its delay, hold and release. A rising boost edge also kicks the bias line vbn, the
-reference and the pair's gates, so the model adds the currents into vamp, vgate, the junction and the tap, and the
-reference's dip, that a boost edge on the drawn core with the bandgap's own bias gives beyond the static tables. The
-board capacitor, its ESR and the step come from benches/board.spice and benches/step_circuit.inc. The command bench `model` (`benches/model.tcl`) takes
-every parameter from block runs at the corner it is given, builds the model with Verilator in its run folder, runs
-the model's 10 uA to 1 mA step and the transistor step at the same corner, and prints model_undershoot_mv,
-transistor_undershoot_mv, undershoot_error_pct and the model's boost_pulses. Both steps leave their waveforms in
-the run folder (model_wave.dat, transistors.dat and transistors_wave.dat) for an overlay. The bench `logic` drives the trim
-decoder's RTL around the same model through every code and with trim_valid low, and prints failures.
+capacitor behind its ESR), vgate, vamp, the Rc-Cc junction, the divider's tap node, boost and rise. The pass device
+and the follower's currents come from tables, and the amplifier's currents into vamp and the junction from tables
+over the input difference and the level of boost and of rise, so every boosted path fades with its level as the
+long devices on the circuit make it. The detector is a threshold on the output's falling slope with its delay, hold
+and release (boost), and a second threshold on the rising slope with its own (rise). The sink pulls its current from
+the output while the pass current is under its threshold, both taken from a sweep of the pass gate on the sink and
+pass blocks. A rising boost edge also kicks the bias line vbn, the reference and the pair's gates, so the model adds
+the currents into vamp, vgate, the junction and the tap, and the reference's dip, that a boost edge on the drawn core
+with the bandgap's own bias gives beyond the static tables. The board capacitor, its ESR and the step come from
+benches/board.spice and benches/step_circuit.inc. The command bench `model` (`benches/model.tcl`) takes every
+parameter from block runs at the corner it is given, builds the model with Verilator in its run folder, runs the
+model's 10 uA to 1 mA step and the transistor step at the same corner, and prints model_undershoot_mv,
+transistor_undershoot_mv, undershoot_error_pct, the model's boost_pulses, its overshoot after the release and its
+rise_pulses. Both steps leave their waveforms in the run folder (model_wave.dat, transistors.dat and
+transistors_wave.dat) for an overlay. The bench `logic` drives the trim decoder's RTL around the same model through
+every code and with trim_valid low, and prints failures.
 
 Records too long for CI run on the model at tt and are written to doc/model_records.rst: `make burst` (one second
-of 2 ms, 1 mA bursts every 100 ms) and `make trims` (every trim code).
+of 2 ms, 1 mA bursts every 100 ms, with one burst on the transistors beside the model's first) and `make trims`
+(every trim code).
 
 ## Tools you need
 
