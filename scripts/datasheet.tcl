@@ -128,7 +128,8 @@ set typical {
     {"Supply rejection at 1 kHz, 1 mA" psrr _vdd_1.8 psrr_1khz_db dB}
     {"Supply rejection at 10 kHz, 1 mA" psrr _vdd_1.8 psrr_10khz_db dB}
     {"Load regulation, 10 uA to 1 mA" regulation {} load_mv mV}
-    {"Line regulation, 1.62 to 1.98 V" regulation {} line_mv mV}
+    {"Line regulation, 1.62 to 1.98 V, settled" regulation {} line_settled_mv mV}
+    {"Output shift 1 ms after a 1.62 to 1.98 V step, 1 mA" regulation {} line_mv mV}
     {"Undershoot, 10 uA to 1 mA in 1 us" step {} undershoot_mv mV}
     {"Undershoot with boost held low" step {} undershoot_plain_mv mV}
     {"Overshoot, 1 mA to 10 uA in 1 us" step {} overshoot_mv mV}
