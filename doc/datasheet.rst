@@ -538,12 +538,64 @@ Supply dips
 -----------
 
 The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
-its headroom, and the reference is held on its soft-start capacitor until about 0.4 ms after the mirror has
-recovered. At 1 mA the output falls to 1118 mV at tt (1108 mV at ss_cold and 1121 mV at ff_hot), because the pass
-device cannot carry 1 mA with so little across it. It is back within 2 % 1.4 us after the supply returns at tt and
-5.5 us at ss_cold, but 557 us at ff_hot, where the boost pair drags the Rc-Cc junction while boost fades. At 10 uA
-the output never leaves the 2 % window, and its lowest point is 1200.4 to 1202.2 mV. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of
-every block, outside CI (``make crossings``).
+its headroom, and the reference is held on its soft-start capacitor (685 to 690 mV at its lowest) until about
+0.4 ms after the mirror has recovered. At 1 mA the output falls to 1107 to 1116 mV, because the pass device cannot
+carry 1 mA with so little across it. It is back within 2 % 1.6 us after the supply returns at tt, 6.4 us at
+ss_cold and 0.2 us at ff_hot.
+
+At 10 uA the output never leaves the 2 % window. It rises when the supply returns, then falls below its level
+before the dip and comes back slowly, so 2.9 ms after the supply returns it is still 0.3 % low at tt and ss_cold
+and 0.7 % low at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, dip to 1.2 V for 100 us
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - output before the dip, 10 uA
+     - 1209.0
+     - 1212.5
+     - 1203.7
+     - mV
+   * - lowest output from the start of the dip, 10 uA
+     - 1202.3
+     - 1204.5
+     - 1192.0
+     - mV
+   * - highest output after the supply returns, 10 uA
+     - +0.65
+     - +0.64
+     - +1.08
+     - %
+   * - output 2.9 ms after the supply returns, 10 uA
+     - -0.27
+     - -0.33
+     - -0.70
+     - %
+   * - time outside 2 % after the supply returns, 10 uA
+     - 0
+     - 0
+     - 0
+     - us
+   * - lowest output from the start of the dip, 1 mA
+     - 1116.0
+     - 1107.5
+     - 1114.3
+     - mV
+   * - time outside 2 % after the supply returns, 1 mA
+     - 1.6
+     - 6.4
+     - 0.2
+     - us
+
+Each corner dips from its own supply (1.8, 1.62 and 1.98 V), and percentages are of the output before the dip.
+Each column comes from one run of the dip bench of the crossing configuration at that corner and load, on the
+circuit of commit 842c331 with every block on the schematic, outside CI, for example
+``signoff sim benches/crossings.toml dip --corner ss_cold --at iload=10u`` for ss_cold at 10 uA (figures vpre_mv,
+dip_min_mv, return_peak_pct, return_late_pct and recover_us). ``make crossings`` runs the same cases.
 
 Error budget
 ------------

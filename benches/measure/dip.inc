@@ -30,4 +30,19 @@ if recover_us < 0
   let recover_us = 0
 end
 echo "recover_us = $&recover_us"
+
+* highest output after the return, and the output 2.9 ms after it, against the value before the dip
+let back = time ge tret
+let highest = vecmax(out*back + vecmin(out)*(1 - back))
+let return_peak_pct = (highest - vpre)/vpre*100
+echo "return_peak_pct = $&return_peak_pct"
+let tlate = tret + 2.9e-3
+let tend = time[length(time)-1]
+if tlate le tend
+  meas tran vlate find out at=$&tlate
+  let return_late_pct = (vlate - vpre)/vpre*100
+  echo "return_late_pct = $&return_late_pct"
+else
+  echo "dip: the run ends before 2.9 ms after the return"
+end
 .endc
