@@ -147,12 +147,15 @@ proc detector_parameters {times vout boost vin marks} {
     set lower [crossing $times $boost [expr {0.6 * $peak}] fall $high]
     set release [expr {0.3 * $peak / ($lower - $upper)}]
     set hold [expr {$start - 0.03 * $peak / $release - $tfall - $fall_length}]
-    set delay [expr {$on - $tfall}]
+
+    # The model ramps its output from rest once the delay is over, so the ramp to half the supply is taken off.
+    set climb [expr {max(0.0, $half - $rest) / $rise}]
+    set delay [expr {max(0.0, $on - $tfall - $climb)}]
 
     # the accelerating fall trips once its slope, one delay earlier, passed the threshold
     set threshold [expr {2 * $slope}]
     if {[window $times $boost $tramp [expr {$tramp + $ramp_length}] max] > $half} {
-        set trip [crossing $times $boost $half rise $tramp]
+        set trip [expr {[crossing $times $boost $half rise $tramp] - $climb}]
         set threshold [expr {$acceleration * max(0.0, $trip - $tramp - $delay)}]
     }
     return [dict create rest $rest high $peak threshold $threshold delay $delay hold [expr {max(0.0, $hold)}] \
@@ -368,6 +371,38 @@ proc burst_figures {times values tburst trelease length top band} {
     }
     set settle [expr {$back < 0 ? -1 : $back - $trelease}]
     return [dict create before $before lowest $lowest highest $highest above $above settle $settle]
+}
+
+# current of each row of a sweep less its value at rest, for rows of equal, evenly spaced sweeps
+proc junction_shift {levels currents rest rows} {
+    set count [llength $levels]
+    if {$count != [llength $currents] || $count % $rows != 0 || $count / $rows < 3} {
+        error "junction sweep of $count levels and [llength $currents] currents in $rows rows"
+    }
+    set points [expr {$count / $rows}]
+    set row [lrange $levels 0 [expr {$points - 1}]]
+    set step [expr {[lindex $row 1] - [lindex $row 0]}]
+    for {set index 0} {$index < $count} {incr index} {
+        set expected [expr {[lindex $row 0] + ($index % $points) * $step}]
+        if {abs([lindex $levels $index] - $expected) > 1e-3 * abs($step)} {
+            error "junction sweep point $index at [lindex $levels $index] V against $expected V"
+        }
+    }
+    if {$rest < [lindex $row 0] || $rest > [lindex $row end]} {
+        error "the rest level $rest V is outside the junction sweep"
+    }
+    set shifts {}
+    for {set first 0} {$first < $count} {incr first $points} {
+        set values [lrange $currents $first [expr {$first + $points - 1}]]
+        set position [expr {($rest - [lindex $row 0]) / $step}]
+        set index [expr {min($points - 2, int(floor($position)))}]
+        set fraction [expr {$position - $index}]
+        set base [expr {[lindex $values $index] + $fraction * ([lindex $values [expr {$index + 1}]] - [lindex $values $index])}]
+        foreach value $values {
+            lappend shifts [expr {$value - $base}]
+        }
+    }
+    return $shifts
 }
 
 # rising crossings of level from start on
@@ -597,6 +632,8 @@ proc extract_core {work vdd bias vout vamp} {
     set vref [value $bias vref]
     set vgs_low -0.3
     set vgs_high [expr {min(1.0, $vamp)}]
+    set junc_low [expr {max(0.02, 0.02 * round(($vamp - 0.9) / 0.02))}]
+    set junc_high [expr {$junc_low + 0.02 * floor((min($vdd, $vamp + 0.2) - $junc_low) / 0.02 + 1e-9)}]
     set values [run_ngspice $work core "* Model parameters, core
 [circuit_header]
 vin vin 0 $vdd
@@ -636,6 +673,12 @@ wrdata core_amp.dat i(vamp) i(vjunc)
 alter vboost dc = 0
 dc vfb [expr {$vref - 0.06}] [expr {$vref + 0.06}] 0.0025 vrise 0 $vdd [expr {$vdd / 12}]
 wrdata core_amp_rise.dat i(vamp) i(vjunc)
+alter vrise dc = 0
+dc vjunc $junc_low $junc_high 0.02 vboost 0 $vdd [expr {$vdd / 12}]
+wrdata core_junc.dat i(vjunc)
+alter vboost dc = 0
+dc vjunc $junc_low $junc_high 0.02 vrise 0 $vdd [expr {$vdd / 12}]
+wrdata core_junc_rise.dat i(vjunc)
 alter vrise dc = 0
 dc vamp [expr {$vamp - 0.2}] [expr {$vamp + 0.05}] 0.01
 wrdata core_ro_idle.dat i(vamp)
@@ -685,6 +728,15 @@ wrdata core_follower_boost.dat i(vgsrc)
         lappend ro [expr {1.0 / $conductance}]
     }
 
+    # the boost pair's output conductance at the junction: its current at each junction level less the current at
+    # the level the amplifier tables were taken at, by boost and by rise level
+    set shifts {}
+    foreach name {core_junc core_junc_rise} {
+        lassign [read_columns $work/$name.dat 1] levels currents
+        lappend shifts [junction_shift $levels $currents $vamp 13]
+    }
+    set junc_points [expr {[llength $levels] / 13}]
+
     # follower tables in vgs = vamp - vgate, rising; the sweep ran in vgate
     set follower {}
     foreach mode {idle boost} {
@@ -695,6 +747,7 @@ wrdata core_follower_boost.dat i(vgsrc)
     set vgs_start [expr {$vamp - [lindex $gates end]}]
     return [dict create amp_vd [list -0.06 0.0025 $points] amp_boost [list 0 [expr {$vdd / 12.0}] 13] \
         amp_current $amp junc_current $junc amp_rise_current $amp_rise junc_rise_current $junc_rise \
+        junc_level [list [lindex $levels 0] 0.02 $junc_points] junc_shift [lindex $shifts 0] junc_rise_shift [lindex $shifts 1] \
         ro $ro camp [value $values camp] follower_vgs [list $vgs_start 0.01 $vgs_points] \
         follower_idle [lindex $follower 0] follower_boosted [lindex $follower 1] \
         iq [list [value $values iq_idle] [value $values iq_boost] [value $values iq_rise]] vgs_idle [value $values vgs_idle]]
@@ -917,7 +970,7 @@ proc extract {work} {
     foreach name {ratio rdiv rupper rlower cff ctap} {
         dict set parameters $name [dict get $passives $name]
     }
-    foreach name {amp_vd amp_boost amp_current junc_current amp_rise_current junc_rise_current} {
+    foreach name {amp_vd amp_boost amp_current junc_current amp_rise_current junc_rise_current junc_level junc_shift junc_rise_shift} {
         dict set parameters $name [dict get $core $name]
     }
     dict set parameters vamp_rest $vamp

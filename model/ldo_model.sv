@@ -23,6 +23,9 @@ module ldo_model #(
     real gmtab_vd0, gmtab_vd_step, gmtab_boost0, gmtab_boost_step;
     int  gmtab_vd_points, gmtab_boost_points;
     real amp_current[], junc_current[], amp_rise_current[], junc_rise_current[];
+    real junc_level0, junc_level_step;
+    int  junc_level_points;
+    real junc_shift[], junc_rise_shift[];
     real vamp_rest, ro_idle, ro_boost, ro_rise, camp;
     real rc, cc;
     real follower_vgs0, follower_vgs_step;
@@ -86,9 +89,28 @@ module ldo_model #(
             - table_2d(amp_rise_current, vd, 0.0) + (vamp_rest - out) * conductance;
     endfunction
 
-    function automatic real junction(input real vd, input real level, input real rising);
+    // bilinear in the junction level and the boost level; rows are boost levels
+    function automatic real junction_table(ref real values[], input real node, input real level);
+        real pj, pb;
+        int  ij, ib;
+        real low, high;
+        pj = (node - junc_level0) / junc_level_step;
+        pb = (level - gmtab_boost0) / gmtab_boost_step;
+        pj = pj < 0.0 ? 0.0 : (pj > junc_level_points - 1.001 ? junc_level_points - 1.001 : pj);
+        pb = pb < 0.0 ? 0.0 : (pb > gmtab_boost_points - 1.001 ? gmtab_boost_points - 1.001 : pb);
+        ij = int'($floor(pj));
+        ib = int'($floor(pb));
+        low = values[ib * junc_level_points + ij] + (pj - ij) * (values[ib * junc_level_points + ij + 1] - values[ib * junc_level_points + ij]);
+        high = values[(ib + 1) * junc_level_points + ij] + (pj - ij) * (values[(ib + 1) * junc_level_points + ij + 1] - values[(ib + 1) * junc_level_points + ij]);
+        return low + (pb - ib) * (high - low);
+    endfunction
+
+    // The boost pair's output conductance at the junction is far above 1/Rc, so its current also follows the
+    // junction's own level, not only the input difference.
+    function automatic real junction(input real vd, input real level, input real rising, input real node);
         return table_2d(junc_current, vd, level) + table_2d(junc_rise_current, vd, rising)
-            - table_2d(junc_rise_current, vd, 0.0);
+            - table_2d(junc_rise_current, vd, 0.0) + junction_table(junc_shift, node, level)
+            + junction_table(junc_rise_shift, node, rising) - junction_table(junc_rise_shift, node, 0.0);
     endfunction
 
     // net current into the gate node, follower source less its pull-down; rows are idle and boosted
@@ -134,6 +156,9 @@ module ldo_model #(
                 "amp_boost": begin gmtab_boost0 = values[0]; gmtab_boost_step = values[1]; gmtab_boost_points = int'(values[2]); end
                 "amp_current": begin amp_current = new[count]; foreach (values[i]) amp_current[i] = values[i]; end
                 "junc_current": begin junc_current = new[count]; foreach (values[i]) junc_current[i] = values[i]; end
+                "junc_level": begin junc_level0 = values[0]; junc_level_step = values[1]; junc_level_points = int'(values[2]); end
+                "junc_shift": begin junc_shift = new[count]; foreach (values[i]) junc_shift[i] = values[i]; end
+                "junc_rise_shift": begin junc_rise_shift = new[count]; foreach (values[i]) junc_rise_shift[i] = values[i]; end
                 "amp_rise_current": begin amp_rise_current = new[count]; foreach (values[i]) amp_rise_current[i] = values[i]; end
                 "junc_rise_current": begin junc_rise_current = new[count]; foreach (values[i]) junc_rise_current[i] = values[i]; end
                 "vamp_rest": vamp_rest = values[0];
@@ -168,7 +193,9 @@ module ldo_model #(
         if (pass_points < 2 || pass_current.size() != pass_points || follower_idle.size() != follower_vgs_points
                 || follower_boosted.size() != follower_vgs_points || amp_current.size() != gmtab_vd_points * gmtab_boost_points
                 || junc_current.size() != amp_current.size() || amp_rise_current.size() != amp_current.size()
-                || junc_rise_current.size() != amp_current.size() || ro_rise <= 0.0 || rise_high <= 0.0 || rc <= 0.0 || cc <= 0.0 || cout <= 0.0
+                || junc_rise_current.size() != amp_current.size() || junc_level_points < 2 || junc_level_step <= 0.0
+                || junc_shift.size() != junc_level_points * gmtab_boost_points || junc_rise_shift.size() != junc_shift.size()
+                || ro_rise <= 0.0 || rise_high <= 0.0 || rc <= 0.0 || cc <= 0.0 || cout <= 0.0
                 || kick_points < 2 || kick_time_step <= 0.0 || kick_amp.size() != kick_points
                 || kick_gate.size() != kick_points || kick_junc.size() != kick_points || kick_fb.size() != kick_points
                 || kick_ref.size() != kick_points || kick_ref_tau <= 0.0 || sink_threshold <= 0.0 || sink_current < 0.0)
@@ -296,7 +323,7 @@ module ldo_model #(
         iamp = amplifier(vd, level, rising, vamp) + kick_into_amp;
         irc = (vamp - junc) / rc;
         vamp = vamp + TIMESTEP * (iamp - irc) / camp;
-        junc = junc + TIMESTEP * (irc + junction(vd, level, rising) + kick_into_junc) / cc;
+        junc = junc + TIMESTEP * (irc + junction(vd, level, rising, junc) + kick_into_junc) / cc;
 
         // follower into the pass gate
         next_gate = gate_step(vgate, vamp, level, kick_into_gate);

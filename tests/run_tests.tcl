@@ -239,7 +239,7 @@ set acceleration [expr {2 * 1250.0 / 200e-6}]
 set marks [list 1e-3 1e-3 20e-6 1.6e-3 200e-6 1250.0 $acceleration]
 lassign [detector_wave 0.0 1] times boosts
 set detector [modelbench::detector_parameters $times $times $boosts 1.8 $marks]
-check model_detector_delay [expr {abs([dict get $detector delay] - 5.9e-6) < 0.05e-6}] "delay [dict get $detector delay]"
+check model_detector_delay [expr {abs([dict get $detector delay] - 5e-6) < 0.05e-6}] "delay [dict get $detector delay]"
 check model_detector_rise [expr {abs([dict get $detector rise] / 1e6 - 1) < 0.01}] "rise [dict get $detector rise]"
 check model_detector_release [expr {abs([dict get $detector release] / 5e3 - 1) < 0.01}] "release [dict get $detector release]"
 check model_detector_hold [expr {abs([dict get $detector hold] - 30e-6) < 0.5e-6}] "hold [dict get $detector hold]"
@@ -351,6 +351,23 @@ set figures [modelbench::burst_figures $times $late 1e-3 3e-3 5e-3 1.224 1e-3]
 check model_burst_not_back [expr {[dict get $figures settle] < 0}] "an output that ends outside the band gave [dict get $figures settle]"
 check model_burst_short [catch {modelbench::burst_figures $times $values 1e-3 3e-3 6e-3 1.224 1e-3}] "a waveform that ends early must fail"
 check model_burst_unequal [catch {modelbench::burst_figures $times [lrange $values 0 end-1] 1e-3 3e-3 5e-3 1.224 1e-3}] "unequal waveforms must fail"
+
+# junction shift: two rows of 0.5 and 2 uA/V about a rest level of 1.01 V, sweep 0.6 to 1.4 V
+set levels {}
+set currents {}
+foreach slope {0.5e-6 2e-6} offset {1e-7 -3e-7} {
+    for {set step 0} {$step <= 40} {incr step} {
+        set level [expr {0.6 + 0.02 * $step}]
+        lappend levels $level
+        lappend currents [expr {$offset - $slope * ($level - 1.01)}]
+    }
+}
+set shifts [modelbench::junction_shift $levels $currents 1.01 2]
+check model_junction_known [expr {abs([lindex $shifts 0] - 0.205e-6) < 1e-12 && abs([lindex $shifts 81] + 0.78e-6) < 1e-12 \
+    && abs([lindex $shifts 61] - 2e-8) < 1e-12}] "shifts [lindex $shifts 0], [lindex $shifts 81], [lindex $shifts 61]"
+check model_junction_outside [catch {modelbench::junction_shift $levels $currents 1.5 2}] "a rest level outside the sweep must fail"
+check model_junction_rows [catch {modelbench::junction_shift $levels $currents 1.01 3}] "a sweep that does not split into its rows must fail"
+check model_junction_uneven [catch {modelbench::junction_shift [lreplace $levels 50 50 0.7] $currents 1.01 2}] "a row off the first row's levels must fail"
 
 # pulses: two rising crossings of 0.9 V after 1 ms and one before it, three in the inverted waveform
 set times {0 1 2 3 4 5 6 7 8}
