@@ -641,7 +641,7 @@ vrefs vref 0 $vref
 vbn vbn 0 [value $bias vbn]
 vbp vbp 0 [value $bias vbp]
 vout vout 0 $vout
-vfb vfb 0 $vref
+vfb vfb 0 dc $vref ac 0
 vamp vamp 0 dc $vamp ac 0
 vjunc junc 0 $vamp
 vboost boost 0 0
@@ -694,6 +694,12 @@ alter vamp ac = 1
 ac lin 1 10k 10k
 let camp = -imag(i(vamp))/(2*pi*10k)
 echo \"camp = \$&camp\"
+alter vamp ac = 0
+alter vfb ac = 1
+ac lin 1 10k 10k
+let cfb = -imag(i(vfb))/(2*pi*10k)
+echo \"cfb = \$&cfb\"
+alter vfb ac = 0
 
 * gate held through a low resistance: the follower's net current
 alter rgate = 1e-3
@@ -705,7 +711,7 @@ dc vgsrc [expr {$vamp - $vgs_high}] [expr {$vamp - $vgs_low}] 0.01
 wrdata core_follower_boost.dat i(vgsrc)
 .endc
 .end"]
-    foreach name {iq_idle iq_boost iq_rise camp} {
+    foreach name {iq_idle iq_boost iq_rise camp cfb} {
         if {[value $values $name] <= 0} {
             error "core $name = [value $values $name] must be positive"
         }
@@ -748,7 +754,7 @@ wrdata core_follower_boost.dat i(vgsrc)
     return [dict create amp_vd [list -0.06 0.0025 $points] amp_boost [list 0 [expr {$vdd / 12.0}] 13] \
         amp_current $amp junc_current $junc amp_rise_current $amp_rise junc_rise_current $junc_rise \
         junc_level [list [lindex $levels 0] 0.02 $junc_points] junc_shift [lindex $shifts 0] junc_rise_shift [lindex $shifts 1] \
-        ro $ro camp [value $values camp] follower_vgs [list $vgs_start 0.01 $vgs_points] \
+        ro $ro camp [value $values camp] cfb [value $values cfb] follower_vgs [list $vgs_start 0.01 $vgs_points] \
         follower_idle [lindex $follower 0] follower_boosted [lindex $follower 1] \
         iq [list [value $values iq_idle] [value $values iq_boost] [value $values iq_rise]] vgs_idle [value $values vgs_idle]]
 }
@@ -967,9 +973,12 @@ proc extract {work} {
     set kick [extract_kick $work $vdd $vout $vamp $rest_gate [dict get $detector rise]]
 
     set parameters [dict create vin $vdd vref $vref]
-    foreach name {ratio rdiv rupper rlower cff ctap} {
+    foreach name {ratio rdiv rupper rlower cff} {
         dict set parameters $name [dict get $passives $name]
     }
+
+    # the tap also carries the amplifier's inputs
+    dict set parameters ctap [expr {[dict get $passives ctap] + [dict get $core cfb]}]
     foreach name {amp_vd amp_boost amp_current junc_current amp_rise_current junc_rise_current junc_level junc_shift junc_rise_shift} {
         dict set parameters $name [dict get $core $name]
     }
@@ -997,9 +1006,9 @@ proc extract {work} {
     write_parameters $work/model_params.txt $parameters
 
     # report the parameters that the loop rests on
-    puts [format "model: vref %.4f V, vout %.4f V, Rc %.3g, Cc %.3g, Camp %.3g, Cgate %.3g, Cff %.3g, Ro %s" \
+    puts [format "model: vref %.4f V, vout %.4f V, Rc %.3g, Cc %.3g, Camp %.3g, Cgate %.3g, Cff %.3g, Ctap %.3g with %.3g of the amplifier, Ro %s" \
         $vref $vout [dict get $passives rc] [dict get $passives cc] [dict get $parameters camp] $cgate \
-        [dict get $passives cff] [dict get $core ro]]
+        [dict get $passives cff] [dict get $parameters ctap] [dict get $core cfb] [dict get $core ro]]
     puts [format "model: gates %.3f to %.3f V, vamp %.3f V, detector threshold %.3g V/s, delay %.3g s, hold %.3g s, boost rest %.3g V" \
         $rest_gate $full_gate $vamp [dict get $detector threshold] [dict get $detector delay] [dict get $detector hold] [dict get $detector rest]]
     puts [format "model: rise threshold %.3g V/s, delay %.3g s, hold %.3g s, rise rest %.3g V, release %.3g V/s" \
