@@ -637,10 +637,10 @@ temperature, load and process must stay within 2 % (24 mV).
      - 4.0 mV (``make blocks``)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 5.1 to 5.3 mV over the whole span (regulation bench)
+     - 4.6 to 5.0 mV over the whole span (regulation bench)
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.66 to 0.74 mV (regulation bench)
+     - 0.15 mV at most once settled, 0.5 to 2.2 mV 1 ms after the supply step (regulation bench)
    * - reference drift, 0 to 70 C
      - 6 mV
      - 2.6 to 3.0 mV as ngspice models the resistors, 0.7 to 0.9 mV with their coefficient (``make blocks``)

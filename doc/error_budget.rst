@@ -74,13 +74,14 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 5.1 to 5.3 mV over the whole 10 uA to 1 mA span with each state held 4 ms, over the 4 mV budget; the
-       share about the 100 uA trim point is not measured separately
-     - regulation bench, load_mv, at tt, ss_cold and ff_hot, clean-clone CI run of commit 22fad4b
+     - 4.78, 4.65 and 4.98 mV at tt, ss_cold and ff_hot over the whole 10 uA to 1 mA span with each state held
+       4 to 9 ms, over the 4 mV budget; the share about the 100 uA trim point is not measured separately
+     - regulation bench, load_mv, ``signoff sim`` at tt, ss_cold and ff_hot on the circuit of commit 842c331
    * - line regulation, 1.62 to 1.98 V
      - 4 mV
-     - 0.66 to 0.74 mV
-     - regulation bench, line_mv, at tt, ss_cold and ff_hot, clean-clone CI run of commit 22fad4b
+     - 0.06, -0.02 and 0.15 mV settled, 9 ms after the supply step; 0.53, 2.16 and 0.60 mV 1 ms after it
+     - regulation bench, line_settled_mv and line_mv, ``signoff sim`` at tt, ss_cold and ff_hot on the circuit of
+       commit 842c331
    * - leakage at 70 C and offset drift
      - 2 mV
      - not separated

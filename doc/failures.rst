@@ -638,3 +638,26 @@ Boost pair drawn unmatched
   between two dummies of the same size. The layout keeps zero DRC errors and its LVS match, and the core trips
   in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
   each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
+
+Model junction off its level after a burst
+  With the rising-output path in place, the model's burst (``make burst`` at tt) still reached 1228.2 mV after
+  the release, against 1214.5 mV for one burst on the transistors. A hand run of the transistor burst with the
+  loop's nodes saved showed the Rc-Cc junction back at its 1 mA level (0.961 V) 300 us into the burst, while
+  the model's junction had swung on to 0.826 V and the output sat 3.4 mV high when the load fell. The model took
+  the boost pair's current into the junction at one junction level only, but that pair's output conductance is
+  about 0.24 uS at full boost and 0.76 uS at full rise, far above 1/Rc (0.03 uS), so the pair also pulls the
+  junction towards its own level. The core run now sweeps the junction at every boost and rise level, and the
+  model adds that current. It also adds the amplifier's input capacitance (0.29 pF at tt) to the tap node, and
+  takes the ramp of boost and rise to half the supply off the detector delays, because the model ramps them
+  after the delay. In a hand run of the model's burst testbench the junction now follows the transistors' within
+  about 5 mV through the burst, and ``make burst`` gives a release peak of 1225.7 mV.
+
+Rise pulse missed by the model after a burst
+  On the transistors at tt the rise comparator fires 9 us after a 1 mA burst ends and the output peaks
+  8.2 mV above its level before the burst. The model does not fire and peaks 19.6 mV above it. The rise
+  threshold (0.77 mV/us at tt) and delay (8.45 us) come from a ramp at the step's slope. After the release the
+  output's slope falls from 1.2 mV/us and crosses that threshold about 8.9 us in on the transistors and 8.6 us
+  in the model, whose slope is 3 % lower there. Both trips are therefore marginal, and the model misses by a
+  fraction of a microsecond. The model rows (model_agreement and model_boost_pulses) are met, and the rise path
+  fires in the model at ss_cold. The pending row model_burst_window carries the figures; a rise threshold with
+  more margin below the release slope on the circuit would settle it.

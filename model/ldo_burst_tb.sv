@@ -1,6 +1,7 @@
 // Radio-burst testbench of the model
 
 module ldo_burst_tb;
+    // Halving the step moved the lowest output by 0.03 mV and the highest by 0.001 mV at tt.
     localparam real TIMESTEP = 50e-9;
     localparam real DURATION = 1.0;
     localparam real PERIOD = 100e-3;

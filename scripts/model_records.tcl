@@ -55,7 +55,7 @@ if {$burst eq ""} {
         "   * - highest output" "     - [format %.2f [figure $burst vout_max_mv]] mV" \
         "   * - bursts" "     - [format %d [figure $burst bursts]]" ""
 
-    lappend lines "The same command runs one such burst on the transistors at tt, with the drawn core from its extraction and the other blocks from their schematics, started from a 10 us supply ramp and settled for 3 ms before the burst. The table sets the model's first burst beside it. Both runs end 8 ms after the release, and the return is the time from the release until the output stays within 1 mV of its level before the burst." ""
+    lappend lines "The same command runs one such burst on the transistors at tt, with the drawn core from its extraction and the other blocks from their schematics, started from a 10 us supply ramp and settled for 3 ms before the burst. The table sets the model's first burst beside it. Both runs end 8 ms after the release, and the return is the time from the release until the output stays within 1 mV of its level before the burst. Pulses are counted where boost or rise crosses half the supply, from 50 us before the burst." ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - Model" "     - Transistors"
     foreach {label name unit digits} {
         "output before the burst" before_mv mV 2
@@ -63,6 +63,8 @@ if {$burst eq ""} {
         "highest output after the release" release_peak_mv mV 2
         "time above 1224 mV after the release" above_us us 0
         "return to within 1 mV" return_us us 0
+        "boost pulses" boost_pulses "" 0
+        "rise pulses" rise_pulses "" 0
     } {
         lappend lines "   * - $label"
         foreach source {model transistor} {
@@ -70,11 +72,14 @@ if {$burst eq ""} {
             if {$name eq "return_us" && $value < 0} {
                 lappend lines "     - not within 8 ms"
             } else {
-                lappend lines "     - [format %.${digits}f $value] $unit"
+                lappend lines [string trimright "     - [format %.${digits}f $value] $unit"]
             }
         }
     }
     lappend lines ""
+    if {[figure $burst model_rise_pulses] != [figure $burst transistor_rise_pulses]} {
+        lappend lines "The rise pulse counts differ (model [format %d [figure $burst model_rise_pulses]], transistors [format %d [figure $burst transistor_rise_pulses]]), so the release peaks differ. The model's rise threshold and delay come from a ramp at the step's slope, and after the release the output's slope stays near that threshold for about the delay, so the trip is marginal in both." ""
+    }
 }
 
 lappend lines "Trim codes" "----------" ""

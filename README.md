@@ -182,7 +182,8 @@ off tap 8. Given a netlist path, it runs that gate-level netlist with the kit's 
 capacitor behind its ESR), vgate, vamp, the Rc-Cc junction, the divider's tap node, boost and rise. The pass device
 and the follower's currents come from tables, and the amplifier's currents into vamp and the junction from tables
 over the input difference and the level of boost and of rise, so every boosted path fades with its level as the
-long devices on the circuit make it. The detector is a threshold on the output's falling slope with its delay, hold
+long devices on the circuit make it. The boost pair's current into the junction also follows the junction's own
+level, because its output conductance is far above 1/Rc. The detector is a threshold on the output's falling slope with its delay, hold
 and release (boost), and a second threshold on the rising slope with its own (rise). The sink pulls its current from
 the output while the pass current is under its threshold, both taken from a sweep of the pass gate on the sink and
 pass blocks. A rising boost edge also kicks the bias line vbn, the reference and the pair's gates, so the model adds
