@@ -12,7 +12,7 @@ rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
 xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
 xcap vout 0 board_cap cout={cout} esr={esr}
-iload vout 0 pwl(0 0 10u {iload})
+rload vout 0 {1.2/iload}
 * Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.
 .tran 2u {8m + tdip} 0 5u uic
 

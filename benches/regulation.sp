@@ -12,7 +12,10 @@ rsup sup vin 0.5
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim_valid ldo
 xtrim vin 0 trim0 trim1 trim2 trim3 trim_valid board_trim code=0 valid=0
 xcap vout 0 board_cap
-iload vout 0 pwl(0 0 10u 10u 4m 10u 4.001m 1m 18m 1m 18.001m 10u)
+
+* load resistor, 120 kOhm and 1.2 kOhm, through a conductance that follows the load steps
+vgload gload 0 pwl(0 8.33333e-6 4m 8.33333e-6 4.001m 8.33333e-4 18m 8.33333e-4 18.001m 8.33333e-6)
+rload vout 0 r={1/v(gload)}
 
 .control
 * Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.

@@ -74,7 +74,7 @@ The limit is 2 % (24 mV) at every corner, 0 and 70 C, 1.62 and 1.98 V, 10 uA and
      - bandgap bench of ``make blocks``, vref at 0, 27 and 70 C at tt, ss_cold and ff_hot, times 1.714 (outside CI)
    * - load regulation, 10 uA to 1 mA
      - 4 mV
-     - 4.78, 4.65 and 4.98 mV at tt, ss_cold and ff_hot over the whole 10 uA to 1 mA span with each state held
+     - 4.77, 4.66 and 4.98 mV at tt, ss_cold and ff_hot over the whole 10 uA to 1 mA span with each state held
        4 to 9 ms, over the 4 mV budget; the share about the 100 uA trim point is not measured separately
      - regulation bench, load_mv, ``signoff sim`` at tt, ss_cold and ff_hot on the circuit of commit 842c331
    * - line regulation, 1.62 to 1.98 V
