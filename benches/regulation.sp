@@ -20,7 +20,8 @@ rload vout 0 r={1/v(gload)}
 .control
 * Start from zero with uic, because an operating point at zero supply can run away in the divider's poly resistors.
 * A maximum step of 4 us cut the boost pulse short after the load step and left the output 0.4 mV low 5 ms
-* later. At 1 us, halving the step moves the settled figures by about 0.01 mV and the early reading by 0.09 mV.
+* later. At tt, halving the 1 us step moved shift_mv, load_mv and line_settled_mv by 0.008 mV at most and
+* line_mv by 0.004 mV.
 tran 1u 26m 0 1u uic
 let out = v(vout)
 let ends = vector(4)

@@ -540,12 +540,12 @@ Supply dips
 The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
 its headroom, and the reference is held on its soft-start capacitor (685 to 690 mV at its lowest) until about
 0.4 ms after the mirror has recovered. At 1 mA the output falls to 1112 to 1120 mV, because the pass device cannot
-carry 1 mA with so little across it. It is back within 2 % 1.0 us after the supply returns at tt, 7.1 us after it at
+carry 1 mA with so little across it. It is back within 2 % 1.5 us after the supply returns at tt, 8.1 us after it at
 ss_cold, and by the time it returns at ff_hot.
 
 At 10 uA the output never leaves the 2 % window. It rises when the supply returns, then falls below its level
 before the dip and comes back slowly, so 2.9 ms after the supply returns it is still 0.3 % low at tt and ss_cold
-and 0.5 % low at ff_hot.
+and 0.6 % low at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -557,23 +557,23 @@ and 0.5 % low at ff_hot.
      - Unit
    * - output before the dip, 10 uA
      - 1209.0
-     - 1212.5
+     - 1212.6
      - 1203.7
      - mV
    * - lowest output from the start of the dip, 10 uA
      - 1202.3
-     - 1204.5
-     - 1193.9
+     - 1204.6
+     - 1192.8
      - mV
    * - highest output after the supply returns, 10 uA
+     - +0.64
      - +0.65
-     - +0.66
-     - +0.87
+     - +0.98
      - %
    * - output 2.9 ms after the supply returns, 10 uA
-     - -0.26
-     - -0.33
-     - -0.48
+     - -0.27
+     - -0.30
+     - -0.59
      - %
    * - time outside 2 % after the supply returns, 10 uA
      - 0
@@ -586,14 +586,14 @@ and 0.5 % low at ff_hot.
      - 1118.2
      - mV
    * - time outside 2 % after the supply returns, 1 mA
-     - 1.0
-     - 7.1
+     - 1.5
+     - 8.1
      - 0
      - us
 
 Each corner dips from its own supply (1.8, 1.62 and 1.98 V), the load is a resistor (120 kOhm or 1.2 kOhm), and
-percentages are of the output before the dip.
-Each column comes from one run of the dip bench of the crossing configuration at that corner and load, on the
+percentages are of the output before the dip. The figures at 10 uA are good to about 0.03 % (the dip bench
+states its step). Each column comes from one run of the dip bench of the crossing configuration at that corner and load, on the
 circuit of commit 842c331 with every block on the schematic, outside CI, for example
 ``signoff sim benches/crossings.toml dip --corner ss_cold --at iload=10u`` for ss_cold at 10 uA (figures vpre_mv,
 dip_min_mv, return_peak_pct, return_late_pct and recover_us). ``make crossings`` runs the same cases.
