@@ -22,6 +22,7 @@ wrdata step_detector.dat out boost
 .control
 * plain loop with boost held low
 set undershoot_detector = "$&undershoot_mv"
+set overshoot_detector = "$&overshoot_mv"
 alterparam hold = 1
 reset
 tran 0.2u 4m 0 0.5u uic
@@ -38,5 +39,9 @@ wrdata step_plain.dat out
 * share of the plain loop's undershoot that remains with the detector
 let detector_ratio = $undershoot_detector/undershoot_mv
 echo "detector_ratio = $&detector_ratio"
+
+* release overshoot against the plain loop's
+let release_ratio = $overshoot_detector/overshoot_mv
+echo "release_ratio = $&release_ratio"
 .endc
 .end

@@ -638,3 +638,39 @@ Boost pair drawn unmatched
   between two dummies of the same size. The layout keeps zero DRC errors and its LVS match, and the core trips
   in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
   each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
+
+Release overshoot made larger by the detector
+  The detector acted on a falling output only, and its boosted main tail and boosted follower pull-down were
+  short switches on boost. As boost faded through about 0.4 V under a held 1 mA load they turned off within
+  about 40 us, so the output rose 13 mV while the load was still drawn, and the release overshoot was 2.6 to 2.8
+  times the plain loop's (23.7 mV against 9.2 mV at tt, 35.4 against 12.7 mV at ff_hot, step bench). A 1.62 to
+  1.98 V supply step at 1 mA moved the output by 22.6 to 32.4 mV. Four changes were made to the drawn core.
+
+  1. The boosted main tail is now a fortieth of a leg current set by two long devices on boost, taken through
+     a PMOS and an NMOS mirror, so it follows the boost level over most of its swing instead of switching.
+  2. The boosted follower pull-down was removed. Any pull-down on the pass gate that ends with boost moves the
+     follower's gate-source voltage by the logarithm of its current ratio, and that shift arrives near the end
+     of the fade however the device is sized, which is what raised the output under load.
+  3. The detector has a second comparator on the FVF node c, a one-unit device against two units of load, which
+     trips once the coupled current exceeds the FVF current, that is, on a rising output. Its output rise drives
+     a second long leg into the same mirror and tail B through its own long pair. A single two-unit-wide load
+     stack carried little more than one unit, so rise stayed asserted; two one-unit stacks in parallel and a
+     cascode (mn6c, a replica of mn1) that holds the comparator's drain at the level of b fixed it.
+  4. The switch that held the boost pair's load off while boost was low (xm10) was removed. It would have held
+     that load off during a rise pulse, when tail B runs with boost low, so the pair could not lift the
+     junction.
+
+Detector share above half after the boost paths were made to fade
+  With the changes above, the step bench at tt gave 14.89 mV of undershoot against the plain loop's 29.10 mV,
+  a ratio of 0.512 against the stretch row's 0.5, because the boosted main tail from the L 20 leg added only
+  about a third to the pair's gm. The probe run of the step (FVF and amplifier nodes written out) showed
+  boost asserted at 7.5 us, after which vamp fell 0.24 V within 1 us and then followed the error at the pair's
+  gm times Rc. Attempts, each with the step bench at tt on the extracted core:
+
+  1. Tail B doubled (xm11 and xm22 at w=2). Ratio 0.509, so moving the junction faster gains little.
+  2. The boost leg at L 10 (xm23 and xm24), which doubles the boosted main tail. Ratio 0.428, undershoot
+     12.47 mV. The loop with boost held on kept 47.6 degrees at tt and 1 mA (crossover 38 kHz against 32), and
+     46.0 degrees at ss_cold.
+  3. Attempt 2 with tail B on rise at w=1 instead of w=4 (xm30 and xm31), because the loop with rise held on
+     had 43.6 degrees at ss_cold and 1 mA. It now has 45.7 degrees there, and the step bench at tt gives a
+     ratio of 0.428 and a release overshoot of 7.93 mV against the plain loop's 9.27 mV. This is kept.

@@ -17,8 +17,8 @@ xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.
 * A long device on boost (and one on rise) sets a leg current that follows the gate level over most of its swing,
 * and the tail takes a fortieth of it through two mirrors, so the boosted tail fades with boost instead of
 * switching at a threshold.
-xm23 pg boost lb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, a few uA at full boost
-xm24 lb boost vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm23 pg boost lb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series; half the length of the rise leg, because at L 20 the boosted tail left the detector's share of the undershoot at 0.51
+xm24 lb boost vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm25 pg rise lr1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the same leg on rise
 xm26 lr1 rise lr2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm27 lr2 ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold
@@ -38,8 +38,8 @@ xm8 d6 d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 xm9 junc d6 vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm11 tailx boost tails vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, a few uA at full boost, fading with the boost level so the zero comes down smoothly; w=0.42 at this L has no valid model at ss
 xm22 tails boost tailb vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm30 tailx rise tailr vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail B on rise, as on boost
-xm31 tailr rise tailb vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm30 tailx rise tailr vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tail B on rise, as on boost; at w=4 the margin with rise held fell to 43.6 degrees at ss_cold and 1 mA
+xm31 tailr rise tailb vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm12 tailb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold
 
 * junction follower for the start-up hold
