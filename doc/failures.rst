@@ -674,3 +674,24 @@ Detector share above half after the boost paths were made to fade
   3. Attempt 2 with tail B on rise at w=1 instead of w=4 (xm30 and xm31), because the loop with rise held on
      had 43.6 degrees at ss_cold and 1 mA. It now has 45.7 degrees there, and the step bench at tt gives a
      ratio of 0.428 and a release overshoot of 7.93 mV against the plain loop's 9.27 mV. This is kept.
+
+Release overshoot above the plain loop's at ss_cold
+  With the kept circuit the step bench gives a release overshoot of 7.93 mV against the plain loop's 9.27 mV at
+  tt and 8.62 against 12.79 mV at ff_hot, but 8.57 against 7.29 mV at ss_cold (ratio 1.18 against the
+  release_share row's 1). Both are read from the level before the step. At ss_cold the plain loop has not
+  recovered when the load is released 1 ms after the step (1192.0 mV against 1209.5 mV before the step), so it
+  rises 24.8 mV from its level at the release, while the regulator with the detector is back at 1204.0 mV and
+  rises 14.1 mV. A probe run of the release at ss_cold (output, rise, vamp, vgate and the FVF nodes written out)
+  showed rise asserted 9 us after the release, and the main tail's step on rise kicking vfb through the pair's
+  gate charge, so vgate first fell by 40 mV before it rose. Attempts, each with the step bench at ss_cold on
+  the extracted core:
+
+  1. Tail B on rise at w=2. Ratio 0.999 (7.19 against 7.20 mV), but the loop with rise held on had 44.97 degrees
+     at ss_cold and 1 mA against 45, because tail B raises the Rc-Cc zero.
+  2. The rise leg at L 10, as the boost leg. Ratio 0.86 with tail B on rise at w=1 and 1.04 at w=2, but each
+     gave a second boost pulse, because the faster return after the release tripped the falling comparator.
+  3. The rise comparator's load at one and a half units (a second stack of eight devices in place of four), so
+     rise trips at half the FVF current. Ratio 1.16 (8.37 against 7.24 mV), one pulse, and rise asserted
+     earlier without a smaller peak.
+
+  None of the three was kept. The row stays open in signoff/pending with the figure of the kept circuit.
