@@ -605,19 +605,22 @@ Mismatch
 The detector's trip point and the boost pair's offset move with mismatch. Ten fixed-seed samples of the step
 into 1.2 uF with 100 mOhm and of the quiescent bench run at tt in CI (rows detector_mismatch_pulses,
 detector_mismatch_undershoot and detector_mismatch_idle). The same rows at ss_cold and ff_hot are in
-benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on commit 295f9a5, with the
-extracted core and the other blocks on the schematic, two simulations at a time:
+benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on the circuit of commit
+c85e2e6 (with the rising-output path), with the extracted core and the other blocks on the schematic:
 
 .. code-block:: text
 
+   signoff sim signoff/ldo.toml step_detector --corner tt
    signoff sim benches/mismatch.toml step_detector iq --corner ss_cold -j 2
    signoff sim benches/mismatch.toml step_detector iq --corner ff_hot -j 2
-   signoff sim benches/mismatch.toml step_detector iq --corner tt -j 2
 
-Every sample gave exactly one boost pulse, and boost rose 7.5 to 10.5 us after the step. The undershoot was 11.3
-to 17.9 mV against 50 mV, the largest in sample 10 at ss_cold. At no load the highest boost level was 0.0052 to
-0.0113 mV against 50 mV. The release overshoot is listed because the boost pair's offset shows in it. It is
-largest in sample 8 at every corner (41.1 mV at ff_hot), the sample whose output before the step is highest.
+Every sample gave exactly one boost pulse, and boost rose 8.0 to 10.5 us after the step. The undershoot was 11.7
+to 15.4 mV against 50 mV, the largest in sample 5 at ff_hot. At no load the highest boost level was 0.0052 to
+0.0116 mV against 50 mV (the tt figures from ``signoff sim signoff/ldo.toml iq --corner tt``). The release
+overshoot is listed because the offsets of the boost pair and of the rising-output comparator show in it, and
+because these samples are not trimmed, so each starts from its own untrimmed output. It is 2.0 to 27.1 mV, and it
+is above 24 mV in sample 9 at tt (25.6 mV) and in samples 7, 9 and 10 at ff_hot (24.8, 27.1 and 25.0 mV). No
+row judges it, and the trimmed burst rows are judged on the nominal circuit only.
 
 .. list-table::
    :header-rows: 1
@@ -632,84 +635,84 @@ largest in sample 8 at every corner (41.1 mV at ff_hot), the sample whose output
      - at ff_hot
    * - 1
      - 1, 1, 1
-     - 12.7
-     - 12.0
-     - 14.4
-     - 24.2
-     - 18.3
-     - 35.4
+     - 12.9
+     - 11.8
+     - 14.8
+     - 3.6
+     - 4.3
+     - 17.5
    * - 2
      - 1, 1, 1
-     - 12.0
-     - 11.3
-     - 13.6
-     - 23.7
-     - 18.7
-     - 33.0
+     - 13.1
+     - 12.4
+     - 14.9
+     - 6.7
+     - 6.3
+     - 7.2
    * - 3
      - 1, 1, 1
-     - 12.8
-     - 12.0
-     - 14.6
-     - 21.5
-     - 16.1
-     - 31.8
+     - 12.3
+     - 11.7
+     - 14.1
+     - 11.9
+     - 12.3
+     - 12.6
    * - 4
      - 1, 1, 1
-     - 12.5
-     - 11.8
-     - 14.1
-     - 24.3
-     - 18.8
-     - 35.1
+     - 13.2
+     - 12.6
+     - 15.0
+     - 15.5
+     - 6.1
+     - 18.6
    * - 5
      - 1, 1, 1
-     - 12.4
-     - 11.7
-     - 14.0
-     - 24.9
-     - 19.2
-     - 35.9
+     - 13.6
+     - 12.5
+     - 15.4
+     - 2.0
+     - 2.8
+     - 12.1
    * - 6
      - 1, 1, 1
-     - 12.0
-     - 11.4
-     - 13.5
-     - 24.7
-     - 19.2
-     - 34.8
+     - 13.3
+     - 12.2
+     - 15.1
+     - 6.9
+     - 7.5
+     - 19.0
    * - 7
      - 1, 1, 1
-     - 12.7
      - 12.0
-     - 14.3
-     - 25.1
-     - 18.9
-     - 36.8
+     - 11.9
+     - 13.8
+     - 14.2
+     - 14.6
+     - 24.8
    * - 8
      - 1, 1, 1
+     - 11.9
+     - 11.7
+     - 13.8
+     - 12.3
      - 12.0
-     - 11.4
-     - 13.3
-     - 30.9
-     - 25.6
-     - 41.1
+     - 22.4
    * - 9
      - 1, 1, 1
-     - 13.8
-     - 13.8
-     - 15.8
-     - 16.0
-     - 10.7
-     - 27.4
+     - 12.2
+     - 12.4
+     - 14.0
+     - 25.6
+     - 17.3
+     - 27.1
    * - 10
      - 1, 1, 1
-     - 13.6
-     - 17.9
-     - 15.6
-     - 14.2
-     - 8.0
-     - 26.7
+     - 12.0
+     - 12.3
+     - 13.8
+     - 15.2
+     - 14.7
+     - 25.0
 
 Layout
 ------

@@ -4,17 +4,19 @@ panrail-ldo is an always-on 1.2 V low-dropout regulator for the retention and wa
 microcontroller. It runs from the 1.8 V rail (1.62 to 1.98 V) at 0 to 70 C into an off-chip 1 uF capacitor, draws
 under 1.6 uA, and holds its output through 10 uA to 1 mA load steps. A Banba bandgap sets a 0.70 V reference, a
 4-bit trimmed divider closes the loop, and a flipped-voltage-follower (FVF) detector, AC-coupled to the output,
-switches extra tail current into the error amplifier while a load step lasts.
+raises the error amplifier's tail current while a load step lasts. A second comparator on the same FVF node sees
+a rising output and raises the tail again for the release, and every boosted path fades with its control level
+through long devices, so the output holds its 2 % window through the whole burst.
 
 ```
                  vref           vamp             vgate
   ┌──────────┐  ┌───────────┐     ┌──────────┐     ┌──────────┐
   │ bandgap  ├──┤-  erramp  ├──┬──┤ follower ├─────┤   pass   ├──┬──── vout
   │ start-up │  │+  tail B  │  │  └──────────┘     └──────────┘  │
-  │  ready   ├─►│  boost ▲  │  Rc ── junc ── Cc ── vin           │
-  └────┬─────┘  └─┬──────┼──┘        ▲                           │
-       │ vbn vbp  │ vfb  │           └── boost pair / hold follower
-       └─► bias   │      └──────── detector (FVF) ◄── Ccap ──────┤
+  │  ready   ├─►│ boost rise│  Rc ── junc ── Cc ── vin           │
+  └────┬─────┘  └─┬────▲──▲─┘        ▲                           │
+       │ vbn vbp  │ vfb│  │          └── boost pair / hold follower
+       └─► bias   │    └──┴─────── detector (FVF) ◄── Ccap ──────┤
                   │                                              │
             ┌─────┴───────────────┐  sel[15:0]  ┌──────────┐     │
             │ divider, 16 taps    │◄────────────┤ trimdec  │◄── trim[3:0], trim_valid
