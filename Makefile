@@ -3,7 +3,7 @@
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure signoff pending plots blocks crossings mismatch burst trims layout layout-plot flow trimdec-netlist clean
+.PHONY: sim test measure signoff pending plots blocks crossings mismatch burst trims ramps layout layout-plot flow trimdec-netlist clean
 
 # whole regulator at tt: start-up, a 10 uA to 1 mA step and its release
 sim: layout
@@ -98,3 +98,16 @@ trims: layout
 	signoff sim benches/records.toml trims --corner tt; status=$$?; \
 	tclsh scripts/model_records.tcl doc/model_records.rst || exit $$?; \
 	exit $$status
+
+# 30 ms and 100 ms supply ramps at ss_cold, each with a maximum step of a 500th of the ramp and with 5 us, outside CI
+# Each run is timed on its own, so they run one at a time, about 4 min in all.
+RAMP_CASES := 30m:60u 30m:5u 100m:200u 100m:5u
+
+ramps: layout
+	@mkdir -p build/ramps
+	@for case in $(RAMP_CASES); do \
+	  tramp=$${case%%:*}; tmax=$${case##*:}; start=$$(date +%s); \
+	  signoff sim signoff/ldo.toml ramps --corner ss_cold --at tramp=$$tramp --at tmax=$$tmax --out build/ramps/$${tramp}_$$tmax || exit $$?; \
+	  echo $$(( $$(date +%s) - start )) > build/ramps/$${tramp}_$$tmax.seconds; \
+	done
+	tclsh scripts/ramps.tcl build/ramps 30m 60u build/ramps 100m 200u

@@ -511,6 +511,38 @@ The start-up rows in the tables above cover the 10 us ramp of the specification 
 value stays under the same 1 % at tt, ss_cold and ff_hot. The supply check stops drawing on the mirror line once
 it has passed, so the end of the hold no longer moves the reference on so slow a ramp.
 
+You can connect the load before ready. While ready is low, a follower holds the Rc-Cc junction at the amplifier
+output so that the junction is at its rest level when the hold ends, and Cc is out of the loop meanwhile. The
+loop is stable without Cc over the whole load range of 0 to 1 mA. The
+startload bench starts the regulator from the 10 us supply ramp with 100 uA and 1 mA drawn through resistors
+(12 kOhm and 1.2 kOhm), and with 10 uA and a further 1 mA switched in at 0.8 ms, 212 to 805 us before ready.
+Its rows (startload_settle, startload_peak, startload_step_dip, startload_step_settle and
+startload_step_in_hold) run at tt, ss_cold and ff_hot, and the table gives the figures of one run of each on the
+present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Within 1 % at tt, ss_cold, ff_hot (us)
+     - Peak above final (%)
+     - Dip after the step, tt, ss_cold, ff_hot (mV)
+   * - 100 uA
+     - 532, 682, 400
+     - 0.0021 at most
+     -
+   * - 1 mA
+     - 533, 692, 399
+     - 0.033 at most
+     -
+   * - 10 uA, 1 mA step at 0.8 ms
+     - 505, 651, 389
+     -
+     - 13.0, 11.5, 13.7
+
+The step's dip is within the 2 % window (24 mV). The output stays within 1 % of its final value throughout the
+step at every corner, and the loop settles after one undershoot and a smaller overshoot within about 50 us.
+
 Trim
 ----
 
@@ -544,6 +576,62 @@ device cannot carry 1 mA with so little across it. It is back within 2 % 1.4 us 
 5.5 us at ss_cold, but 557 us at ff_hot, where the boost pair drags the Rc-Cc junction while boost fades. At 10 uA
 the output never leaves the 2 % window, and its lowest point is 1200.4 to 1202.2 mV. These figures come from the dip bench at tt, ss_cold and ff_hot, run on the schematic of
 every block, outside CI (``make crossings``).
+
+Time step in a chip-level simulation
+------------------------------------
+
+Keep the maximum time step of a transient at 20 us or less from the start of the supply ramp until ready has
+risen. With coarser steps, ngspice can land the Rc string's inner nodes on a false solution of the kit's
+res_xhigh_po model in one step, at kilovolts, where its body resistance turns negative. The amplifier output
+and the Rc-Cc junction then sit about 1 V above vin, held there by the drain junctions, and the regulator looks
+dead. With a 4.2 pF soft-start capacitor, a 100 ms ramp at ss_cold with a 200 us step ended with the output at
+156 mV, against 1209.2 mV with 5 us, and a 30 ms ramp with a 60 us step ended at 0.10 V on an earlier circuit
+(Design review, case E6). The jump depends on the sequence of steps, so a coarse run can also pass, as both
+runs do on the present circuit. On the present circuit, 100 ms ramps with 10, 20, 50 and 100 us and 30 ms ramps
+with 20, 30 and 60 us gave the same end values as 5 us. The 20 us limit keeps a factor of three to the smallest
+step that has failed. A run that has taken the false path shows the amplifier output (vamp) above vin after the
+hold.
+
+``make ramps`` runs 30 ms and 100 ms supply ramps at ss_cold with 10 uA, each with a maximum step of a 500th of
+the ramp and with 5 us, and compares the end values. On the present circuit it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Maximum step
+     - vout (mV)
+     - vref (mV)
+     - ready (mV)
+     - Run time (s)
+   * - 30 ms
+     - 60 us
+     - 1209.60
+     - 701.35
+     - 1620.0
+     - 27
+   * - 30 ms
+     - 5 us
+     - 1209.91
+     - 701.35
+     - 1620.0
+     - 42
+   * - 100 ms
+     - 200 us
+     - 1209.18
+     - 701.35
+     - 1620.0
+     - 23
+   * - 100 ms
+     - 5 us
+     - 1209.23
+     - 701.35
+     - 1620.0
+     - 138
+
+The coarse and fine runs differ by 0.31 mV and 0.05 mV at the output and by under 0.01 mV at the reference.
+Neither end of Rc left the rails in any of the four runs. The script fails on a difference of more than 2 mV
+at the output or the reference, or on Rc outside the rails.
 
 Error budget
 ------------

@@ -638,3 +638,38 @@ Boost pair drawn unmatched
   between two dummies of the same size. The layout keeps zero DRC errors and its LVS match, and the core trips
   in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
   each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
+
+Start-up margin at ss_cold
+  On the committed circuit the startup bench settled at 949.3 us at ss_cold against the locked 1000 us (705.1 us
+  at tt, 493.1 us at ff_hot). The soft-start switch, a PMOS on ss, runs in weak inversion while ss is under
+  about 0.45 V, and at ss_cold vref rose at under 2 mV/us for the first 250 us after its release. Three changes
+  were tried on the startup bench.
+
+  1. An NMOS beside the soft-start switch, with its gate on the supply check's good net, passes the low end of
+     the ramp. The bench gave 858.3 us at ss_cold, 684.1 us at tt and 490.7 us at ff_hot. Kept, but short of the
+     800 us that leaves 20 % margin.
+  2. Css from 4.2 to 3.0 pF brings the soft-start time constant from 104 to 74 us against r0 plus rss. The bench
+     gave 704.2 us at ss_cold, 540.6 us at tt and 398.1 us at ff_hot, with peaks of 0.037 % at most. The ramp
+     bench gave 505.1 us at most (ss_cold, 1 ms) and peaks of 0.061 % at most for the 1 ms and 10 ms ramps.
+     Kept. The loop bench's no-load case fell from 45.2 to 43.5 degrees at tt (41.4 at ff_hot), because it
+     reads its operating point 3 ms into a start-up that has not settled at no load, and the faster soft-start
+     leaves that point further from the balance. With the operating point taken 20 ms into the start-up, the
+     no-load margin at tt is 68.3 degrees with 3.0 pF and 67.4 degrees with 4.2 pF. Through a supply dip, Css
+     now holds vref at 679.7 mV at its lowest at ff_hot (683.7 mV with 4.2 pF), and the output's lowest points
+     are unchanged (1194.6 and 1113.8 mV at 10 uA and 1 mA, against 1193.2 and 1114.1 mV, dip bench).
+  3. Css of 3.5 pF gave 780.2 us at ss_cold and 603.5 us at tt, and 44.1 degrees in the no-load case at tt. Not
+     kept, because it leaves the settling only 2 % inside the 20 % margin and still misses 45 degrees there.
+
+Slow ramps on a coarse time step
+  With a 200 us maximum step on a 100 ms supply ramp at ss_cold (ramps bench, Css still 4.2 pF), the output ended
+  at 155.9 mV with vref at 701.4 mV and ready high, against 1209.2 mV with a 5 us step. At 79.68 ms, with vin at
+  1.29 V, the nine inner nodes of the Rc string moved in one step to between 0.77 and 10.8 kV and to -98 kV,
+  and went on diverging. The kit's res_xhigh_po body resistance falls with the voltage across it and turns
+  negative above about 5 kV a section, so Newton had found a solution in which the negative sections drive
+  about 2.5 mA into vamp and junc, and on into vin through the PMOS drain junctions, which hold those two nodes
+  1.0 V above vin. The supply then takes in 2.55 mA where it had delivered 35 uA, and the state lasts. The
+  same run with ideal 3.5 MOhm sections in place of Rc ended at 1209.19 mV. One 10.1 mm section, with no inner
+  nodes, moved the false solution into the bandgap instead (vref at 88 V at the end), and the same 100 ms run
+  at 200 us ended normally once Css was 3.0 pF. The jump depends on the step sequence and can happen in any
+  res_xhigh_po string, so no arrangement of Rc alone removes it. The datasheet states the largest step to use
+  through power-up, and ``make ramps`` compares the coarse and fine runs.

@@ -1,9 +1,9 @@
 * Bandgap reference
 .subckt ldo_bandgap vin vss vref vbn vbp ready rscale=1
 xamp vin vss a b g g x vbn t ldo_bandgap_amp rscale={rscale}
-xcore vin vss g a b vref vbn vbp gt o nogood freeze ldo_bandgap_core rscale={rscale}
+xcore vin vss g a b vref vbn vbp gt o nogood freeze good ldo_bandgap_core rscale={rscale}
 xstart vin vss o ramp g x t p ldo_bandgap_startup rscale={rscale}
-xgood vin vss g a vbn vbp p hold ready nogood freeze ldo_bandgap_good
+xgood vin vss g a vbn vbp p hold ready nogood freeze good ldo_bandgap_good
 xtimer vin vss gt vbp p nogood ready hold ramp ldo_bandgap_timer
 
 * wire load estimate, removed once drawn
@@ -23,13 +23,14 @@ cw_gt gt vss 10f
 cw_ramp ramp vss 10f
 cw_nogood nogood vss 10f
 cw_freeze freeze vss 10f
+cw_good good vss 10f
 cw_hold hold vss 10f
 .ends
 
 * Helpers
 
 * Banba core, soft-start and bias outputs
-.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o nogood freeze rscale=1
+.subckt ldo_bandgap_core vin vss g a b vref vbn vbp gt o nogood freeze good rscale=1
 
 * take the amplifier current in the master
 xmg g g vin vin ldo_bandgap_pstack
@@ -59,11 +60,15 @@ xr0 o vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={4653*rscale} $ 14.7 MOhm, 0.7
 
 * filter vref for the soft-start
 xrss sr ss vss sky130_fd_pr__res_xhigh_po w=0.69 l={3170*rscale} $ 10 MOhm
-xcss vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=46 $ 4.2 pF, 100 us against r0 plus rss
+xcss vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=39 $ 3.0 pF, 74 us against r0 plus rss, so the output is within 1 % by 0.7 ms at ss 0 C
 
 * Hold vref at ground until the mirror line has left its floor, and then let the soft-start
 * begin. The switch sits after rss, so o stays unloaded and the start-up sense still reads it.
 xss vref nogood ss ss sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well on ss, passes 0.7 V with the gate at vss
+
+* Pass the low end of the soft-start through an NMOS beside xss. With ss under about 0.45 V the PMOS
+* alone runs in weak inversion, and at ss 0 C vref rose at under 2 mV/us for the first 250 us.
+xsn vref good ss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at vin once the check passes, so its Vgs is 0.9 V or more over the whole swing
 xsg vref nogood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it leaks fA into vref when off
 
 * Let Css hold vref through a supply dip. The core output falls while the mirror has lost its
@@ -198,7 +203,7 @@ xsense2 sh o vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 p
 .ends
 
 * Supply check on the mirror line
-.subckt ldo_bandgap_good vin vss g a vbn vbp p hold ready nogood freeze
+.subckt ldo_bandgap_good vin vss g a vbn vbp p hold ready nogood freeze good
 
 * Compare the mirror line with the floor of the amplifier's sink. A device at the unit gate
 * voltage with its source on g conducts ten units while g sits on the floor, and under a

@@ -44,7 +44,8 @@ xm12 tailb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 
 * junction follower for the start-up hold
 * While ready is low, a unity-gain follower of out drives junc, so the junction is at its rest level when the hold
-* ends. Cc is then out of the loop, which the idle pair keeps stable up to about 10 uA of load.
+* ends. Cc is then out of the loop, and the idle pair alone holds it with loads up to 1 mA and a 1 mA step
+* during the hold (startload bench).
 xm13 d13 out tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, so out carries little extra gate load
 xm14 junc junc tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm15 d13 d13 head vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt load lets the input reach vin - 0.2 V

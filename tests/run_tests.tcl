@@ -299,6 +299,28 @@ check model_kick_window [catch {modelbench::bin_average $times $amp 10e-6 1e-6 2
 
 check model_parameters_garbled [catch {modelbench::write_parameters $root/build/model_params_test.txt [dict create vref 0.7x]}] "a garbled parameter must fail"
 
+# slow-ramp comparison
+puts "slow-ramp comparison:"
+namespace eval ramps {
+    source $::root/scripts/ramps.tcl
+}
+set agreeing "vout_mv = 1209.2\nvref_mv = 701.35\nready_mv = 1620\noutside_mv = -0.001\nsteps = 700\n"
+set fine [ramps::read_run $agreeing]
+check ramps_read [expr {[dict get $fine vref_mv] == 701.35 && [dict get $fine steps] == 700}] "values read as $fine"
+check ramps_failed_run [catch {ramps::read_run "vout_mv = 1209.2\nError: no such vector\n"}] "an ngspice error must fail"
+check ramps_garbled [catch {ramps::read_run "vout_mv = 12x09\nvref_mv = 701\nready_mv = 1620\noutside_mv = 0\n"}] "a garbled number must fail"
+check ramps_missing [catch {ramps::read_run "vout_mv = 1209.2\nvref_mv = 701.35\nready_mv = 1620\n"}] "a missing figure must fail"
+lassign [ramps::compare $fine $fine] differences problems
+check ramps_agree [expr {[llength $problems] == 0 && [dict get $differences vout_mv] == 0}] "identical runs gave $problems"
+set dead [ramps::read_run "vout_mv = 155.9\nvref_mv = 701.35\nready_mv = 1621.3\noutside_mv = 1076\n"]
+lassign [ramps::compare $dead $fine] differences problems
+check ramps_dead_coarse [expr {[llength $problems] == 2 && abs([dict get $differences vout_mv] + 1053.3) < 1e-6}] "a dead coarse run gave $problems"
+lassign [ramps::compare $fine $dead] differences problems
+check ramps_dead_fine [expr {[llength $problems] == 2 && abs([dict get $differences vout_mv] - 1053.3) < 1e-6}] "a dead fine run gave $problems"
+set shifted [ramps::read_run "vout_mv = 1209.2\nvref_mv = 704.35\nready_mv = 1620\noutside_mv = -0.001\n"]
+lassign [ramps::compare $shifted $fine] differences problems
+check ramps_vref_shift [expr {[llength $problems] == 1 && [string match vref_mv* [lindex $problems 0]]}] "a 3 mV reference shift gave $problems"
+
 # summary
 set misses [listed_misses $here/misses]
 set unlisted {}

@@ -213,6 +213,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (7.3 min with `JOBS=7` on 8 cores, `JOBS=N` runs N at once); writes doc/crossings.rst |
+| `make ramps` | 30 ms and 100 ms supply ramps at ss_cold, each with a maximum step of a 500th of the ramp and with 5 us, compared by scripts/ramps.tcl, outside CI (about 4 min, one run at a time); the datasheet's time-step section gives the figures |
 | `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step at tt, and 10 of the detector's step into 1.2 uF and of its idle level at ss_cold and ff_hot, on the extracted core, outside CI; the detector's samples are listed in the datasheet's mismatch section |
 
 ## Changes from the architecture
