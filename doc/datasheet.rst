@@ -534,6 +534,84 @@ the output stays between 1194.9 and 1230.1 mV. The release of each burst takes t
 for a short time, because the regulator sinks only a few microamps of the excess charge. These figures come from the real-number
 model at tt (``make burst``, doc/model_records.rst), with its parameters from block runs of the present circuit.
 
+Load bursts and supply steps
+----------------------------
+
+The burst bench (``benches/burst.tcl``) runs the trimmed regulator on the transistors, with the extracted core and
+the other blocks on their schematics. It chooses the trim code as the trimmed-error bench does, at 27 C, 1.8 V
+and 100 uA, and then holds it at the corner's supply and temperature. Every load is a resistor (120 kOhm for
+10 uA, 1.2 kOhm for 1 mA) whose conductance changes in 1 us. One run for each board, 0.8 uF with 10 mOhm and
+1.2 uF with 100 mOhm, carries these events in turn:
+
+- after 3 ms at 10 uA, a step to 1 mA held 0.3 ms, then 3 ms at 10 uA
+- a step to 1 mA held 1 ms, then 3 ms at 10 uA
+- at 10 uA, the supply from 1.62 to 1.98 V and back, each edge 1 us long and 1 ms after the last
+- at the corner's supply, 1 mA for 1.5 ms, then a fall to no load in 1 us, followed for 5 ms
+- at 1 mA, the same two supply steps
+
+The settled 1 mA level is the output just before the fall to no load. The no-load level comes from a separate
+40 ms run at no load, because the output takes 20 to 30 ms to reach it after start-up. The bench refuses that
+level if the output still moves by more than 0.1 mV/ms over the last 5 ms of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Burst deviation
+     - largest distance from 1200 mV, from 50 us before the step to 3 ms after the release
+     - 16.50
+     - 14.15
+     - 23.33
+     - 24 mV
+   * - Time outside the window
+     - time outside 1176 to 1224 mV over the same span
+     - 0
+     - 0
+     - 0
+     - 0 us
+   * - Hold rise
+     - highest output from the bottom of the dip to the release, above the settled 1 mA level
+     - 1.28
+     - 1.26
+     - 1.46
+     - 3 mV
+   * - Release peak
+     - highest output after the release, above the output before the step
+     - 8.71
+     - 7.88
+     - 21.99
+     - none
+   * - Unload peak
+     - highest output after the fall, above the no-load level
+     - 8.63
+     - 7.63
+     - 21.92
+     - 24 mV
+   * - Unload return
+     - distance from the no-load level 5 ms after the fall
+     - 4.03
+     - 7.06
+     - 10.18
+     - 6 mV
+   * - Supply step
+     - largest distance from the output before the step, up to 1 ms after it
+     - 19.25
+     - 20.74
+     - 17.21
+     - 24 mV
+
+Each figure is the worse of the two boards and of the events of its kind. The figures come from
+``signoff sim signoff/ldo.toml burst`` at tt, ss_cold and ff_hot on the circuit of commit 842c331. The unload
+return is missed with 1.2 uF at ss_cold and ff_hot (4.36 and 1.95 mV with 0.8 uF), because after the fall the
+output stays at or above its first peak for 2 to 4 ms until the sink path acts. At ff_hot with 1.2 uF the output goes on
+rising for about 1 ms after the fall and reaches 1226.1 mV, above the 2 % window, and the release of a burst
+takes it to 1223.3 mV. The misses stand in signoff/pending.
+
 Supply dips
 -----------
 

@@ -638,3 +638,11 @@ Boost pair drawn unmatched
   between two dummies of the same size. The layout keeps zero DRC errors and its LVS match, and the core trips
   in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
   each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
+
+Output left high after a 1 mA load is removed
+  The burst bench drops a 1 mA load held 1.5 ms to no load in 1 us. Five milliseconds later the output is still
+  7.06 mV above its no-load level at ss_cold and 10.18 mV at ff_hot with 1.2 uF and 100 mOhm, against 6 mV
+  (4.03 mV at tt, 1.95 to 4.36 mV with 0.8 uF). The output stays at or above its first peak for 2 to 4 ms, and at
+  ff_hot with 1.2 uF it goes on rising for about 1 ms to 1226.1 mV. The cause is the wind-up of the Rc-Cc
+  junction at no load (see "Sink path for the return at no load"): the pass device falls towards off slowly,
+  and the sink path acts only once it carries under about 23 nA. Not fixed; the row stands in signoff/pending.

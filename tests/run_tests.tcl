@@ -299,6 +299,140 @@ check model_kick_window [catch {modelbench::bin_average $times $amp 10e-6 1e-6 2
 
 check model_parameters_garbled [catch {modelbench::write_parameters $root/build/model_params_test.txt [dict create vref 0.7x]}] "a garbled parameter must fail"
 
+# burst bench procedures
+puts "burst bench procedures:"
+source $root/benches/burst.tcl
+
+# piecewise-linear waveform on a 1 us grid from time and level pairs
+proc ramp_wave {end pairs} {
+    set values {}
+    for {set step 0} {$step <= round($end / 1e-6)} {incr step} {
+        set t [expr {$step * 1e-6}]
+        set value [lindex $pairs 1]
+        foreach {t0 v0} [lrange $pairs 0 end-2] {t1 v1} [lrange $pairs 2 end] {
+            if {$t1 eq ""} {
+                break
+            }
+            if {$t >= $t0 - 1e-12 && $t <= $t1 + 1e-12} {
+                set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        if {$t > [lindex $pairs end-1]} {
+            set value [lindex $pairs end]
+        }
+        lappend values $value
+    }
+    return $values
+}
+proc grid {end} {
+    set times {}
+    for {set step 0} {$step <= round($end / 1e-6)} {incr step} {
+        lappend times [expr {$step * 1e-6}]
+    }
+    return $times
+}
+
+# A burst at 1 ms held 0.3 ms: the output dips to 1.166 V, recovers to 1.190 V, rises to 1.193 V in the hold and
+# peaks at 1.230 V after the release, so with a settled level of 1.190 V the deviation is 34 mV, the time outside
+# 1.176 to 1.224 V is 19.608 + 19.538 us, the hold rise 3 mV and the release peak 30 mV.
+set burst_load [ramp_wave 5e-3 {0 10e-6 1e-3 10e-6 1.001e-3 1e-3 1.3e-3 1e-3 1.301e-3 10e-6 5e-3 10e-6}]
+set burst_wave [dict create time [grid 5e-3] load $burst_load out [ramp_wave 5e-3 {0 1.2 1e-3 1.2 1.01e-3 1.166 1.05e-3 1.19 1.2e-3 1.193
+    1.301e-3 1.191 1.311e-3 1.23 1.401e-3 1.2 5e-3 1.2}]]
+set burst [burst_case $burst_wave 0 3e-3 1.190]
+check burst_deviation_known [expr {abs([dict get $burst deviation_mv] - 34) < 0.01}] "deviation [dict get $burst deviation_mv]"
+check burst_outside_known [expr {abs([dict get $burst outside_us] - 39.146) < 0.01}] "outside [dict get $burst outside_us]"
+check burst_hold_rise_known [expr {abs([dict get $burst hold_rise_mv] - 3) < 0.01}] "hold rise [dict get $burst hold_rise_mv]"
+check burst_release_peak_known [expr {abs([dict get $burst release_peak_mv] - 30) < 0.01}] "release peak [dict get $burst release_peak_mv]"
+
+# the same burst with a shallower dip and a higher peak, so the peak sets the deviation
+set peak_wave [dict create time [grid 5e-3] load $burst_load out [ramp_wave 5e-3 {0 1.2 1e-3 1.2 1.01e-3 1.18 1.05e-3 1.19 1.2e-3 1.1955
+    1.301e-3 1.191 1.311e-3 1.236 1.401e-3 1.2 5e-3 1.2}]]
+set peak [burst_case $peak_wave 0 3e-3 1.190]
+check burst_deviation_peak [expr {abs([dict get $peak deviation_mv] - 36) < 0.01}] "deviation [dict get $peak deviation_mv]"
+foreach {name first second value} {deviation_mv burst peak 36 deviation_mv peak burst 36 hold_rise_mv burst peak 5.5
+        hold_rise_mv peak burst 5.5 release_peak_mv burst peak 36 release_peak_mv peak burst 36} {
+    check burst_worst_${name}_$first [expr {abs([worst [list [set $first] [set $second]] $name] - $value) < 0.01}] \
+        "worst $name of $first then $second is not $value"
+}
+check burst_worst_none [catch {worst {} deviation_mv}] "no cases must fail"
+check burst_worst_missing [catch {worst [list $burst [dict create deviation_mv 1]] hold_rise_mv}] "a case without the figure must fail"
+
+# an output that stays inside the window spends no time outside it
+set inside_wave [dict create time [grid 5e-3] load $burst_load out [ramp_wave 5e-3 {0 1.2 1e-3 1.2 1.01e-3 1.18 1.05e-3 1.19 5e-3 1.2}]]
+check burst_outside_none [expr {[dict get [burst_case $inside_wave 0 3e-3 1.190] outside_us] == 0}] "an output inside the window was outside"
+
+# a burst that is never released, a run that ends before the run-on, and a load that never steps must fail
+set held_wave [dict create time [grid 5e-3] out [dict get $burst_wave out] load [ramp_wave 5e-3 {0 10e-6 1e-3 10e-6 1.001e-3 1e-3 5e-3 1e-3}]]
+check burst_no_release [catch {burst_case $held_wave 0 3e-3 1.190}] "a burst with no release must fail"
+check burst_short_run [catch {burst_case $burst_wave 0 4e-3 1.190}] "a run shorter than the run-on must fail"
+set flat_wave [dict create time [grid 5e-3] out [dict get $burst_wave out] load [ramp_wave 5e-3 {0 10e-6 5e-3 10e-6}]]
+check burst_no_step [catch {burst_case $flat_wave 0 3e-3 1.190}] "a load that never steps must fail"
+
+# Unload at 1 ms from 1 mA to none: the output peaks at 1.210 V and is at 1.204 V 5 ms later, so against a no-load
+# level of 1.201 V the peak is 9 mV and the return 3 mV; ending at 1.197 V it is 4 mV.
+set unload_load [ramp_wave 7e-3 {0 1e-3 1e-3 1e-3 1.001e-3 0 7e-3 0}]
+set unload_wave [dict create time [grid 7e-3] load $unload_load out [ramp_wave 7e-3 {0 1.194 1e-3 1.194 1.05e-3 1.21 5.9e-3 1.204 7e-3 1.204}]]
+set unload [unload_case $unload_wave 0 5e-3 1.201]
+check unload_peak_known [expr {abs([dict get $unload unload_peak_mv] - 9) < 0.01}] "peak [dict get $unload unload_peak_mv]"
+check unload_return_known [expr {abs([dict get $unload unload_return_mv] - 3) < 0.01}] "return [dict get $unload unload_return_mv]"
+set under_wave [dict create time [grid 7e-3] load $unload_load out [ramp_wave 7e-3 {0 1.194 1e-3 1.194 1.05e-3 1.21 5.9e-3 1.197 7e-3 1.197}]]
+set under [unload_case $under_wave 0 5e-3 1.201]
+check unload_return_below [expr {abs([dict get $under unload_return_mv] - 4) < 0.01}] "return [dict get $under unload_return_mv]"
+foreach {first second} {unload under under unload} {
+    check unload_worst_return_$first [expr {abs([worst [list [set $first] [set $second]] unload_return_mv] - 4) < 0.01}] \
+        "worst return of $first then $second is not 4"
+}
+check unload_short_run [catch {unload_case $unload_wave 0 6.5e-3 1.201}] "a run shorter than 5 ms after the fall must fail"
+set partial_wave [dict create time [grid 7e-3] out [dict get $unload_wave out] load [ramp_wave 7e-3 {0 1e-3 1e-3 1e-3 1.001e-3 10e-6 7e-3 10e-6}]]
+check unload_not_unloaded [catch {unload_case $partial_wave 0 5e-3 1.201}] "a fall to 10 uA is no unload and must fail"
+set kept_wave [dict create time [grid 7e-3] out [dict get $unload_wave out] load [ramp_wave 7e-3 {0 1e-3 7e-3 1e-3}]]
+check unload_no_fall [catch {unload_case $kept_wave 0 5e-3 1.201}] "a load that never falls must fail"
+
+# Supply from 1.62 to 1.98 V at 1 ms and back at 2 ms: the output rises 5 mV and settles 2 mV up, then falls to
+# 8 mV under that; a rise that first dips 6 mV gives 6 mV.
+set supply [ramp_wave 3e-3 {0 1.62 1e-3 1.62 1.001e-3 1.98 2e-3 1.98 2.001e-3 1.62 3e-3 1.62}]
+set steady [ramp_wave 3e-3 {0 10e-6 3e-3 10e-6}]
+set supply_wave [dict create time [grid 3e-3] supply $supply load $steady out [ramp_wave 3e-3 {0 1.2 1e-3 1.2 1.01e-3 1.205
+    1.5e-3 1.202 2e-3 1.202 2.01e-3 1.194 2.5e-3 1.2 3e-3 1.2}]]
+set up [supply_case $supply_wave rise 0 0.99e-3 1.8]
+set down [supply_case $supply_wave fall [dict get $up end] 0.99e-3 1.8]
+check supply_up_known [expr {abs([dict get $up supply_step_mv] - 5) < 0.01}] "up [dict get $up supply_step_mv]"
+check supply_down_known [expr {abs([dict get $down supply_step_mv] - 8) < 0.01}] "down [dict get $down supply_step_mv]"
+set dip_wave [dict create time [grid 3e-3] supply $supply load $steady out [ramp_wave 3e-3 {0 1.2 1e-3 1.2 1.01e-3 1.194
+    1.1e-3 1.205 1.5e-3 1.202 3e-3 1.202}]]
+set dip [supply_case $dip_wave rise 0 0.99e-3 1.8]
+check supply_up_dip [expr {abs([dict get $dip supply_step_mv] - 6) < 0.01}] "dip [dict get $dip supply_step_mv]"
+foreach {first second} {up down down up} {
+    check supply_worst_$first [expr {abs([worst [list [set $first] [set $second]] supply_step_mv] - 8) < 0.01}] \
+        "worst of $first then $second is not 8"
+}
+set still_wave [dict create time [grid 3e-3] supply [ramp_wave 3e-3 {0 1.62 3e-3 1.62}] load $steady out [dict get $supply_wave out]]
+check supply_no_step [catch {supply_case $still_wave rise 0 0.99e-3 1.8}] "a supply that never steps must fail"
+set moving_wave [dict create time [grid 3e-3] supply $supply out [dict get $supply_wave out] \
+    load [ramp_wave 3e-3 {0 10e-6 1.2e-3 10e-6 1.201e-3 1e-3 3e-3 1e-3}]]
+check supply_load_moves [catch {supply_case $moving_wave rise 0 0.99e-3 1.8}] "a load step inside the window must fail"
+check supply_short_run [catch {supply_case $supply_wave fall [dict get $up end] 1.5e-3 1.8}] "a window past the run must fail"
+
+# Settling run: an output that reaches 1.2 V at 5 ms and stays there gives 1.2 V and no slope; one that rises
+# 0.05 mV/ms gives its mean over the last 1 ms; 0.2 mV/ms, or a run shorter than 5 ms, must fail.
+set flat [settled_level [grid 10e-3] [ramp_wave 10e-3 {0 1.19 5e-3 1.2 10e-3 1.2}] 0.1]
+check settled_flat [expr {abs([lindex $flat 0] - 1.2) < 1e-9 && abs([lindex $flat 1]) < 1e-9}] "flat output gave $flat"
+set creeping [settled_level [grid 10e-3] [ramp_wave 10e-3 {0 1.2 10e-3 1.2005}] 0.1]
+check settled_creeping [expr {abs([lindex $creeping 0] - 1.200475) < 1e-7 && abs([lindex $creeping 1] - 0.05) < 1e-6}] \
+    "creeping output gave $creeping"
+check settled_drifting [catch {settled_level [grid 10e-3] [ramp_wave 10e-3 {0 1.2 10e-3 1.202}] 0.1}] "a drifting output must fail"
+check settled_falling [catch {settled_level [grid 10e-3] [ramp_wave 10e-3 {0 1.202 10e-3 1.2}] 0.1}] "a falling output must fail"
+check settled_short [catch {settled_level [grid 3e-3] [ramp_wave 3e-3 {0 1.2 3e-3 1.2}] 0.1}] "a run shorter than 5 ms must fail"
+
+# waveform files
+set columns [read_waveform $here/cases/burst_columns.dat {out supply load}]
+check burst_read_known [expr {[llength [dict get $columns time]] == 3 && [lindex [dict get $columns out] 1] == 1.19 \
+    && [lindex [dict get $columns load] 2] == 10e-6}] "columns read as $columns"
+check burst_read_garbled [catch {read_waveform $here/cases/burst_garbled.dat {out supply load}}] "a garbled number must fail"
+check burst_read_short_line [catch {read_waveform $here/cases/burst_columns.dat {out supply load extra}}] "a missing column must fail"
+check burst_read_missing [catch {read_waveform $here/cases/no_such_run.dat {out supply load}}] "a missing file must fail"
+
 # summary
 set misses [listed_misses $here/misses]
 set unlisted {}

@@ -104,6 +104,9 @@ signoff/pending lists every row and part that is not met, with its figure. The o
 - A supply dip to 1.2 V for 100 us at 1 mA takes the output down to about 1.11 V, because the pass device cannot
   carry 1 mA with 1.2 V across the regulator. The output recovers within 6 us at tt and ss_cold, but takes about
   560 us at ff_hot (see the datasheet).
+- After a 1 mA load falls to none, the output stays at or above its first peak for 2 to 4 ms until the sink
+  path acts. Five milliseconds after the fall it is still 7.1 mV (ss_cold) and 10.2 mV (ff_hot) above its no-load
+  level with 1.2 uF, against 6 mV, and at ff_hot with 1.2 uF it reaches 1226 mV (burst bench, see the datasheet).
 - The release of a 1 mA step overshoots by up to about 35 mV at ff_hot and 50 mV at the ff_hot_passives_high
   crossing, which is within the 60 mV stretch row but above the 2 % window.
 
@@ -263,7 +266,7 @@ where the boost pair drags the Rc-Cc junction while boost fades. These figures c
 | rtl/ | the trim decoder in SystemVerilog |
 | model/ | the real-number model and its SystemVerilog testbenches |
 | flow/ | the decoder's OpenROAD flow settings, constraints and scripts, and the SPICE netlist generator |
-| benches/ | ngspice testbenches, their measurement includes (benches/measure), the Tcl trim bench and the decoder's Icarus testbenches |
+| benches/ | ngspice testbenches, their measurement includes (benches/measure), the Tcl trim and burst benches and the decoder's Icarus testbenches |
 | signoff/ | ldo.toml, the locked limits ldo.limits.toml and the open items in pending |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet, design review, error budget, crossings, model records, design failures, plots |
