@@ -585,64 +585,17 @@ The settled 1 mA level is the output just before the fall to no load. The no-loa
 40 ms run at no load, because the output takes 20 to 30 ms to reach it after start-up. The bench refuses that
 level if the output still moves by more than 0.1 mV/ms over the last 5 ms of the run.
 
-.. list-table::
-   :header-rows: 1
+.. burst begin: written by scripts/datasheet.tcl
+.. burst end
 
-   * - Figure
-     - Definition
-     - tt
-     - ss_cold
-     - ff_hot
-     - Limit
-   * - Burst deviation
-     - largest distance from 1200 mV, from 50 us before the step to 3 ms after the release
-     - 16.50
-     - 14.15
-     - 23.33
-     - 24 mV
-   * - Time outside the window
-     - time outside 1176 to 1224 mV over the same span
-     - 0
-     - 0
-     - 0
-     - 0 us
-   * - Hold rise
-     - highest output from the bottom of the dip to the release, above the settled 1 mA level
-     - 1.28
-     - 1.26
-     - 1.46
-     - 3 mV
-   * - Release peak
-     - highest output after the release, above the output before the step
-     - 8.71
-     - 7.88
-     - 21.99
-     - none
-   * - Unload peak
-     - highest output after the fall, above the no-load level
-     - 8.63
-     - 7.63
-     - 21.92
-     - 24 mV
-   * - Unload return
-     - distance from the no-load level 5 ms after the fall
-     - 4.03
-     - 7.06
-     - 10.18
-     - 6 mV
-   * - Supply step
-     - largest distance from the output before the step, up to 1 ms after it
-     - 19.25
-     - 20.74
-     - 17.21
-     - 24 mV
-
-Each figure is the worse of the two boards and of the events of its kind. The figures come from
-``signoff sim signoff/ldo.toml burst`` at tt, ss_cold and ff_hot on the circuit of commit 842c331. The unload
-return is missed with 1.2 uF at ss_cold and ff_hot (4.36 and 1.95 mV with 0.8 uF), because after the fall the
-output stays at or above its first peak for 2 to 4 ms until the sink path acts. At ff_hot with 1.2 uF the output goes on
-rising for about 1 ms after the fall and reaches 1226.1 mV, above the 2 % window, and the release of a burst
-takes it to 1223.3 mV. The misses stand in signoff/pending.
+Burst deviation is the largest distance from 1200 mV from 50 us before the step to 3 ms after the release, and
+time outside is the time outside 1176 to 1224 mV over the same span, each the worse of the 0.3 ms and 1 ms holds.
+Hold rise is the highest output from the bottom of the dip to the release, above the settled 1 mA level. Release
+peak is the highest output after the release, above the output before the step, and no row judges it. Unload
+peak is the highest output after the fall to no load, above the no-load level, and unload return is the distance
+from that level 5 ms after the fall. Supply step is the largest distance from the output before the step, up to
+1 ms after it, over the four supply edges. The limits are 24 mV, 0 us, 3 mV, 24 mV, 6 mV and 24 mV in that
+order, and signoff/pending lists every figure that misses its row.
 
 Supply dips
 -----------

@@ -130,12 +130,15 @@ set typical {
     {"Load regulation, 10 uA to 1 mA" regulation {} load_mv mV}
     {"Line regulation, 1.62 to 1.98 V" regulation {} line_mv mV}
     {"Undershoot, 10 uA to 1 mA in 1 us" step {} undershoot_mv mV}
-    {"Undershoot with boost held low" step {} undershoot_plain_mv mV}
+    {"Undershoot with boost and rise held low" step {} undershoot_plain_mv mV}
     {"Overshoot, 1 mA to 10 uA in 1 us" step {} overshoot_mv mV}
+    {"Overshoot with boost and rise held low" step {} overshoot_plain_mv mV}
     {"Output 100 us after the step" step {} vout_100us_mv mV}
     {"Output 1 ms after the step" step {} vout_1ms_mv mV}
     {"Boost asserted after the step start" step {} detect_us us}
     {"Start-up settling, 10 us ramp" startup {} settle_us us}
+    {"Start-up settling, 1 mA load" startload _rload_1.2k settle_us us}
+    {"Dip of a 1 mA step before ready" startload _rstep_1.2k dip_mv mV}
     {"Start-up settling after 1.62 V, 1 ms ramp" ramp _tramp_0.001 settle_us us}
     {"Start-up settling after 1.62 V, 10 ms ramp" ramp _tramp_0.01 settle_us us}
     {"Start-up peak, 10 ms ramp" ramp _tramp_0.01 peak_pct %}
@@ -143,6 +146,7 @@ set typical {
     {"Phase margin, 1 mA" loop _iload_0.001 pm_deg deg}
     {"Crossover, 1 mA" loop _iload_0.001 crossover_khz kHz}
     {"Phase margin, no load" loop _iload_1e-05 pm_noload_deg deg}
+    {"Phase margin, 1 mA, rise held on" loop _iload_0.001 pm_rise_deg deg}
 }
 set lines {}
 foreach item $typical {
@@ -157,9 +161,43 @@ foreach item $typical {
 set typicaltable "Figures from $where. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the\npassives high, ff_hot is ff at 1.98 V and 70 C with the passives low.\n\n"
 append typicaltable [list_table [concat Quantity $corners Unit] $lines]
 
+# bursts, unload and supply steps at both boards
+set boards {0.8u 1.2u}
+set burst {
+    {"Burst deviation from 1200 mV" burst_deviation_mv mV}
+    {"Time outside 1176 to 1224 mV" burst_outside_us us}
+    {"Hold rise" burst_hold_rise_mv mV}
+    {"Release peak" burst_release_peak_mv mV}
+    {"Unload peak above the no-load level" unload_peak_mv mV}
+    {"Highest output after the fall to no load" unload_high_mv mV}
+    {"Unload return" unload_return_mv mV}
+    {"Supply step" supply_step_mv mV}
+}
+set burstlines {}
+foreach item $burst {
+    lassign $item label name unit
+    set row [list $label]
+    foreach corner $corners {
+        foreach board $boards {
+            lappend row [format %.4g [figure $run burst ${corner}_cout_$board $name]]
+        }
+    }
+    lappend row $unit
+    lappend burstlines $row
+}
+set bursttable "Figures from $where, with 0.8 uF and 10 mOhm and with 1.2 uF and 100 mOhm at each corner.\n\n"
+set burstheader [list Figure]
+foreach corner $corners {
+    foreach board $boards {
+        lappend burstheader "$corner, $board"
+    }
+}
+append bursttable [list_table [concat $burstheader Unit] $burstlines]
+
 set text [slurp doc/datasheet.rst]
 set text [replace $text rows $rowtable]
 set text [replace $text typical $typicaltable]
+set text [replace $text burst $bursttable]
 set file [open doc/datasheet.rst w]
 puts -nonewline $file $text
 close $file
