@@ -511,6 +511,38 @@ The start-up rows in the tables above cover the 10 us ramp of the specification 
 value stays under the same 1 % at tt, ss_cold and ff_hot. The supply check stops drawing on the mirror line once
 it has passed, so the end of the hold no longer moves the reference on so slow a ramp.
 
+You can connect the load before ready. While ready is low, a follower holds the Rc-Cc junction at the amplifier
+output so that the junction is at its rest level when the hold ends, and Cc is out of the loop meanwhile. The
+loop is stable without Cc over the whole load range of 0 to 1 mA. The
+startload bench starts the regulator from the 10 us supply ramp with 100 uA and 1 mA drawn through resistors
+(12 kOhm and 1.2 kOhm), and with 10 uA and a further 1 mA switched in at 0.8 ms, 212 to 805 us before ready.
+Its rows (startload_settle, startload_peak, startload_step_dip, startload_step_settle and
+startload_step_in_hold) run at tt, ss_cold and ff_hot, and the table gives the figures of one run of each on the
+present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Within 1 % at tt, ss_cold, ff_hot (us)
+     - Peak above final (%)
+     - Dip after the step, tt, ss_cold, ff_hot (mV)
+   * - 100 uA
+     - 532, 682, 400
+     - 0.0021 at most
+     -
+   * - 1 mA
+     - 533, 692, 399
+     - 0.033 at most
+     -
+   * - 10 uA, 1 mA step at 0.8 ms
+     - 505, 651, 389
+     -
+     - 13.0, 11.5, 13.7
+
+The step's dip is within the 2 % window (24 mV). The output stays within 1 % of its final value throughout the
+step at every corner, and the loop settles after one undershoot and a smaller overshoot within about 50 us.
+
 Trim
 ----
 
@@ -533,6 +565,37 @@ One second of 2 ms, 1 mA bursts every 100 ms on a 10 uA base load draws 30.4 uA 
 the output stays between 1194.9 and 1230.1 mV. The release of each burst takes the output above the 2 % window
 for a short time, because the regulator sinks only a few microamps of the excess charge. These figures come from the real-number
 model at tt (``make burst``, doc/model_records.rst), with its parameters from block runs of the present circuit.
+
+Load bursts and supply steps
+----------------------------
+
+The burst bench (``benches/burst.tcl``) runs the trimmed regulator on the transistors, with the extracted core and
+the other blocks on their schematics. It chooses the trim code as the trimmed-error bench does, at 27 C, 1.8 V
+and 100 uA, and then holds it at the corner's supply and temperature. Every load is a resistor (120 kOhm for
+10 uA, 1.2 kOhm for 1 mA) whose conductance changes in 1 us. One run for each board, 0.8 uF with 10 mOhm and
+1.2 uF with 100 mOhm, carries these events in turn:
+
+- after 3 ms at 10 uA, a step to 1 mA held 0.3 ms, then 3 ms at 10 uA
+- a step to 1 mA held 1 ms, then 3 ms at 10 uA
+- at 10 uA, the supply from 1.62 to 1.98 V and back, each edge 1 us long and 1 ms after the last
+- at the corner's supply, 1 mA for 1.5 ms, then a fall to no load in 1 us, followed for 5 ms
+- at 1 mA, the same two supply steps
+
+The settled 1 mA level is the output just before the fall to no load. The no-load level comes from a separate
+40 ms run at no load, because the output takes 20 to 30 ms to reach it after start-up. The bench refuses that
+level if the output still moves by more than 0.1 mV/ms over the last 5 ms of the run.
+
+.. burst begin: written by scripts/datasheet.tcl
+.. burst end
+
+Burst deviation is the largest distance from 1200 mV from 50 us before the step to 3 ms after the release, and
+time outside is the time outside 1176 to 1224 mV over the same span, each the worse of the 0.3 ms and 1 ms holds.
+Hold rise is the highest output from the bottom of the dip to the release, above the settled 1 mA level. Release
+peak is the highest output after the release, above the output before the step, and no row judges it. Unload
+peak is the highest output after the fall to no load, above the no-load level, and unload return is the distance
+from that level 5 ms after the fall. Supply step is the largest distance from the output before the step, up to
+1 ms after it, over the four supply edges. The limits are 24 mV, 0 us, 3 mV, 24 mV, 6 mV and 24 mV in that
+order, and signoff/pending lists every figure that misses its row.
 
 Supply dips
 -----------
@@ -598,6 +661,62 @@ circuit of commit 842c331 with every block on the schematic, outside CI, for exa
 ``signoff sim benches/crossings.toml dip --corner ss_cold --at iload=10u`` for ss_cold at 10 uA (figures vpre_mv,
 dip_min_mv, return_peak_pct, return_late_pct and recover_us). ``make crossings`` runs the same cases.
 
+Time step in a chip-level simulation
+------------------------------------
+
+Keep the maximum time step of a transient at 20 us or less from the start of the supply ramp until ready has
+risen. With coarser steps, ngspice can land the Rc string's inner nodes on a false solution of the kit's
+res_xhigh_po model in one step, at kilovolts, where its body resistance turns negative. The amplifier output
+and the Rc-Cc junction then sit about 1 V above vin, held there by the drain junctions, and the regulator looks
+dead. With a 4.2 pF soft-start capacitor, a 100 ms ramp at ss_cold with a 200 us step ended with the output at
+156 mV, against 1209.2 mV with 5 us, and a 30 ms ramp with a 60 us step ended at 0.10 V on an earlier circuit
+(Design review, case E6). The jump depends on the sequence of steps, so a coarse run can also pass, as both
+runs do on the present circuit. On the present circuit, 100 ms ramps with 10, 20, 50 and 100 us and 30 ms ramps
+with 20, 30 and 60 us gave the same end values as 5 us. The 20 us limit keeps a factor of three to the smallest
+step that has failed. A run that has taken the false path shows the amplifier output (vamp) above vin after the
+hold.
+
+``make ramps`` runs 30 ms and 100 ms supply ramps at ss_cold with 10 uA, each with a maximum step of a 500th of
+the ramp and with 5 us, and compares the end values. On the present circuit it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Maximum step
+     - vout (mV)
+     - vref (mV)
+     - ready (mV)
+     - Run time (s)
+   * - 30 ms
+     - 60 us
+     - 1209.60
+     - 701.35
+     - 1620.0
+     - 27
+   * - 30 ms
+     - 5 us
+     - 1209.91
+     - 701.35
+     - 1620.0
+     - 42
+   * - 100 ms
+     - 200 us
+     - 1209.18
+     - 701.35
+     - 1620.0
+     - 23
+   * - 100 ms
+     - 5 us
+     - 1209.23
+     - 701.35
+     - 1620.0
+     - 138
+
+The coarse and fine runs differ by 0.31 mV and 0.05 mV at the output and by under 0.01 mV at the reference.
+Neither end of Rc left the rails in any of the four runs. The script fails on a difference of more than 2 mV
+at the output or the reference, or on Rc outside the rails.
+
 Error budget
 ------------
 
@@ -658,19 +777,22 @@ Mismatch
 The detector's trip point and the boost pair's offset move with mismatch. Ten fixed-seed samples of the step
 into 1.2 uF with 100 mOhm and of the quiescent bench run at tt in CI (rows detector_mismatch_pulses,
 detector_mismatch_undershoot and detector_mismatch_idle). The same rows at ss_cold and ff_hot are in
-benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on commit 295f9a5, with the
-extracted core and the other blocks on the schematic, two simulations at a time:
+benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on the circuit of commit
+c85e2e6 (with the rising-output path), with the extracted core and the other blocks on the schematic:
 
 .. code-block:: text
 
+   signoff sim signoff/ldo.toml step_detector --corner tt
    signoff sim benches/mismatch.toml step_detector iq --corner ss_cold -j 2
    signoff sim benches/mismatch.toml step_detector iq --corner ff_hot -j 2
-   signoff sim benches/mismatch.toml step_detector iq --corner tt -j 2
 
-Every sample gave exactly one boost pulse, and boost rose 7.5 to 10.5 us after the step. The undershoot was 11.3
-to 17.9 mV against 50 mV, the largest in sample 10 at ss_cold. At no load the highest boost level was 0.0052 to
-0.0113 mV against 50 mV. The release overshoot is listed because the boost pair's offset shows in it. It is
-largest in sample 8 at every corner (41.1 mV at ff_hot), the sample whose output before the step is highest.
+Every sample gave exactly one boost pulse, and boost rose 8.0 to 10.5 us after the step. The undershoot was 11.7
+to 15.4 mV against 50 mV, the largest in sample 5 at ff_hot. At no load the highest boost level was 0.0052 to
+0.0116 mV against 50 mV (the tt figures from ``signoff sim signoff/ldo.toml iq --corner tt``). The release
+overshoot is listed because the offsets of the boost pair and of the rising-output comparator show in it, and
+because these samples are not trimmed, so each starts from its own untrimmed output. It is 2.0 to 27.1 mV, and it
+is above 24 mV in sample 9 at tt (25.6 mV) and in samples 7, 9 and 10 at ff_hot (24.8, 27.1 and 25.0 mV). No
+row judges it, and the trimmed burst rows are judged on the nominal circuit only.
 
 .. list-table::
    :header-rows: 1
@@ -685,84 +807,84 @@ largest in sample 8 at every corner (41.1 mV at ff_hot), the sample whose output
      - at ff_hot
    * - 1
      - 1, 1, 1
-     - 12.7
-     - 12.0
-     - 14.4
-     - 24.2
-     - 18.3
-     - 35.4
+     - 12.9
+     - 11.8
+     - 14.8
+     - 3.6
+     - 4.3
+     - 17.5
    * - 2
      - 1, 1, 1
-     - 12.0
-     - 11.3
-     - 13.6
-     - 23.7
-     - 18.7
-     - 33.0
+     - 13.1
+     - 12.4
+     - 14.9
+     - 6.7
+     - 6.3
+     - 7.2
    * - 3
      - 1, 1, 1
-     - 12.8
-     - 12.0
-     - 14.6
-     - 21.5
-     - 16.1
-     - 31.8
+     - 12.3
+     - 11.7
+     - 14.1
+     - 11.9
+     - 12.3
+     - 12.6
    * - 4
      - 1, 1, 1
-     - 12.5
-     - 11.8
-     - 14.1
-     - 24.3
-     - 18.8
-     - 35.1
+     - 13.2
+     - 12.6
+     - 15.0
+     - 15.5
+     - 6.1
+     - 18.6
    * - 5
      - 1, 1, 1
-     - 12.4
-     - 11.7
-     - 14.0
-     - 24.9
-     - 19.2
-     - 35.9
+     - 13.6
+     - 12.5
+     - 15.4
+     - 2.0
+     - 2.8
+     - 12.1
    * - 6
      - 1, 1, 1
-     - 12.0
-     - 11.4
-     - 13.5
-     - 24.7
-     - 19.2
-     - 34.8
+     - 13.3
+     - 12.2
+     - 15.1
+     - 6.9
+     - 7.5
+     - 19.0
    * - 7
      - 1, 1, 1
-     - 12.7
      - 12.0
-     - 14.3
-     - 25.1
-     - 18.9
-     - 36.8
+     - 11.9
+     - 13.8
+     - 14.2
+     - 14.6
+     - 24.8
    * - 8
      - 1, 1, 1
+     - 11.9
+     - 11.7
+     - 13.8
+     - 12.3
      - 12.0
-     - 11.4
-     - 13.3
-     - 30.9
-     - 25.6
-     - 41.1
+     - 22.4
    * - 9
      - 1, 1, 1
-     - 13.8
-     - 13.8
-     - 15.8
-     - 16.0
-     - 10.7
-     - 27.4
+     - 12.2
+     - 12.4
+     - 14.0
+     - 25.6
+     - 17.3
+     - 27.1
    * - 10
      - 1, 1, 1
-     - 13.6
-     - 17.9
-     - 15.6
-     - 14.2
-     - 8.0
-     - 26.7
+     - 12.0
+     - 12.3
+     - 13.8
+     - 15.2
+     - 14.7
+     - 25.0
 
 Layout
 ------

@@ -639,6 +639,106 @@ Boost pair drawn unmatched
   in 6.99 to 7.42 us (core_detect bench, all three corners, 6.99 to 7.41 us before). Ten mismatch samples at
   each of tt, ss_cold and ff_hot give one boost pulse each (datasheet, mismatch section).
 
+Release overshoot made larger by the detector
+  The detector acted on a falling output only, and its boosted main tail and boosted follower pull-down were
+  short switches on boost. As boost faded through about 0.4 V under a held 1 mA load they turned off within
+  about 40 us, so the output rose 13 mV while the load was still drawn, and the release overshoot was 2.6 to 2.8
+  times the plain loop's (23.7 mV against 9.2 mV at tt, 35.4 against 12.7 mV at ff_hot, step bench). A 1.62 to
+  1.98 V supply step at 1 mA moved the output by 22.6 to 32.4 mV. Four changes were made to the drawn core.
+
+  1. The boosted main tail is now a fortieth of a leg current set by two long devices on boost, taken through
+     a PMOS and an NMOS mirror, so it follows the boost level over most of its swing instead of switching.
+  2. The boosted follower pull-down was removed. Any pull-down on the pass gate that ends with boost moves the
+     follower's gate-source voltage by the logarithm of its current ratio, and that shift arrives near the end
+     of the fade however the device is sized, which is what raised the output under load.
+  3. The detector has a second comparator on the FVF node c, a one-unit device against two units of load, which
+     trips once the coupled current exceeds the FVF current, that is, on a rising output. Its output rise drives
+     a second long leg into the same mirror and tail B through its own long pair. A single two-unit-wide load
+     stack carried little more than one unit, so rise stayed asserted; two one-unit stacks in parallel and a
+     cascode (mn6c, a replica of mn1) that holds the comparator's drain at the level of b fixed it.
+  4. The switch that held the boost pair's load off while boost was low (xm10) was removed. It would have held
+     that load off during a rise pulse, when tail B runs with boost low, so the pair could not lift the
+     junction.
+
+Detector share above half after the boost paths were made to fade
+  With the changes above, the step bench at tt gave 14.89 mV of undershoot against the plain loop's 29.10 mV,
+  a ratio of 0.512 against the stretch row's 0.5, because the boosted main tail from the L 20 leg added only
+  about a third to the pair's gm. The probe run of the step (FVF and amplifier nodes written out) showed
+  boost asserted at 7.5 us, after which vamp fell 0.24 V within 1 us and then followed the error at the pair's
+  gm times Rc. Attempts, each with the step bench at tt on the extracted core:
+
+  1. Tail B doubled (xm11 and xm22 at w=2). Ratio 0.509, so moving the junction faster gains little.
+  2. The boost leg at L 10 (xm23 and xm24), which doubles the boosted main tail. Ratio 0.428, undershoot
+     12.47 mV. The loop with boost held on kept 47.6 degrees at tt and 1 mA (crossover 38 kHz against 32), and
+     46.0 degrees at ss_cold.
+  3. Attempt 2 with tail B on rise at w=1 instead of w=4 (xm30 and xm31), because the loop with rise held on
+     had 43.6 degrees at ss_cold and 1 mA. It now has 45.7 degrees there, and the step bench at tt gives a
+     ratio of 0.428 and a release overshoot of 7.93 mV against the plain loop's 9.27 mV. This is kept.
+
+Release overshoot above the plain loop's at ss_cold
+  With the kept circuit the step bench gives a release overshoot of 7.93 mV against the plain loop's 9.27 mV at
+  tt and 8.62 against 12.79 mV at ff_hot, but 8.57 against 7.29 mV at ss_cold (ratio 1.18 against the
+  release_share row's 1). Both are read from the level before the step. At ss_cold the plain loop has not
+  recovered when the load is released 1 ms after the step (1192.0 mV against 1209.5 mV before the step), so it
+  rises 24.8 mV from its level at the release, while the regulator with the detector is back at 1204.0 mV and
+  rises 14.1 mV. A probe run of the release at ss_cold (output, rise, vamp, vgate and the FVF nodes written out)
+  showed rise asserted 9 us after the release, and the main tail's step on rise kicking vfb through the pair's
+  gate charge, so vgate first fell by 40 mV before it rose. Attempts, each with the step bench at ss_cold on
+  the extracted core:
+
+  1. Tail B on rise at w=2. Ratio 0.999 (7.19 against 7.20 mV), but the loop with rise held on had 44.97 degrees
+     at ss_cold and 1 mA against 45, because tail B raises the Rc-Cc zero.
+  2. The rise leg at L 10, as the boost leg. Ratio 0.86 with tail B on rise at w=1 and 1.04 at w=2, but each
+     gave a second boost pulse, because the faster return after the release tripped the falling comparator.
+  3. The rise comparator's load at one and a half units (a second stack of eight devices in place of four), so
+     rise trips at half the FVF current. Ratio 1.16 (8.37 against 7.24 mV), one pulse, and rise asserted
+     earlier without a smaller peak.
+
+  None of the three was kept. The row stays open in signoff/pending with the figure of the kept circuit.
+
+Start-up margin at ss_cold
+  On the committed circuit the startup bench settled at 949.3 us at ss_cold against the locked 1000 us (705.1 us
+  at tt, 493.1 us at ff_hot). The soft-start switch, a PMOS on ss, runs in weak inversion while ss is under
+  about 0.45 V, and at ss_cold vref rose at under 2 mV/us for the first 250 us after its release. Three changes
+  were tried on the startup bench.
+
+  1. An NMOS beside the soft-start switch, with its gate on the supply check's good net, passes the low end of
+     the ramp. The bench gave 858.3 us at ss_cold, 684.1 us at tt and 490.7 us at ff_hot. Kept, but short of the
+     800 us that leaves 20 % margin.
+  2. Css from 4.2 to 3.0 pF brings the soft-start time constant from 104 to 74 us against r0 plus rss. The bench
+     gave 704.2 us at ss_cold, 540.6 us at tt and 398.1 us at ff_hot, with peaks of 0.037 % at most. The ramp
+     bench gave 505.1 us at most (ss_cold, 1 ms) and peaks of 0.061 % at most for the 1 ms and 10 ms ramps.
+     Kept. The loop bench's no-load case fell from 45.2 to 43.5 degrees at tt (41.4 at ff_hot), because it
+     reads its operating point 3 ms into a start-up that has not settled at no load, and the faster soft-start
+     leaves that point further from the balance. With the operating point taken 20 ms into the start-up, the
+     no-load margin at tt is 68.3 degrees with 3.0 pF and 67.4 degrees with 4.2 pF. Through a supply dip, Css
+     now holds vref at 679.7 mV at its lowest at ff_hot (683.7 mV with 4.2 pF), and the output's lowest points
+     are unchanged (1194.6 and 1113.8 mV at 10 uA and 1 mA, against 1193.2 and 1114.1 mV, dip bench).
+  3. Css of 3.5 pF gave 780.2 us at ss_cold and 603.5 us at tt, and 44.1 degrees in the no-load case at tt. Not
+     kept, because it leaves the settling only 2 % inside the 20 % margin and still misses 45 degrees there.
+
+Slow ramps on a coarse time step
+  With a 200 us maximum step on a 100 ms supply ramp at ss_cold (ramps bench, Css still 4.2 pF), the output ended
+  at 155.9 mV with vref at 701.4 mV and ready high, against 1209.2 mV with a 5 us step. At 79.68 ms, with vin at
+  1.29 V, the nine inner nodes of the Rc string moved in one step to between 0.77 and 10.8 kV and to -98 kV,
+  and went on diverging. The kit's res_xhigh_po body resistance falls with the voltage across it and turns
+  negative above about 5 kV a section, so Newton had found a solution in which the negative sections drive
+  about 2.5 mA into vamp and junc, and on into vin through the PMOS drain junctions, which hold those two nodes
+  1.0 V above vin. The supply then takes in 2.55 mA where it had delivered 35 uA, and the state lasts. The
+  same run with ideal 3.5 MOhm sections in place of Rc ended at 1209.19 mV. One 10.1 mm section, with no inner
+  nodes, moved the false solution into the bandgap instead (vref at 88 V at the end), and the same 100 ms run
+  at 200 us ended normally once Css was 3.0 pF. The jump depends on the step sequence and can happen in any
+  res_xhigh_po string, so no arrangement of Rc alone removes it. The datasheet states the largest step to use
+  through power-up, and ``make ramps`` compares the coarse and fine runs.
+
+Output left high after a 1 mA load is removed
+  The burst bench drops a 1 mA load held 1.5 ms to no load in 1 us. Five milliseconds later the output is still
+  7.06 mV above its no-load level at ss_cold and 10.18 mV at ff_hot with 1.2 uF and 100 mOhm, against 6 mV
+  (4.03 mV at tt, 1.95 to 4.36 mV with 0.8 uF). The output stays at or above its first peak for 2 to 4 ms, and at
+  ff_hot with 1.2 uF it goes on rising for about 1 ms to 1226.1 mV. The cause is the wind-up of the Rc-Cc
+  junction at no load (see "Sink path for the return at no load"): the pass device falls towards off slowly,
+  and the sink path acts only once it carries under about 23 nA. Not fixed; the row stands in signoff/pending.
+
 Model junction off its level after a burst
   With the rising-output path in place, the model's burst (``make burst`` at tt) still reached 1228.2 mV after
   the release, against 1214.5 mV for one burst on the transistors. A hand run of the transistor burst with the
