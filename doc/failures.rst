@@ -750,14 +750,15 @@ Model junction off its level after a burst
   model adds that current. It also adds the amplifier's input capacitance (0.29 pF at tt) to the tap node, and
   takes the ramp of boost and rise to half the supply off the detector delays, because the model ramps them
   after the delay. In a hand run of the model's burst testbench the junction now follows the transistors' within
-  about 5 mV through the burst, and ``make burst`` gives a release peak of 1225.7 mV.
+  about 5 mV through the burst, and ``make burst`` on commit dbec482 gave a release peak of 1225.7 mV.
 
 Rise pulse missed by the model after a burst
-  On the transistors at tt the rise comparator fires 9 us after a 1 mA burst ends and the output peaks
-  8.2 mV above its level before the burst. The model does not fire and peaks 19.6 mV above it. The rise
-  threshold (0.77 mV/us at tt) and delay (8.45 us) come from a ramp at the step's slope. After the release the
-  output's slope falls from 1.2 mV/us and crosses that threshold about 8.9 us in on the transistors and 8.6 us
-  in the model, whose slope is 3 % lower there. Both trips are therefore marginal, and the model misses by a
+  In ``make burst`` on commit dbec482, the rise comparator on the transistors at tt fires 9 us after a 1 mA
+  burst ends and the output peaks 8.2 mV above its level before the burst. The model does not fire and peaks
+  19.6 mV above it. The rise threshold (0.77 mV/us at tt) and delay (8.45 us) come from a ramp at the step's
+  slope. In hand runs of the same burst with the output sampled every 0.1 us, the slope after the release falls
+  from 1.2 mV/us and crosses that threshold about 8.9 us in on the transistors and 8.6 us in the model, whose
+  slope is 3 % lower there. Both trips are therefore marginal, and the model misses by a
   fraction of a microsecond. The model rows (model_agreement and model_boost_pulses) are met, and the rise path
   fires in the model at ss_cold. The pending row model_burst_window carries the figures; a rise threshold with
   more margin below the release slope on the circuit would settle it.

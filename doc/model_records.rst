@@ -6,7 +6,7 @@ These records run the real-number model (model/ldo_model.sv) in Verilator with i
 Radio burst
 -----------
 
-The load is a resistor whose conductance draws 10 uA at 1.2 V, with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one second into 0.8 uF with 10 mOhm. Made by ``make burst`` (``signoff sim benches/records.toml burst --corner tt``). Run on commit dbec482.
+The load is a resistor whose conductance draws 10 uA at 1.2 V, with a 2 ms burst of 1 mA (1 us edges) every 100 ms, for one second into 0.8 uF with 10 mOhm. Made by ``make burst`` (``signoff sim benches/records.toml burst --corner tt``). Run on commit 219afc9.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The load is a resistor whose conductance draws 10 uA at 1.2 V, with a 2 ms burst
    * - Figure
      - Model
    * - average supply current
-     - 30.47 uA
+     - 30.46 uA
    * - lowest output
-     - 1192.33 mV
+     - 1193.35 mV
    * - highest output
-     - 1225.67 mV
+     - 1225.37 mV
    * - bursts
      - 10
 
@@ -31,20 +31,20 @@ The same command runs one such burst on the transistors at tt, with the drawn co
      - Model
      - Transistors
    * - output before the burst
-     - 1206.11 mV
-     - 1206.29 mV
+     - 1206.05 mV
+     - 1206.10 mV
    * - lowest output during the burst
-     - 1192.34 mV
-     - 1191.48 mV
+     - 1193.37 mV
+     - 1192.16 mV
    * - highest output after the release
-     - 1225.67 mV
-     - 1214.51 mV
+     - 1225.37 mV
+     - 1214.40 mV
    * - time above 1224 mV after the release
-     - 641 us
+     - 581 us
      - 0 us
    * - return to within 1 mV
-     - 3570 us
-     - 2201 us
+     - 3571 us
+     - 3037 us
    * - boost pulses
      - 1
      - 1
