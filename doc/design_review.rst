@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the plan found
 four more cases (C1 to C4). A review of the first landed circuit, by single runs at tt and a reading of the
-netlists and benches, found nine more (D1 to D9), and the iq bench's no-load runs found D10. The table gives each failing case, its severity, the fix in the
+netlists and benches, found nine more (D1 to D9), and the iq bench's no-load runs found D10. A third review, of the drawn and modelled regulator in a clean-clone run and single decks at tt, ss_cold and ff_hot, found E1 to E9. The table gives each failing case, its severity, the fix in the
 circuit and the run that covers it. Severity is blocking (a row cannot pass), risk (a row is likely to fail at a
 corner) or minor.
 
@@ -205,3 +205,73 @@ corner) or minor.
        Rc-Cc time constant; the iq bench reads before the sink acts, and the no-load row stays open at ff_hot
      - iq bench (noload_regulating, noload_settled, quiescent) at every corner, 30 ms runs of its deck at tt and
        ff_hot, and the trimvalid crossing bench at tt, ss_cold and ff_hot
+   * - E1
+     - the detector made every upward excursion worse: the boosted main tail and the boosted follower pull-down
+       switched at their threshold as boost faded, so the output rose under a held load, and the release
+       overshot 2.6 to 2.8 times the plain loop
+     - blocking
+     - every boosted path now fades with its control level through long devices, the follower's boosted
+       pull-down is gone, and a second comparator on the FVF node sees a rising output and raises the main tail
+       and tail B through their own long legs (doc/failures.rst, "Release overshoot made larger by the
+       detector"); the release overshoot is under the plain loop's at tt and ff_hot but above it at ss_cold,
+       where the plain loop has not recovered when the load is released, so release_share stays open after
+       three attempts (doc/failures.rst, "Release overshoot above the plain loop's at ss_cold")
+     - step bench at every corner (release_overshoot, release_share), burst bench at every corner with both
+       board capacitors (burst_deviation, burst_outside, hold_rise, unload_peak, unload_return)
+   * - E2
+     - a 1.62 to 1.98 V supply step at 1 mA moved the output by 22.6 to 32.4 mV
+     - risk
+     - the same rising-output path
+     - burst bench supply steps at 10 uA and 1 mA, every corner (supply_step)
+   * - E3
+     - while ready is low the junction follower replaces Cc, and no bench loaded the output above 10 uA before
+       ready; the locked start-up row had 9 % of margin at ss_cold
+     - risk
+     - the startload bench shows the loop without Cc holding 100 uA and 1 mA through the hold and a 1 mA step
+       landing 212 to 805 us before ready (dip 11.5 to 13.7 mV, within 1 % throughout); an NMOS beside the
+       soft-start switch and a 3.0 pF soft-start capacitor bring the start-up under 800 us at every corner
+       (doc/failures.rst, "Start-up margin at ss_cold")
+     - startload bench (startload_settle, startload_peak, startload_step_dip, startload_step_settle,
+       startload_step_in_hold) and startup_margin (at most 800 us), every corner
+   * - E4
+     - undrawn blocks carried no wiring capacitance, while doc/crossings.rst said they did
+     - risk
+     - every net of the bandgap, compensation, divider, pass device and sink carries an estimate, marked to be
+       removed once drawn, and the crossing page names them
+     - CI with the estimates (every row of signoff/ldo.toml)
+   * - E5
+     - the boost pair was drawn as two devices side by side beside unlike devices
+     - risk
+     - each side is two 5 um units placed as xm6, xm7, xm7, xm6 between dummies
+     - LVS of signoff/ldo_core.toml, and ten mismatch samples of the detector at tt in CI and at ss_cold and
+       ff_hot in ``make mismatch`` (datasheet, mismatch section)
+   * - E6
+     - on a slow ramp at ss_cold with a coarse maximum step, vamp and junc jumped outside the rails in one step
+     - risk
+     - the Rc string's own res_xhigh_po sections take the false solution (inner nodes at kilovolts, where the
+       kit's body resistance turns negative); ideal resistors in place of Rc end normally, and a single-section Rc
+       moved the false solution into the bandgap, so the datasheet states the largest safe step (20 us from the
+       supply ramp until ready) instead
+     - ``make ramps``: 30 ms and 100 ms ramps at ss_cold with tramp/500 and 5 us steps, agreeing within 0.31 mV
+       (datasheet, time-step section)
+   * - E7
+     - the model left out the sink path, so its burst and trim records did not compare like with like
+     - minor
+     - the model has the sink's threshold and current from a sweep of the pass gate on the sink and pass blocks at
+       its corner, the rising-output comparator with its tables, and the boost pair's conductance at the
+       junction; ``make burst`` runs one transistor burst beside the model's first, and the model still misses
+       the rise pulse that the transistors give on the release (model_burst_window stays open)
+     - model bench at every corner in CI, ``make burst`` (doc/model_records.rst)
+   * - E8
+     - the regulation bench read the line shift 1 ms after the supply step, before the junction had settled
+     - minor
+     - each state is held 4 to 9 ms, and the bench prints the settled shift (line_settled_mv) beside the reading
+       1 ms after the step (line_mv), with a drift check
+     - regulation bench at every corner, both readings in the datasheet's typical table
+   * - E9
+     - a short dip to 1.2 V at 10 uA returned slowly at ss_cold
+     - minor
+     - the datasheet gives the 10 uA dip figures; with resistor loads and a 0.5 us step on the circuit of commit
+       842c331 the output peaks 0.64 to 0.98 % high after the supply returns and is 0.27 to 0.59 % low 2.9 ms
+       later, never outside 2 %
+     - dip bench of the crossing configuration at tt, ss_cold and ff_hot, outside CI

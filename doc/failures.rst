@@ -762,3 +762,19 @@ Rise pulse missed by the model after a burst
   fraction of a microsecond. The model rows (model_agreement and model_boost_pulses) are met, and the rise path
   fires in the model at ss_cold. The pending row model_burst_window carries the figures; a rise threshold with
   more margin below the release slope on the circuit would settle it.
+
+Detector share at half again after the soft-start capacitor was cut
+  With the 3.0 pF soft-start capacitor the step bench gave 14.21 mV of undershoot at ss_cold against the plain
+  loop's 28.4 mV, a ratio of 0.5005, and 14.05 mV at tt (0.478), against 13.06 and 12.45 mV with 4.2 pF. The
+  reference carries less charge against the kick of the boosted tail's step through the pair's gate. Two changes
+  were run at ss_cold together with the sink below: a 3.5 pF capacitor gave a ratio of 0.490 and a start-up of
+  791 us against the 800 us of startup_margin, and the boost leg at L 8 instead of L 10 gave 0.483 with 694 us,
+  46.9 degrees with boost held on at 1 mA and 46.3 with rise held on. The L 8 leg is kept.
+
+Output left high after a 1 mA load is removed, at ss_cold
+  The burst bench's unload return was 8.19 mV at ss_cold and 9.97 mV at ff_hot with 1.2 uF (the circuit with the
+  rising-output path), because the sink path pulled only 2.7 to 4.1 uA once the pass current had fallen under
+  its threshold. A sink twice as wide gave 6.04 mV at ss_cold and 0.31 mV at ff_hot, and three times as wide
+  5.97 mV at ss_cold, with the same quiescent current and capacitor current at no load (iq bench at tt and
+  ff_hot) and the same undershoot and boost pulse at tt. The return at ss_cold gains little from more current,
+  because the sink starts only once the pass is almost off. The threefold sink is kept.

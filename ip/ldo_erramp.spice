@@ -17,8 +17,8 @@ xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.
 * A long device on boost (and one on rise) sets a leg current that follows the gate level over most of its swing,
 * and the tail takes a fortieth of it through two mirrors, so the boosted tail fades with boost instead of
 * switching at a threshold.
-xm23 pg boost lb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series; half the length of the rise leg, because at L 20 the boosted tail left the detector's share of the undershoot at 0.51
-xm24 lb boost vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm23 pg boost lb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series; shorter than the rise leg, because at L 20 the boosted tail left the detector's share of the undershoot at 0.51, and at L 10 at 0.50 at ss_cold with the 3.0 pF soft-start capacitor
+xm24 lb boost vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm25 pg rise lr1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the same leg on rise
 xm26 lr1 rise lr2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm27 lr2 ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off through the start-up hold

@@ -12,8 +12,8 @@ xm3 on sense vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=
 xm4 on vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 nA, drawn only while the sink is on
 
 * pull the output down
-xm5 vout on tail vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two long devices in series, 3.5 uA at tt with the gate at vin (2.7 at ss_cold, 4.1 at ff_hot); w=0.42 at this L has no valid model at ss
-xm6 tail vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate on vin, always on, so tail is held at vss while the sink is off instead of floating between two off devices
+xm5 vout on tail vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two long devices in series, three times the 3.5 uA of a w=1 pair, so the output is back within 6 mV 5 ms after a 1 mA load is removed with 1.2 uF at ss_cold
+xm6 tail vin vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gate on vin, always on, so tail is held at vss while the sink is off instead of floating between two off devices
 
 * wire load estimate, removed once drawn
 cw_sense sense vss 5f

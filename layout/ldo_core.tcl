@@ -75,8 +75,8 @@ set devices {
     {xmp5    pfet_01v8      1   0.5  1  7  1.0  boost    det_e    vin      vin}
     {xmn5    nfet_01v8      1   4    1  7  2.0  boost    vbn      vss      vss}
 
-    {xm23    nfet_01v8_lvt  1   10   1  8  1.0  amp_pg   boost    amp_lb   vss}
-    {xm24    nfet_01v8_lvt  1   10   1  8  1.0  amp_lb   boost    vss      vss}
+    {xm23    nfet_01v8_lvt  1   8    1  8  1.0  amp_pg   boost    amp_lb   vss}
+    {xm24    nfet_01v8_lvt  1   8    1  8  1.0  amp_lb   boost    vss      vss}
     {xm25    nfet_01v8_lvt  1   20   1  8  1.0  amp_pg   rise     amp_lr1  vss}
     {xm26    nfet_01v8_lvt  1   20   1  8  1.0  amp_lr1  rise     amp_lr2  vss}
     {xm27    nfet_01v8      1   0.5  1  8  1.0  amp_lr2  ready    vss      vss}
