@@ -57,6 +57,8 @@ plots: sim
 	signoff sim signoff/ldo.toml psrr --corner tt
 	signoff sim signoff/ldo.toml startup --corner tt
 	signoff sim signoff/ldo.toml loop --corner tt
+	signoff sim signoff/ldo.toml burst --corner tt
+	tclsh scripts/plot_burst.tcl build/signoff/ldo.sim.burst/spec/burst/tt_cout_0.8u doc/burst.png
 	tclsh scripts/plot_curves.tcl psrr build/signoff/ldo.sim.psrr/spec/psrr/tt_vdd_1.8 doc/psrr.png
 	tclsh scripts/plot_curves.tcl startup build/signoff/ldo.sim.startup/spec/startup/tt doc/startup.png
 	tclsh scripts/plot_curves.tcl loop build/signoff/ldo.sim.loop/spec/loop/tt_iload_1e-05 \

@@ -737,7 +737,8 @@ Output left high after a 1 mA load is removed
   (4.03 mV at tt, 1.95 to 4.36 mV with 0.8 uF). The output stays at or above its first peak for 2 to 4 ms, and at
   ff_hot with 1.2 uF it goes on rising for about 1 ms to 1226.1 mV. The cause is the wind-up of the Rc-Cc
   junction at no load (see "Sink path for the return at no load"): the pass device falls towards off slowly,
-  and the sink path acts only once it carries under about 23 nA. Not fixed; the row stands in signoff/pending.
+  and the sink path acts only once it carries under about 23 nA. The sink was then widened threefold, see
+  "Output left high after a 1 mA load is removed, at ss_cold" below.
 
 Model junction off its level after a burst
   With the rising-output path in place, the model's burst (``make burst`` at tt) still reached 1228.2 mV after
@@ -775,6 +776,6 @@ Output left high after a 1 mA load is removed, at ss_cold
   The burst bench's unload return was 8.19 mV at ss_cold and 9.97 mV at ff_hot with 1.2 uF (the circuit with the
   rising-output path), because the sink path pulled only 2.7 to 4.1 uA once the pass current had fallen under
   its threshold. A sink twice as wide gave 6.04 mV at ss_cold and 0.31 mV at ff_hot, and three times as wide
-  5.97 mV at ss_cold, with the same quiescent current and capacitor current at no load (iq bench at tt and
+  5.97 mV at ss_cold (5.99 mV with the boost leg at L 8), with the same quiescent current and capacitor current at no load (iq bench at tt and
   ff_hot) and the same undershoot and boost pulse at tt. The return at ss_cold gains little from more current,
   because the sink starts only once the pass is almost off. The threefold sink is kept.
