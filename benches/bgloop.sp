@@ -9,11 +9,11 @@ vsup vin 0 {vdd}
 xamp vin 0 a b amp gate x vbn t ldo_bandgap_amp rscale={rscale}
 vbreak gate amp dc 0 ac 1
 iinject 0 amp dc 0 ac 0
-xcore vin 0 gate a b vref vbn vbp gt o nogood freeze ldo_bandgap_core rscale={rscale}
+xcore vin 0 gate a b vref vbn vbp gt o nogood freeze vin ldo_bandgap_core rscale={rscale}
 xstart vin 0 o ramp_in amp x t p ldo_bandgap_startup rscale={rscale}
 xtimer vin 0 gt vbp p nogood ready hold_out ramp_out ldo_bandgap_timer
 
-* hold the soft-start switches closed, as once the supply check has passed
+* hold the soft-start switches closed, as once the supply check has passed (good, the inverse of nogood, on vin)
 vgood nogood 0 0
 vthaw freeze 0 0
 

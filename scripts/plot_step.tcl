@@ -27,7 +27,7 @@ set ylabel 'vout (V)'
 unset xlabel
 set key bottom right
 plot '$detector' using (\$1*1e3):2 with lines lw 1.5 title 'with the detector', \\
-     '$plain' using (\$1*1e3):2 with lines lw 1.5 dt 2 title 'boost held low'
+     '$plain' using (\$1*1e3):2 with lines lw 1.5 dt 2 title 'boost and rise held low'
 set ylabel 'boost (V)'
 set xlabel 'time (ms)'
 plot '$detector' using (\$1*1e3):4 with lines lw 1.5 notitle

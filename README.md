@@ -74,9 +74,13 @@ row stands in signoff/pending, and doc/datasheet.rst names the source of each ro
 | Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00059159 |  | tt, sigma of 30 samples | 0.00059159 | 0.00059159 | met on the schematic |
 <!-- results end -->
 
-![vout with the detector and with boost held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
+![vout with the detector and with boost and rise held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
 
 The plot comes from `make plots` (the step bench at tt, with the extracted core and the other blocks on the schematic), which writes the waveforms in the same run that prints the figures.
+
+![trimmed vout against the 2 % window through a 0.3 ms and a 1 ms burst of 1 mA, each followed by 3 ms at 10 uA, and the load current, tt, 0.8 uF, extracted core](doc/burst.png)
+
+The whole-burst plot comes from the burst bench's run at tt with 0.8 uF (`scripts/plot_burst.tcl` on its run folder), with the trim code that the bench chose at 27 C and 1.8 V.
 
 In the clean-clone run of the table, `signoff run signoff/ldo.toml` took 782 s for the rows and 626 s for the six planted faults, every
 fault was caught, and it ended SIGNOFF OPEN: the two rows it missed (the no-load margin and the no-load capacitor
@@ -220,7 +224,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make test` | the measurement tests (tests/run_tests.tcl), `signoff run` on every configuration in signoff/, then the open items |
 | `.ci/run` | installs the Debian packages the project uses, checks the machine's tools, then `make test` |
 | `make flow` | the trim decoder through the OpenROAD flow in build/flow, with its timing, routing and gate-level checks (`make trimdec-netlist` then regenerates ip/ldo_trimdec.spice) |
-| `make plots` | `make sim`, then the PSRR, start-up and loop benches at tt, and the committed plots in doc/ |
+| `make plots` | `make sim`, then the burst, PSRR, start-up and loop benches at tt, and the committed plots in doc/ |
 | `make burst`, `make trims` | the model's records in doc/model_records.rst |
 | `make layout` | the drawn core's GDS in build/layout from layout/ldo_core.tcl (`make layout-plot` redraws doc/ldo_core_layout.png) |
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
