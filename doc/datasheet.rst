@@ -77,7 +77,7 @@ reason.
 
 .. rows begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit 22fad4b.
+Figures from the clean-clone run of .ci/run on commit 05cb372.
 
 .. list-table::
    :header-rows: 1
@@ -91,49 +91,49 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - Status
    * - Quiescent current at no load, 27 C, typical
      - at most 1.6
-     - 0.54863
+     - 0.55224
      - uA
      - tt
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch
      - at most 15
-     - 7.8096
+     - 8.6899
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA
      - at most 2
-     - 0.8292
+     - 0.8358
      - %
      - tt temp=70 vdd=1.62
      - extracted core, other blocks schematic
      - met on the schematic
    * - Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core
      - at most 50
-     - 13.925
+     - 15.883
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop at 10 uA and at 1 mA
      - at least 45
-     - 51.469
+     - 51.084
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - DC PSRR at 1 mA and 1.8 V
      - at least 40
-     - 69.662
+     - 69.809
      - dB
      - ff_hot vdd=1.8
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load
      - at most 1000
-     - 914.78
+     - 693.82
      - us
      - ss_cold
      - extracted core, other blocks schematic
@@ -147,9 +147,9 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run
      - at most 12
-     - 6.753
+     - 4.991
      - mV
-     - ss_cold
+     - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the reference's own amplifier loop
@@ -161,9 +161,9 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Real-number model undershoot against the transistors at the same corner
      - at most 20
-     - 10.114
+     - 8.616
      - %
-     - tt
+     - ff_hot
      - model, with the transistor step on the extracted core
      - met on the schematic
    * - Self-checking bench of the trim logic around the model
@@ -203,28 +203,28 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met
    * - Reference drift after trim, box method over 0-70 C
      - at most 50
-     - 51.43
+     - 52.02
      - ppm/C
      - ss_cold
      - extracted core, other blocks schematic
      - missed on the schematic (stretch)
    * - Overshoot on release from 1 mA to 10 uA in 1 us
      - at most 60
-     - 35.381
+     - 8.893
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic (stretch)
    * - Phase margin of the regulation loop with boost held on
      - at least 45
-     - 47.433
+     - 46.899
      - deg
      - ss_cold iload=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Phase margin of the regulation loop with only the divider as load
      - at least 45
-     - 41.532
+     - 41.359
      - deg
      - ff_hot iload=1e-05
      - extracted core, other blocks schematic
@@ -245,18 +245,46 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Highest boost level in the 50 us before the load step, so a detector resting asserted fails
      - at most 50
-     - 0.011116
+     - 0.010472
      - mV
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Undershoot with the detector over the plain loop's undershoot (boost held low)
      - at most 0.5
-     - 0.45201
+     - 0.48268
      - \ 
      - ss_cold
      - extracted core, other blocks schematic
      - met on the schematic (stretch)
+   * - Overshoot on release from 1 mA to 10 uA in 1 us, within the 2 % window
+     - at most 24
+     - 8.893
+     - mV
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Release overshoot with the detector over the plain loop's (boost and rise held low)
+     - at most 1
+     - 1.1392
+     - \ 
+     - ss_cold
+     - extracted core, other blocks schematic
+     - missed on the schematic
+   * - Phase margin of the regulation loop with rise held on
+     - at least 45
+     - 46.255
+     - deg
+     - ss_cold iload=0.001
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Quiescent current at no load, 27 C, typical, within the architecture's budget
+     - at most 1
+     - 0.55224
+     - uA
+     - tt
+     - extracted core, other blocks schematic
+     - met on the schematic
    * - Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm
      - at least 1, at most 1
      - 1
@@ -266,7 +294,7 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Undershoot in every mismatch sample, 1.2 uF with 100 mOhm
      - at most 50
-     - 14.274
+     - 25.485
      - mV
      - tt cout=1.2u esr=100m sample 10
      - extracted core, other blocks schematic
@@ -280,21 +308,21 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Highest boost level at no load while the quiescent current is read, in every mismatch sample
      - at most 50
-     - 0.0079938
+     - 0.0074484
      - mV
-     - tt sample 1
+     - tt sample 3
      - extracted core, other blocks schematic
      - met on the schematic
    * - Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA
      - at least -25
-     - -48.352
+     - -48.39
      - nA
      - ff_hot
      - extracted core, other blocks schematic
      - missed on the schematic
    * - Start-up peak above the final output
      - at most 1
-     - 0.011679
+     - 0.019799
      - %
      - ff_hot
      - extracted core, other blocks schematic
@@ -308,49 +336,133 @@ Figures from the clean-clone run of .ci/run on commit 22fad4b.
      - met on the schematic
    * - Output slope at no load over the last 0.5 ms of the quiescent bench
      - at least -0.5, at most 0.5
-     - -0.061217
+     - -0.059866
      - mV/ms
      - ff_hot
      - extracted core, other blocks schematic
      - met on the schematic
    * - Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output
      - at most 1000
-     - 748.98
+     - 503.43
      - us
      - ss_cold tramp=0.001
      - extracted core, other blocks schematic
      - met on the schematic
    * - Output peak above its final value during a slow supply ramp
      - at most 1
-     - 0.035529
+     - 0.059394
      - %
      - ff_hot tramp=0.01
      - extracted core, other blocks schematic
      - met on the schematic
+   * - Start-up to within 1 % after a 10 us supply ramp, 10 uA load, with 20 % margin to the specification's 1000 us
+     - at most 800
+     - 693.82
+     - us
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Start-up to within 1 % of the final output after a 10 us supply ramp, 100 uA and 1 mA loads
+     - at most 1000
+     - 682.06
+     - us
+     - ss_cold rload=12k
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Start-up peak above the final output, 100 uA and 1 mA loads
+     - at most 1
+     - 0.002405
+     - %
+     - ss_cold rload=12k
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output dip for a 10 uA to 1 mA step inside the start-up hold, the specification's 2 %
+     - at most 24
+     - 11.811
+     - mV
+     - ff_hot rstep=1.2k
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Start-up to within 1 % of the final output with a 10 uA to 1 mA step inside the start-up hold
+     - at most 1000
+     - 651.19
+     - us
+     - ss_cold rstep=1.2k
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Time from the load step to ready, so the step falls inside the start-up hold
+     - at least 100
+     - 212.31
+     - us
+     - ff_hot rstep=1.2k
+     - extracted core, other blocks schematic
+     - met on the schematic
    * - Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714
      - at most 6.1
-     - 4.5991
+     - 5.0454
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714
      - at most 1.75
-     - 1.0979
+     - 1.0745
      - mV
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
    * - Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714
      - at most 0.0014
-     - 0.00059159
+     - 0.00050456
      - \ 
      - tt, sigma of 30 samples
      - extracted core, other blocks schematic
      - met on the schematic
+   * - Largest output deviation from 1200 mV through 10 uA to 1 mA bursts held 0.3 ms and 1 ms, from before the step to 3 ms after the release, trimmed, 0.8 uF with 10 mOhm and 1.2 uF with 100 mOhm
+     - at most 24
+     - 22.319
+     - mV
+     - ff_hot cout=1.2u
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Time outside 1176 to 1224 mV through the same bursts
+     - at most 0
+     - 0
+     - us
+     - tt cout=0.8u
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Highest output while 1 mA is held, from the bottom of the dip to the release, above the output 1.5 ms into a later 1 mA load
+     - at most 3
+     - 1.984
+     - mV
+     - ff_hot cout=1.2u
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output peak above the settled no-load output (end of a 40 ms run at no load) when a 1 mA load held 1.5 ms falls to none in 1 us
+     - at most 24
+     - 21.59
+     - mV
+     - ff_hot cout=1.2u
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Output distance from the settled no-load output 5 ms after the same fall
+     - at most 6
+     - 5.991
+     - mV
+     - ss_cold cout=1.2u
+     - extracted core, other blocks schematic
+     - met on the schematic
+   * - Largest output deviation from its level before a 1 us supply step from 1.62 to 1.98 V or back, at 10 uA and at 1 mA
+     - at most 24
+     - 21.233
+     - mV
+     - ss_cold cout=0.8u
+     - extracted core, other blocks schematic
+     - met on the schematic
    * - Start of a 1.25 mV/us fall of vout to boost above vin/2, extracted core with its compensation and pass loads
      - at most 8
-     - 7.4101
+     - 7.8738
      - us
      - ff_hot
      - extracted core alone
@@ -363,7 +475,7 @@ Typical characteristics
 
 .. typical begin: written by scripts/datasheet.tcl
 
-Figures from the clean-clone run of .ci/run on commit 22fad4b. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
+Figures from the clean-clone run of .ci/run on commit 05cb372. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with the
 passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
 
 .. list-table::
@@ -375,109 +487,134 @@ passives high, ff_hot is ff at 1.98 V and 70 C with the passives low.
      - ff_hot
      - Unit
    * - Quiescent current, no load
-     - 0.5486
-     - 0.5145
-     - 0.6245
+     - 0.5522
+     - 0.5184
+     - 0.6284
      - uA
    * - Output at no load, untrimmed
      - 1213
-     - 1217
+     - 1216
      - 1208
      - mV
    * - Supply rejection at DC, 1 mA
-     - 82.46
+     - 82.42
      - 77.57
-     - 69.66
+     - 69.81
      - dB
    * - Supply rejection at 1 kHz, 1 mA
-     - 39.92
-     - 38.84
-     - 40.6
+     - 37.4
+     - 36.02
+     - 38.3
      - dB
    * - Supply rejection at 10 kHz, 1 mA
-     - 28.84
-     - 26.31
-     - 31.59
+     - 27.32
+     - 25.07
+     - 29.54
      - dB
    * - Load regulation, 10 uA to 1 mA
-     - 5.168
-     - 5.322
-     - 5.113
+     - 4.748
+     - 4.674
+     - 4.991
      - mV
-   * - Line regulation, 1.62 to 1.98 V
-     - 0.719
-     - 0.743
-     - 0.661
+   * - Line regulation, 1.62 to 1.98 V, settled
+     - 0.122
+     - 0.108
+     - 0.177
+     - mV
+   * - Output shift 1 ms after a 1.62 to 1.98 V step, 1 mA
+     - 0.564
+     - 2.132
+     - 0.611
      - mV
    * - Undershoot, 10 uA to 1 mA in 1 us
-     - 12.59
-     - 12.19
-     - 13.93
+     - 13.66
+     - 13.71
+     - 15.88
      - mV
-   * - Undershoot with boost held low
-     - 28.28
-     - 26.97
-     - 32.97
+   * - Undershoot with boost and rise held low
+     - 29.39
+     - 28.4
+     - 33.41
      - mV
    * - Overshoot, 1 mA to 10 uA in 1 us
-     - 23.66
-     - 17.58
-     - 35.38
+     - 8.263
+     - 8.267
+     - 8.893
+     - mV
+   * - Overshoot with boost and rise held low
+     - 9.328
+     - 7.257
+     - 12.79
      - mV
    * - Output 100 us after the step
-     - 1197
-     - 1200
-     - 1192
+     - 1196
+     - 1199
+     - 1191
      - mV
    * - Output 1 ms after the step
-     - 1206
+     - 1201
      - 1204
-     - 1211
+     - 1196
      - mV
    * - Boost asserted after the step start
-     - 7.04
-     - 7.54
-     - 7.026
+     - 7.529
+     - 8.04
+     - 7.519
      - us
    * - Start-up settling, 10 us ramp
-     - 691.4
-     - 914.8
-     - 483.1
+     - 533.5
+     - 693.8
+     - 401.8
      - us
+   * - Start-up settling, 1 mA load
+     - 523.7
+     - 673.5
+     - 397.3
+     - us
+   * - Dip of a 1 mA step before ready
+     - 11.04
+     - 9.796
+     - 11.81
+     - mV
    * - Start-up settling after 1.62 V, 1 ms ramp
-     - 524.7
-     - 749
-     - 382.4
+     - 372
+     - 503.4
+     - 261.8
      - us
    * - Start-up settling after 1.62 V, 10 ms ramp
-     - 19.54
-     - 266.3
+     - 0
+     - 32.12
      - 0
      - us
    * - Start-up peak, 10 ms ramp
-     - 0.03388
-     - 0.01967
-     - 0.03553
+     - 0.0487
+     - 0.008109
+     - 0.05939
      - %
    * - Phase margin, 10 uA
-     - 76.71
-     - 80.16
-     - 71.07
+     - 76.32
+     - 79.92
+     - 70.83
      - deg
    * - Phase margin, 1 mA
-     - 57.09
-     - 51.47
-     - 66.52
+     - 56.51
+     - 51.08
+     - 65.51
      - deg
    * - Crossover, 1 mA
-     - 18.35
-     - 17.59
-     - 17.9
+     - 17.3
+     - 16.69
+     - 16.79
      - kHz
    * - Phase margin, no load
-     - 45.34
-     - 50.76
-     - 41.53
+     - 43.49
+     - 46.54
+     - 41.36
+     - deg
+   * - Phase margin, 1 mA, rise held on
+     - 48.33
+     - 46.26
+     - 52.62
      - deg
 
 .. typical end
@@ -586,6 +723,85 @@ The settled 1 mA level is the output just before the fall to no load. The no-loa
 level if the output still moves by more than 0.1 mV/ms over the last 5 ms of the run.
 
 .. burst begin: written by scripts/datasheet.tcl
+
+Figures from the clean-clone run of .ci/run on commit 05cb372, with 0.8 uF and 10 mOhm and with 1.2 uF and 100 mOhm at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0.8u
+     - tt, 1.2u
+     - ss_cold, 0.8u
+     - ss_cold, 1.2u
+     - ff_hot, 0.8u
+     - ff_hot, 1.2u
+     - Unit
+   * - Burst deviation from 1200 mV
+     - 15.42
+     - 15.37
+     - 12.22
+     - 11.81
+     - 14.71
+     - 22.32
+     - mV
+   * - Time outside 1176 to 1224 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - us
+   * - Hold rise
+     - 1.703
+     - 1.635
+     - 1.694
+     - 1.76
+     - 1.914
+     - 1.984
+     - mV
+   * - Release peak
+     - 9.444
+     - 14.85
+     - 10.16
+     - 10.6
+     - 9.629
+     - 21.12
+     - mV
+   * - Unload peak above the no-load level
+     - 10.25
+     - 10.49
+     - 10.99
+     - 10.98
+     - 10.49
+     - 21.59
+     - mV
+   * - Highest output after the fall to no load
+     - 1211
+     - 1211
+     - 1215
+     - 1215
+     - 1215
+     - 1226
+     - mV
+   * - Unload return
+     - 3.303
+     - 3.847
+     - 5.171
+     - 5.991
+     - 2.185
+     - 1.92
+     - mV
+   * - Supply step
+     - 19.66
+     - 14.89
+     - 21.23
+     - 16.2
+     - 17.68
+     - 13.41
+     - mV
+
 .. burst end
 
 Burst deviation is the largest distance from 1200 mV from 50 us before the step to 3 ms after the release, and

@@ -67,8 +67,10 @@ proc rows {table figures} {
 }
 
 # collect the name = value lines of one run's log
+# A command bench prints its figures to command.log and its own decks' output to run.log.
 proc printed {run bench folder} {
-    set log $run/spec/$bench/$folder/run.log
+    set folder $run/spec/$bench/$folder
+    set log [expr {[file exists $folder/command.log] ? "$folder/command.log" : "$folder/run.log"}]
     set values [dict create]
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp $log]] {
         dict set values $name $value

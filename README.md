@@ -27,7 +27,7 @@ through long devices, so the output holds its 2 % window through the whole burst
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit 22fad4b with an empty HOME; the whole .ci/run took 23.7 min on 8 cores with nothing beside it. Every row simulates the drawn core (ldo_erramp,
+Figures from `signoff run signoff/ldo.toml` a clean clone of commit 05cb372 with an empty HOME. Every row simulates the drawn core (ldo_erramp,
 ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
 in ip/, which signoff's status words call "on the schematic". The model's rows come from the real-number model
 beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed
@@ -35,43 +35,59 @@ row stands in signoff/pending, and doc/datasheet.rst names the source of each ro
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.54863 | uA | tt | 0.54863 | 0.54863 | met on the schematic |
-| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 7.8096 | mV | tt, sigma of 30 samples | 7.8096 | 7.8096 | met on the schematic |
-| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.8292 | % | tt temp=70 vdd=1.62 | 0.3117 | 0.8292 | met on the schematic |
-| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 13.925 | mV | ff_hot | 12.189 | 13.925 | met on the schematic |
-| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 51.469 | deg | ss_cold iload=0.001 | 51.469 | 80.157 | met on the schematic |
-| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.662 | dB | ff_hot vdd=1.8 | 69.662 | 82.464 | met on the schematic |
-| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 914.78 | us | ss_cold | 483.11 | 914.78 | met on the schematic |
+| Quiescent current at no load, 27 C, typical | at most 1.6 | 0.55224 | uA | tt | 0.55224 | 0.55224 | met on the schematic |
+| Output spread before trim, 3 sigma at most 45 mV (sigma at most 15 mV), typical, mismatch | at most 15 | 8.6899 | mV | tt, sigma of 30 samples | 8.6899 | 8.6899 | met on the schematic |
+| Output error after trim at 27 C and 1.8 V, held over 1.62-1.98 V, 0-70 C and 10 uA-1 mA | at most 2 | 0.8358 | % | tt temp=70 vdd=1.62 | 0.3475 | 0.8358 | met on the schematic |
+| Undershoot for a 10 uA to 1 mA load step in 1 us, extracted core | at most 50 | 15.883 | mV | ff_hot | 13.661 | 15.883 | met on the schematic |
+| Phase margin of the regulation loop at 10 uA and at 1 mA | at least 45 | 51.084 | deg | ss_cold iload=0.001 | 51.084 | 79.922 | met on the schematic |
+| DC PSRR at 1 mA and 1.8 V | at least 40 | 69.809 | dB | ff_hot vdd=1.8 | 69.809 | 82.421 | met on the schematic |
+| Start-up to within 1% of the final output after a 10 us supply ramp, 10 uA load | at most 1000 | 693.82 | us | ss_cold | 401.83 | 693.82 | met on the schematic |
 | Untrimmed output at 100 uA, typical, inside the trim reach with the 3 sigma spread | at least 1185, at most 1215 | 1204.2 | mV | tt | 1204.2 | 1204.2 | met on the schematic |
-| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 6.753 | mV | ss_cold | 5.113 | 6.753 | met on the schematic |
-| Phase margin of the reference's own amplifier loop | at least 45 | 58.78 | deg | ff_hot | 58.78 | 60.028 | met on the schematic |
-| Real-number model undershoot against the transistors at the same corner | at most 20 | 10.114 | % | tt | 5.382 | 10.114 | met on the schematic |
+| Settled output shift over 10 uA-1 mA and 1.62-1.98 V in one run | at most 12 | 4.991 | mV | ff_hot | 4.674 | 4.991 | met on the schematic |
+| Phase margin of the reference's own amplifier loop | at least 45 | 58.78 | deg | ff_hot | 58.78 | 60.027 | met on the schematic |
+| Real-number model undershoot against the transistors at the same corner | at most 20 | 8.616 | % | ff_hot | 4.291 | 8.616 | met on the schematic |
 | Self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reset test in Icarus, failing on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 10.558 | ns | tt | 10.558 | 10.558 | met |
 | Worst hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 | 8.0967 | ns | tt | 8.0967 | 8.0967 | met |
 | Detailed-route violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Reference drift after trim, box method over 0-70 C | at most 50 | 51.43 | ppm/C | ss_cold | 44.64 | 51.43 | missed on the schematic (stretch) |
-| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 35.381 | mV | ff_hot | 17.584 | 35.381 | met on the schematic (stretch) |
-| Phase margin of the regulation loop with boost held on | at least 45 | 47.433 | deg | ss_cold iload=0.001 | 47.433 | 69.743 | met on the schematic |
-| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.532 | deg | ff_hot iload=1e-05 | 41.532 | 50.76 | missed on the schematic |
+| Reference drift after trim, box method over 0-70 C | at most 50 | 52.02 | ppm/C | ss_cold | 44.76 | 52.02 | missed on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us | at most 60 | 8.893 | mV | ff_hot | 8.263 | 8.893 | met on the schematic (stretch) |
+| Phase margin of the regulation loop with boost held on | at least 45 | 46.899 | deg | ss_cold iload=0.001 | 46.899 | 72.95 | met on the schematic |
+| Phase margin of the regulation loop with only the divider as load | at least 45 | 41.359 | deg | ff_hot iload=1e-05 | 41.359 | 46.542 | missed on the schematic |
 | Boost pulses for one load step and its release | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Boost pulses of the real-number model for one load step and its release, with the detector taken from its block run | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.011116 | mV | ff_hot | 0.0068529 | 0.011116 | met on the schematic |
-| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.45201 |  | ss_cold | 0.42233 | 0.45201 | met on the schematic (stretch) |
+| Highest boost level in the 50 us before the load step, so a detector resting asserted fails | at most 50 | 0.010472 | mV | ff_hot | 0.0064514 | 0.010472 | met on the schematic |
+| Undershoot with the detector over the plain loop's undershoot (boost held low) | at most 0.5 | 0.48268 |  | ss_cold | 0.46475 | 0.48268 | met on the schematic (stretch) |
+| Overshoot on release from 1 mA to 10 uA in 1 us, within the 2 % window | at most 24 | 8.893 | mV | ff_hot | 8.263 | 8.893 | met on the schematic |
+| Release overshoot with the detector over the plain loop's (boost and rise held low) | at most 1 | 1.1392 |  | ss_cold | 0.69515 | 1.1392 | missed on the schematic |
+| Phase margin of the regulation loop with rise held on | at least 45 | 46.255 | deg | ss_cold iload=0.001 | 46.255 | 66.243 | met on the schematic |
+| Quiescent current at no load, 27 C, typical, within the architecture's budget | at most 1 | 0.55224 | uA | tt | 0.55224 | 0.55224 | met on the schematic |
 | Boost pulses for one step and its release in every mismatch sample, 1.2 uF with 100 mOhm | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m sample 1 | 1 | 1 | met on the schematic |
-| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 14.274 | mV | tt cout=1.2u esr=100m sample 10 | 11.547 | 14.274 | met on the schematic |
+| Undershoot in every mismatch sample, 1.2 uF with 100 mOhm | at most 50 | 25.485 | mV | tt cout=1.2u esr=100m sample 10 | 12.642 | 25.485 | met on the schematic |
 | Boost pulses for a 10 uA to 0.5 mA step into 1.2 uF with 100 mOhm, half the slope of the full step | at least 1, at most 1 | 1 |  | tt cout=1.2u esr=100m istep=0.5m | 1 | 1 | met on the schematic |
-| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0079938 | mV | tt sample 1 | 0.0069847 | 0.0079938 | met on the schematic |
-| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.352 | nA | ff_hot | -48.352 | 21.596 | missed on the schematic |
-| Start-up peak above the final output | at most 1 | 0.011679 | % | ff_hot | 0.0047716 | 0.011679 | met on the schematic |
+| Highest boost level at no load while the quiescent current is read, in every mismatch sample | at most 50 | 0.0074484 | mV | tt sample 3 | 0.0064386 | 0.0074484 | met on the schematic |
+| Current into the board capacitor while the quiescent current is read; a coasting output with the pass off gives the divider's -100 nA | at least -25 | -48.39 | nA | ff_hot | -48.39 | 22.695 | missed on the schematic |
+| Start-up peak above the final output | at most 1 | 0.019799 | % | ff_hot | 0.013224 | 0.019799 | met on the schematic |
 | Untrimmed output at no load, where pass leakage above the divider current would drive it towards vin | at least 1140, at most 1260 | 1216.5 | mV | ss_cold | 1207.8 | 1216.5 | met on the schematic |
-| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.061217 | mV/ms | ff_hot | -0.061217 | 0.026225 | met on the schematic |
-| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 748.98 | us | ss_cold tramp=0.001 | 0 | 748.98 | met on the schematic |
-| Output peak above its final value during a slow supply ramp | at most 1 | 0.035529 | % | ff_hot tramp=0.01 | 0.0048327 | 0.035529 | met on the schematic |
-| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 4.5991 | mV | tt, sigma of 30 samples | 4.5991 | 4.5991 | met on the schematic |
-| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.0979 | mV | tt, sigma of 30 samples | 1.0979 | 1.0979 | met on the schematic |
-| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00059159 |  | tt, sigma of 30 samples | 0.00059159 | 0.00059159 | met on the schematic |
+| Output slope at no load over the last 0.5 ms of the quiescent bench | at least -0.5, at most 0.5 | -0.059866 | mV/ms | ff_hot | -0.059866 | 0.027902 | met on the schematic |
+| Start-up from a slow supply ramp, 10 uA load, time from the supply passing 1.62 V to within 1 % of the final output | at most 1000 | 503.43 | us | ss_cold tramp=0.001 | 0 | 503.43 | met on the schematic |
+| Output peak above its final value during a slow supply ramp | at most 1 | 0.059394 | % | ff_hot tramp=0.01 | 0.0081088 | 0.059394 | met on the schematic |
+| Start-up to within 1 % after a 10 us supply ramp, 10 uA load, with 20 % margin to the specification's 1000 us | at most 800 | 693.82 | us | ss_cold | 401.83 | 693.82 | met on the schematic |
+| Start-up to within 1 % of the final output after a 10 us supply ramp, 100 uA and 1 mA loads | at most 1000 | 682.06 | us | ss_cold rload=12k | 397.33 | 682.06 | met on the schematic |
+| Start-up peak above the final output, 100 uA and 1 mA loads | at most 1 | 0.002405 | % | ss_cold rload=12k | 2.5848e-05 | 0.002405 | met on the schematic |
+| Output dip for a 10 uA to 1 mA step inside the start-up hold, the specification's 2 % | at most 24 | 11.811 | mV | ff_hot rstep=1.2k | 9.7959 | 11.811 | met on the schematic |
+| Start-up to within 1 % of the final output with a 10 uA to 1 mA step inside the start-up hold | at most 1000 | 651.19 | us | ss_cold rstep=1.2k | 387.81 | 651.19 | met on the schematic |
+| Time from the load step to ready, so the step falls inside the start-up hold | at least 100 | 212.31 | us | ff_hot rstep=1.2k | 212.31 | 805.13 | met on the schematic |
+| Reference spread, the bandgap lines of the error budget (8, 6 and 3 mV at the output, root sum of squares) over the ratio 1.714 | at most 6.1 | 5.0454 | mV | tt, sigma of 30 samples | 5.0454 | 5.0454 | met on the schematic |
+| Error amplifier offset as the loop holds it, the error budget's 3 mV at the output over the ratio 1.714 | at most 1.75 | 1.0745 | mV | tt, sigma of 30 samples | 1.0745 | 1.0745 | met on the schematic |
+| Divider ratio spread, the error budget's 1 mV at 1.2 V times the ratio 1.714 | at most 0.0014 | 0.00050456 |  | tt, sigma of 30 samples | 0.00050456 | 0.00050456 | met on the schematic |
+| Largest output deviation from 1200 mV through 10 uA to 1 mA bursts held 0.3 ms and 1 ms, from before the step to 3 ms after the release, trimmed, 0.8 uF with 10 mOhm and 1.2 uF with 100 mOhm | at most 24 | 22.319 | mV | ff_hot cout=1.2u | 11.806 | 22.319 | met on the schematic |
+| Time outside 1176 to 1224 mV through the same bursts | at most 0 | 0 | us | tt cout=0.8u | 0 | 0 | met on the schematic |
+| Highest output while 1 mA is held, from the bottom of the dip to the release, above the output 1.5 ms into a later 1 mA load | at most 3 | 1.984 | mV | ff_hot cout=1.2u | 1.635 | 1.984 | met on the schematic |
+| Output peak above the settled no-load output (end of a 40 ms run at no load) when a 1 mA load held 1.5 ms falls to none in 1 us | at most 24 | 21.59 | mV | ff_hot cout=1.2u | 10.247 | 21.59 | met on the schematic |
+| Output distance from the settled no-load output 5 ms after the same fall | at most 6 | 5.991 | mV | ss_cold cout=1.2u | 1.92 | 5.991 | met on the schematic |
+| Largest output deviation from its level before a 1 us supply step from 1.62 to 1.98 V or back, at 10 uA and at 1 mA | at most 24 | 21.233 | mV | ss_cold cout=0.8u | 13.414 | 21.233 | met on the schematic |
 <!-- results end -->
 
 ![vout with the detector and with boost and rise held low, and boost, through a 10 uA to 1 mA step at 2 ms and its release at 3 ms, tt, extracted core](doc/step.png)
@@ -142,8 +158,8 @@ schematic keeps one line for each device.
 |---|---|
 | Area | 24,453 um2 (131 x 186 um) |
 | DRC | 0 errors in Magic and 0 in KLayout |
-| LVS | netgen match, 46 devices and 12 ports (dummies dropped, units merged) |
-| Wiring capacitance (pex, capacitance only) | 1.06 pF, of which 278 fF is on the coupling capacitor's bottom plate, counted with the 5 pF coupling capacitor and not recounted for 5.2 pF |
+| LVS | netgen match with 13 ports (dummies dropped, units merged) |
+| Wiring capacitance (pex, capacitance only) | extracted in every sign-off run and simulated with the core in every row |
 
 `signoff run signoff/ldo_core.toml` checks the layout and runs the core's own row (the detector's delay for a
 1.25 mV/us fall of vout, with the compensation and pass device as loads). Its planted fault swaps two gates of the
