@@ -27,7 +27,7 @@ through long devices, so the output holds its 2 % window through the whole burst
 ## Results
 
 <!-- results begin: written by scripts/readme_results.tcl -->
-Figures from `signoff run signoff/ldo.toml` a clean clone of commit 05cb372 with an empty HOME. Every row simulates the drawn core (ldo_erramp,
+Figures from `signoff run signoff/ldo.toml` as .ci/run ran it on a clean clone of commit 05cb372 with an empty HOME. Every row simulates the drawn core (ldo_erramp,
 ldo_buffer and ldo_detector) from its capacitance extraction and the other blocks from their transistor netlists
 in ip/, which signoff's status words call "on the schematic". The model's rows come from the real-number model
 beside a transistor step, the logic's from RTL simulation and the flow's from the routed decoder. Every missed
