@@ -98,19 +98,9 @@ The plot comes from `make plots` (the step bench at tt, with the extracted core 
 
 The whole-burst plot comes from the burst bench's run at tt with 0.8 uF (`scripts/plot_burst.tcl` on its run folder), with the trim code that the bench chose at 27 C and 1.8 V.
 
-In the clean-clone run of the table, `signoff run signoff/ldo.toml` took 782 s for the rows and 626 s for the six planted faults, every
-fault was caught, and it ended SIGNOFF OPEN: the two rows it missed (the no-load margin and the no-load capacitor
-current, both at ff_hot) stand in signoff/pending with their figures. The stretch row drift_trimmed was missed at
-ss_cold with 51.4 ppm/C as ngspice models the resistors (1.5 ppm/C with the kit's coefficient), see
-doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS,
-extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every
-row with its source and the typical characteristics at each corner from the same run. The whole .ci/run took
-23.7 min (1423 s), within its 30-minute budget and its 25-minute aim. The final clean-clone run, of commit
-5aa30ee, which changes only documents, open-item reasons and a Makefile comment, took 22.2 min (1331 s) and gave
-the same table and the same two sign-off results. The clean-clone runs before it, of commits 9969c60, 3be8134
-and 9b92633, took 29.0 to 30.7 min: in the no-load sink the node between its two series devices floated while the sink was off, and the
-ramp bench's 1 ms ramp at ff_hot took 592 s for it (27 s since the lower device's gate sits on vin; see
-doc/failures.rst, "Floating node in the sink's stack").
+In the clean-clone run of the table, of commit 05cb372, `signoff run signoff/ldo.toml` took 8 s for the rows and 1043 s for the six planted faults (6 of 6 caught), and it ended SIGNOFF OPEN. Every row it missed stands in signoff/pending with its figure and reason (the no-load margin at tt and ff_hot, the no-load capacitor current at ff_hot and the release share at ss_cold). The stretch row drift_trimmed was missed at ss_cold as ngspice models the resistors, see doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source, the typical characteristics and the burst figures at each corner from the same run.
+
+The whole .ci/run took 42.3 min on 8 cores, over its 30-minute budget. The burst bench (six runs of about 4 to 4.5 min), the model bench's new extraction runs (up to 7 min a corner, and again in the model fault at every corner), the start-up-under-load bench and the longer holds of the regulation bench added about 4,000 core-seconds to the rows, which now take about 10,000. Bringing CI back under 30 minutes is not done yet.
 
 ## Open items
 
@@ -156,7 +146,7 @@ schematic keeps one line for each device.
 
 | Result | Value |
 |---|---|
-| Area | 24,453 um2 (131 x 186 um) |
+| Area | 29,172 um2 (drawn core, Magic) |
 | DRC | 0 errors in Magic and 0 in KLayout |
 | LVS | netgen match with 13 ports (dummies dropped, units merged) |
 | Wiring capacitance (pex, capacitance only) | extracted in every sign-off run and simulated with the core in every row |
