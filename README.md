@@ -98,7 +98,7 @@ The plot comes from `make plots` (the step bench at tt, with the extracted core 
 
 The whole-burst plot comes from the burst bench's run at tt with 0.8 uF (`scripts/plot_burst.tcl` on its run folder), with the trim code that the bench chose at 27 C and 1.8 V.
 
-In the clean-clone run of the table, of commit 05cb372, `signoff run signoff/ldo.toml` took 8 s for the rows and 1043 s for the six planted faults (6 of 6 caught), and it ended SIGNOFF OPEN. Every row it missed stands in signoff/pending with its figure and reason (the no-load margin at tt and ff_hot, the no-load capacitor current at ff_hot and the release share at ss_cold). The stretch row drift_trimmed was missed at ss_cold as ngspice models the resistors, see doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source, the typical characteristics and the burst figures at each corner from the same run.
+In the clean-clone run of the table, of commit 05cb372, `signoff run signoff/ldo.toml` took 1492 s for the rows and 1043 s for the six planted faults (6 of 6 caught), and it ended SIGNOFF OPEN. Every row it missed stands in signoff/pending with its figure and reason (the no-load margin at tt and ff_hot, the no-load capacitor current at ff_hot and the release share at ss_cold). The stretch row drift_trimmed was missed at ss_cold as ngspice models the resistors, see doc/error_budget.rst. `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run (DRC, LVS, extraction, the core's row at three corners and the layout fault). The datasheet, doc/datasheet.rst, gives every row with its source, the typical characteristics and the burst figures at each corner from the same run.
 
 The whole .ci/run took 42.3 min on 8 cores, over its 30-minute budget. The burst bench (six runs of about 4 to 4.5 min), the model bench's new extraction runs (up to 7 min a corner, and again in the model fault at every corner), the start-up-under-load bench and the longer holds of the regulation bench added about 4,000 core-seconds to the rows, which now take about 10,000. Bringing CI back under 30 minutes is not done yet.
 
