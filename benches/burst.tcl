@@ -370,22 +370,7 @@ proc burst_main {{maximum_step 0.5e-6}} {
 
     # search at 27 C, 1.8 V and 100 uA with the nominal tap
     puts "burst: trim search"
-    set search [run_ngspice $work search "* Trim search
-[circuit $root {0 0 10e-6 1.8} [list 0 $search_load]]
-.control
-option temp = 27
-tran 1u 2.2m 0 2u uic
-let last = length(time) - 1
-let vfb = v(xdut.vfb)\[last\]
-let vout = v(vout)\[last\]
-echo \"vfb = \$&vfb\"
-echo \"vout = \$&vout\"
-foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let tapv = v(xdut.xloop.xdiv.tap\$tap)\[last\]
-  echo \"tap\$tap = \$&tapv\"
-end
-.endc
-.end"]
+    set search [run_ngspice $work search [search_deck "Trim search" [circuit $root {0 0 10e-6 1.8} [list 0 $search_load]] ""]]
     set code [choose_code $search $target]
     puts "code = $code"
 

@@ -50,6 +50,26 @@ proc figure {mode outputs target} {
     return [expr {$span / $target / 70.0 * 1e6}]
 }
 
+# deck of the code search at 27 C: settle with the nominal tap, then print vfb, vout and every tap
+proc search_deck {title circuit setup} {
+    return "* $title
+$circuit
+.control
+${setup}option temp = 27
+tran 1u 2.2m 0 2u uic
+let last = length(time) - 1
+let vfb = v(xdut.vfb)\[last\]
+let vout = v(vout)\[last\]
+echo \"vfb = \$&vfb\"
+echo \"vout = \$&vout\"
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tapv = v(xdut.xloop.xdiv.tap\$tap)\[last\]
+  echo \"tap\$tap = \$&tapv\"
+end
+.endc
+.end"
+}
+
 proc run_ngspice {work name text} {
     set file [open $work/$name.sp w]
     puts $file $text
@@ -103,25 +123,8 @@ iload vout 0 pwl(0 0 10u {iout})
 
         # search at 27 C, 1.8 V and 100 uA with the nominal tap
         puts "trim: search with the $model resistor model"
-        set search [run_ngspice $work search_$model "* Trim search, $model resistors
-$circuit
-.control
-alterparam tdelta = [expr {27 - $tnom}]
-alterparam usetc = $usetc
-reset
-option temp = 27
-tran 1u 2.2m 0 2u uic
-let last = length(time) - 1
-let vfb = v(xdut.vfb)\[last\]
-let vout = v(vout)\[last\]
-echo \"vfb = \$&vfb\"
-echo \"vout = \$&vout\"
-foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let tapv = v(xdut.xloop.xdiv.tap\$tap)\[last\]
-  echo \"tap\$tap = \$&tapv\"
-end
-.endc
-.end"]
+        set search [run_ngspice $work search_$model [search_deck "Trim search, $model resistors" $circuit \
+            "alterparam tdelta = [expr {27 - $tnom}]\nalterparam usetc = $usetc\nreset\n"]]
         set code [choose_code $search $target]
         puts "code_$model = $code"
         puts "untrimmed_${model}_mv = [format %.2f [expr {[value $search vout] * 1e3}]]"

@@ -4,18 +4,11 @@
 # tolerances between a coarse run and its 5 us run
 set tolerance {vout_mv 2 vref_mv 2 ready_mv 50}
 
-# Read the figures a run printed, failing on an ngspice error or a garbled number.
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches ngspice_values.tcl]
+
+# Read the figures a run printed, failing on an ngspice error, a garbled number or a missing figure.
 proc read_run {log} {
-    if {[regexp -line {^\s*(Error|error:)|simulation\(s\) aborted|failed!} $log]} {
-        error "the run reported an error"
-    }
-    set values [dict create]
-    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {![string is double -strict $value]} {
-            error "$name = $value is not a number"
-        }
-        dict set values $name $value
-    }
+    set values [read_values $log]
     foreach name {vout_mv vref_mv ready_mv outside_mv} {
         if {![dict exists $values $name]} {
             error "$name not printed"
