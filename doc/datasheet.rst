@@ -816,15 +816,25 @@ order, and signoff/pending lists every figure that misses its row.
 Supply dips
 -----------
 
-The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
-its headroom, and the reference is held on its soft-start capacitor (685 to 690 mV at its lowest) until about
-0.4 ms after the mirror has recovered. At 1 mA the output falls to 1112 to 1120 mV, because the pass device cannot
-carry 1 mA with so little across it. It is back within 2 % 1.5 us after the supply returns at tt, 8.1 us after it at
-ss_cold, and by the time it returns at ff_hot.
+The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us, with 10 us edges, the
+bandgap's mirror loses its headroom, and the reference is held on its soft-start capacitor (685 to 690 mV at its
+lowest) until about 0.4 ms after the mirror has recovered. At 1 mA the output falls to 1112 to 1120 mV, because the
+pass device cannot carry 1 mA with so little across it. It is back within 2 % 1.5 us after the supply returns at
+tt, 8.1 us after it at ss_cold, and by the time it returns at ff_hot.
 
-At 10 uA the output never leaves the 2 % window. It rises when the supply returns, then falls below its level
-before the dip and comes back slowly, so 2.9 ms after the supply returns it is still 0.3 % low at tt and ss_cold
-and 0.6 % low at ff_hot.
+A deeper dip is not covered. A dip to 0.7 to 0.9 V for 100 us fails at tt and ff_hot. The bandgap core comes back
+at a low current when the supply returns, but its supply check has already passed and its sense path is cut, so
+ready stays high and no start-up kick fires. The freeze holds vref on the soft-start capacitor for a few
+milliseconds after the supply is back, and then the reference and the output are lost until a power cycle. This
+was seen in single runs outside the project's benches, with 1 us edges, 10 uA through 120 kOhm on 0.8 uF with
+10 mOhm and code 0000, at tt with dips to 0.7, 0.8 and 0.9 V and at ff_hot with dips to 0.8 and 0.9 V. In the
+same runs, dips to 1.05 V and 1.2 V recovered, dips to 0.6 V and to 0 V restarted the regulator, and ss_cold
+recovered from a dip to 0.9 V.
+
+With 10 us edges, at 10 uA the output never leaves the 2 % window. It rises when the supply returns, then falls
+below its level before the dip and comes back slowly, so 2.9 ms after the supply returns it is still 0.3 % low at
+tt and ss_cold and 0.6 % low at ff_hot. With 1 us edges, the untrimmed output at 10 uA leaves the 2 % window for a
+short time after the supply returns at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -891,6 +901,12 @@ runs do on the present circuit. On the present circuit, 100 ms ramps with 10, 20
 with 20, 30 and 60 us gave the same end values as 5 us. The 20 us limit keeps a factor of three to the smallest
 step that has failed. A run that has taken the false path shows the amplifier output (vamp) above vin after the
 hold.
+
+The operating point at time zero can land on the same false solution with the supply at 0 V, in the start-up's
+3 MOhm resistor (xrk in ldo_bandgap_startup), in some mismatch samples at ss_cold. The bandgap then never starts,
+ready stays low, and its mirror line sits above vin. Some other samples stop ngspice with an overflow in the
+resistor model. Started from zero volts, the same samples start normally. Start such a run from zero volts (uic),
+as the project's start-up, ramp and step benches do.
 
 ``make ramps`` runs 30 ms and 100 ms supply ramps at ss_cold with 10 uA, each with a maximum step of a 500th of
 the ramp and with 5 us, and compares the end values. On the present circuit it gave:
@@ -993,8 +1009,7 @@ Mismatch
 The detector's trip point and the boost pair's offset move with mismatch. Ten fixed-seed samples of the step
 into 1.2 uF with 100 mOhm and of the quiescent bench run at tt in CI (rows detector_mismatch_pulses,
 detector_mismatch_undershoot and detector_mismatch_idle). The same rows at ss_cold and ff_hot are in
-benches/mismatch.toml, outside CI. The table gives every sample of one run a corner on the circuit of commit
-c85e2e6 (with the rising-output path), with the extracted core and the other blocks on the schematic:
+benches/mismatch.toml, outside CI:
 
 .. code-block:: text
 
@@ -1002,105 +1017,17 @@ c85e2e6 (with the rising-output path), with the extracted core and the other blo
    signoff sim benches/mismatch.toml step_detector iq --corner ss_cold -j 2
    signoff sim benches/mismatch.toml step_detector iq --corner ff_hot -j 2
 
-Every sample gave exactly one boost pulse, and boost rose 8.0 to 10.5 us after the step. The undershoot was 11.7
-to 15.4 mV against 50 mV, the largest in sample 5 at ff_hot. At no load the highest boost level was 0.0052 to
-0.0116 mV against 50 mV (the tt figures from ``signoff sim signoff/ldo.toml iq --corner tt``). The release
-overshoot is listed because the offsets of the boost pair and of the rising-output comparator show in it, and
-because these samples are not trimmed, so each starts from its own untrimmed output. It is 2.0 to 27.1 mV, and it
-is above 24 mV in sample 9 at tt (25.6 mV) and in samples 7, 9 and 10 at ff_hot (24.8, 27.1 and 25.0 mV). No
-row judges it, and the trimmed burst rows are judged on the nominal circuit only.
+In the clean-clone run of commit 05cb372 at tt, every sample gave exactly one boost pulse, and the undershoot was
+12.6 to 25.5 mV against 50 mV, the largest in sample 10. Budget the undershoot of a chip from the largest sample,
+not from the nominal step. In sample 10 the lowest point comes late, as boost fades, because the boost pair's
+offset holds the Rc-Cc junction while boost lasts, and the main pair alone must then slew it. At no load
+the highest boost level was 0.0064 to 0.0074 mV against 50 mV. The samples are not trimmed, so each starts from
+its own untrimmed output.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Boost pulses, tt, ss_cold, ff_hot
-     - Undershoot at tt (mV)
-     - at ss_cold
-     - at ff_hot
-     - Release overshoot at tt (mV)
-     - at ss_cold
-     - at ff_hot
-   * - 1
-     - 1, 1, 1
-     - 12.9
-     - 11.8
-     - 14.8
-     - 3.6
-     - 4.3
-     - 17.5
-   * - 2
-     - 1, 1, 1
-     - 13.1
-     - 12.4
-     - 14.9
-     - 6.7
-     - 6.3
-     - 7.2
-   * - 3
-     - 1, 1, 1
-     - 12.3
-     - 11.7
-     - 14.1
-     - 11.9
-     - 12.3
-     - 12.6
-   * - 4
-     - 1, 1, 1
-     - 13.2
-     - 12.6
-     - 15.0
-     - 15.5
-     - 6.1
-     - 18.6
-   * - 5
-     - 1, 1, 1
-     - 13.6
-     - 12.5
-     - 15.4
-     - 2.0
-     - 2.8
-     - 12.1
-   * - 6
-     - 1, 1, 1
-     - 13.3
-     - 12.2
-     - 15.1
-     - 6.9
-     - 7.5
-     - 19.0
-   * - 7
-     - 1, 1, 1
-     - 12.0
-     - 11.9
-     - 13.8
-     - 14.2
-     - 14.6
-     - 24.8
-   * - 8
-     - 1, 1, 1
-     - 11.9
-     - 11.7
-     - 13.8
-     - 12.3
-     - 12.0
-     - 22.4
-   * - 9
-     - 1, 1, 1
-     - 12.2
-     - 12.4
-     - 14.0
-     - 25.6
-     - 17.3
-     - 27.1
-   * - 10
-     - 1, 1, 1
-     - 12.0
-     - 12.3
-     - 13.8
-     - 15.2
-     - 14.7
-     - 25.0
+No run of the present circuit at ss_cold and ff_hot is recorded. On the circuit of commit c85e2e6, with the
+extracted core and the other blocks on the schematic, each of the ten samples gave exactly one boost pulse at tt,
+ss_cold and ff_hot, and boost rose 8.0 to 10.5 us after the step. That circuit's undershoot and release overshoot
+no longer apply, and no row judges the release overshoot of the mismatch samples.
 
 Layout
 ------

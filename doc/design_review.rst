@@ -275,3 +275,8 @@ corner) or minor.
        842c331 the output peaks 0.64 to 0.98 % high after the supply returns and is 0.27 to 0.59 % low 2.9 ms
        later, never outside 2 %
      - dip bench of the crossing configuration at tt, ss_cold and ff_hot, outside CI
+   * - E10
+     - a 100 us dip to 0.7 to 0.9 V leaves ready high while the bandgap returns at low current, so vout is lost
+     - minor
+     - none (below 1.62 V), stated in the datasheet
+     - single dip runs at tt and ff_hot

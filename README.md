@@ -119,6 +119,9 @@ signoff/pending lists every row and part that is not met, with its figure. The o
   plain loop has not recovered from the step when the load is released. Both stay well inside the 2 % window.
 - A supply dip to 1.2 V for 100 us at 1 mA takes the output down to about 1.11 V, because the pass device cannot
   carry 1 mA with 1.2 V across the regulator (see the datasheet).
+- A deeper supply dip, to 0.7 to 0.9 V for 100 us, is not recovered at tt and ff_hot. The bandgap comes back at a
+  low current with ready still high, so a few milliseconds after the supply is back the reference and then the
+  output are lost, until a power cycle restarts the regulator (datasheet, "Supply dips").
 - The crossing page (doc/crossings.rst) and its pending rows come from the circuit before the rising-output
   path and have not been rerun.
 
@@ -236,7 +239,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make blocks` | the block benches (bandgap, bandgap loop, detector, divider taps) against the blocks' own budgets, outside CI; its misses stand in signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, the board capacitor at both ends, a late trim_valid, the 100 ms ramp and the supply dips, outside CI (7.3 min with `JOBS=7` on 8 cores, `JOBS=N` runs N at once); writes doc/crossings.rst |
 | `make ramps` | 30 ms and 100 ms supply ramps at ss_cold, each with a maximum step of a 500th of the ramp and with 5 us, compared by scripts/ramps.tcl, outside CI (about 4 min, one run at a time); the datasheet's time-step section gives the figures |
-| `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step at tt, and 10 of the detector's step into 1.2 uF and of its idle level at ss_cold and ff_hot, on the extracted core, outside CI; the detector's samples are listed in the datasheet's mismatch section |
+| `make mismatch` | 30 mismatch samples of the trimmed error (a code chosen for each sample) and of the step at tt, and 10 of the detector's step into 1.2 uF and of its idle level at ss_cold and ff_hot, on the extracted core, outside CI; the datasheet's mismatch section gives the detector's figures |
 
 ## Changes from the architecture
 
@@ -254,7 +257,7 @@ The block ports follow the architecture's table except where listed here; doc/fa
 | ldo_divider | Cff 5.7 pF, not 0.5 pF | holds vfb against the gate charge of the boost pair when tail B switches, and returns the phase advance that the 1.2 pF of the string takes at the no-load crossover |
 | ldo_comp | Rc 32 MOhm, Cc 45 pF | puts the zero near the no-load crossover for a 45 degree margin there (41.5 degrees at ff_hot, listed) |
 | ldo_sink | a block the architecture does not have, ports `vin vss vgate vout vbn` | compares one pass finger with about 1 nA from vbn and pulls about 3.5 uA from the output while the pass carries under about 23 nA, so an output left high at no load or by a downward trim code returns sooner; it draws about 1 nA at rest |
-| ldo_bandgap | reference amplifier load of three times the W/L of its sink, supply check cut once it passes, 15 pF timer capacitor, and a freeze that holds vref on its capacitor while the mirror has lost its headroom | keeps the input pair saturated at fs 70 C, keeps the end of the hold from lifting the reference on a 100 ms ramp, and keeps the reference through a supply dip |
+| ldo_bandgap | reference amplifier load of three times the W/L of its sink, supply check cut once it passes, 15 pF timer capacitor, and a freeze that holds vref on its capacitor while the mirror has lost its headroom | keeps the input pair saturated at fs 70 C, keeps the end of the hold from lifting the reference on a 100 ms ramp, and keeps the reference through a supply dip to 1.2 V |
 | ldo (top) | `ldo` is `ldo_loop` with its two vfb ports joined | `ldo_loop` splits vfb and brings boost out, so the loop bench can break the loop at vfb and hold boost on |
 
 ## Ports
@@ -269,13 +272,6 @@ The block ports follow the architecture's table except where listed here; doc/fa
 
 A downward trim change is followed at about 16 to 18 mV/ms at 10 uA, the load's 12.6 mV/ms and the sink path's
 few microamps together. The regulator sinks no more than that.
-
-The regulator is specified from 1.62 V. During a dip of the supply to 1.2 V for 100 us the bandgap's mirror loses
-its headroom, and the reference is held on its soft-start capacitor (684 to 688 mV at its lowest). At 1 mA the
-output falls to 1108 to 1121 mV, because the pass device cannot carry 1 mA with its gate at ground and so little
-across it. It is back within 2 % 1.4 us after the supply returns at tt and 5.5 us at ss_cold, but 557 us at ff_hot,
-where the boost pair drags the Rc-Cc junction while boost fades. These figures come from the dip bench of
-`make crossings`, on the schematic, outside CI.
 
 ## Files
 
